@@ -12,15 +12,15 @@
 .options reltol=1e-5 abstol=1e-15 vntol=1e-8 chgtol=1e-18 method=gear
 .control
 set num_threads=1
-save v(h1) v(xcore.g1)
+save v(h1) v(g1)
 
 * spec frame: after wake, 5 nA, shunt
 tran 5n 9.2u 0 20n
 meas tran v1 find v(h1) at=8.7u
 set v1_s = "$&v1"
-meas tran g1wake find v(xcore.g1) at=6.125u
+meas tran g1wake find v(g1) at=6.125u
 set g1wake_s = "$&g1wake"
-meas tran g1end find v(xcore.g1) at=8.6u
+meas tran g1end find v(g1) at=8.6u
 set g1end_s = "$&g1end"
 
 * zero-charge frame: RST held

@@ -26,20 +26,15 @@ i4 vcom in4 {iph}
 c4 vcom in4 10p
 gsh4 vcom in4 vcom in4 0.2u
 
-* bias, detector common and reference half
+.include $ROOT/cells/sbdi_core.sp
+
+* bias, detector common and core, channel 1 broken between GA1 and G1
 xbias avdd 0 ibias ena enn pbo vbpt vcn vatb bias
 xvcom avdd 0 ibias pbo ena enn clampn vcom vclp gpark vcp vcom
-xref avdd 0 vcom cs cg vcn vcp vbpt enn refhalf
-
-* channel 1 with the probe between GA and G
-xch1 avdd 0 in1 vcom vclp gpark cs cg vcn vcp vbpt vatb ga1 g1 int1 clampa clampn rsta frontend
+xcore avdd 0 in1 in2 in3 in4 vcom vclp gpark vcn vcp vbpt vatb
++ ga1 g2 g3 g4 g1 g2 g3 g4 int1 int2 int3 int4 clampa clampn rsta enn sbdi_core
 vprobe g1 ga1 dc 0 ac 1
 iprobe 0 g1 dc 0 ac 0
-
-* channels 2 to 4 closed
-xch2 avdd 0 in2 vcom vclp gpark cs cg vcn vcp vbpt vatb g2 g2 int2 clampa clampn rsta frontend
-xch3 avdd 0 in3 vcom vclp gpark cs cg vcn vcp vbpt vatb g3 g3 int3 clampa clampn rsta frontend
-xch4 avdd 0 in4 vcom vclp gpark cs cg vcn vcp vbpt vatb g4 g4 int4 clampa clampn rsta frontend
 
 .control
 set num_threads=1

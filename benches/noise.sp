@@ -35,14 +35,13 @@ vint4 int4 0 0.08
 * INT1 current to OUT, noiseless
 hout out 0 vint1 1
 
+.include $ROOT/cells/sbdi_core.sp
+
 * bias, detector common and readout front end
 xbias avdd 0 ibias ena enn pbo vbpt vcn vatb bias
 xvcom avdd 0 ibias pbo ena enn clampn vcom vclp gpark vcp vcom
-xref avdd 0 vcom cs cg vcn vcp vbpt enn refhalf
-xch1 avdd 0 in1 vcom vclp gpark cs cg vcn vcp vbpt vatb g1 g1 int1 clampa clampn rsta frontend
-xch2 avdd 0 in2 vcom vclp gpark cs cg vcn vcp vbpt vatb g2 g2 int2 clampa clampn rsta frontend
-xch3 avdd 0 in3 vcom vclp gpark cs cg vcn vcp vbpt vatb g3 g3 int3 clampa clampn rsta frontend
-xch4 avdd 0 in4 vcom vclp gpark cs cg vcn vcp vbpt vatb g4 g4 int4 clampa clampn rsta frontend
+xcore avdd 0 in1 in2 in3 in4 vcom vclp gpark vcn vcp vbpt vatb
++ g1 g2 g3 g4 g1 g2 g3 g4 int1 int2 int3 int4 clampa clampn rsta enn sbdi_core
 
 .control
 set num_threads=1
@@ -66,10 +65,10 @@ let t3 = 0
 set n1 = none
 set n2 = none
 set n3 = none
-set sources = ( n.xch1.xmin.nsg13_lv_pmos n.xch1.xmtl.nsg13_lv_pmos n.xch1.xmld.nsg13_lv_nmos n.xch1.xmlc.nsg13_lv_nmos )
-set sources = ( $sources n.xch1.xminj.nsg13_lv_pmos n.xch1.xmcas.nsg13_lv_pmos n.xch1.xrdeg.nr1 n.xch1.xmab.nsg13_lv_pmos )
-set sources = ( $sources n.xch1.xmrst.nsg13_lv_nmos n.xch1.xmcln.nsg13_lv_nmos n.xch1.xmclp.nsg13_lv_pmos n.xch1.xmpg.nsg13_lv_nmos )
-set sources = ( $sources n.xref.xmin1.nsg13_lv_pmos n.xref.xmtl1.nsg13_lv_pmos n.xref.xmd1.nsg13_lv_nmos n.xref.xmc1.nsg13_lv_nmos )
+set sources = ( n.xcore.xch1.xmin.nsg13_lv_pmos n.xcore.xch1.xmtl.nsg13_lv_pmos n.xcore.xch1.xmld.nsg13_lv_nmos n.xcore.xch1.xmlc.nsg13_lv_nmos )
+set sources = ( $sources n.xcore.xch1.xminj.nsg13_lv_pmos n.xcore.xch1.xmcas.nsg13_lv_pmos n.xcore.xch1.xrdeg.nr1 n.xcore.xch1.xmab.nsg13_lv_pmos )
+set sources = ( $sources n.xcore.xch1.xmrst.nsg13_lv_nmos n.xcore.xch1.xmcln.nsg13_lv_nmos n.xcore.xch1.xmclp.nsg13_lv_pmos n.xcore.xch1.xmpg.nsg13_lv_nmos )
+set sources = ( $sources n.xcore.xref.xmin1.nsg13_lv_pmos n.xcore.xref.xmtl1.nsg13_lv_pmos n.xcore.xref.xmd1.nsg13_lv_nmos n.xcore.xref.xmc1.nsg13_lv_nmos )
 set sources = ( $sources n.xbias.xmptl.nsg13_lv_pmos n.xbias.xmnb.nsg13_lv_nmos n.xbias.xmntl.nsg13_lv_nmos n.xbias.xmpbo.nsg13_lv_pmos )
 set sources = ( $sources n.xbias.xmnbo.nsg13_lv_nmos n.xbias.xmpcn.nsg13_lv_pmos n.xbias.xmncn.nsg13_lv_nmos )
 foreach dev $sources

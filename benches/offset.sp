@@ -11,7 +11,7 @@
 .options reltol=1e-5 abstol=1e-14 vntol=1e-9 method=gear
 .control
 set num_threads=1
-save v(in1) v(in2) v(vcom) v(xcore.g1)
+save v(in1) v(in2) v(vcom) v(g1)
 tran 10n 12u
 meas tran vin1 find v(in1) at=12u
 meas tran vin2 find v(in2) at=12u

@@ -9,13 +9,13 @@
 .options reltol=1e-5 abstol=1e-14 vntol=1e-9 method=gear
 .control
 set num_threads=1
-save v(vcom) v(in1) v(xcore.cs) v(xcore.cg) v(xcore.g1) v(xcore.xch1.nd) v(xcore.xch1.m) v(xcore.xref.mr)
+save v(vcom) v(in1) v(xcore.cs) v(xcore.cg) v(g1) v(xcore.xch1.nd) v(xcore.xch1.m) v(xcore.xref.mr)
 + v(vcn) v(vcp) v(xcore.xch1.si) v(xcore.xch1.d) v(vbpt) v(gpark)
 tran 10n 12u 0 50n
 meas tran vcom_v find v(vcom) at=12u
 meas tran cs_v find v(xcore.cs) at=12u
 meas tran cg_v find v(xcore.cg) at=12u
-meas tran g1_v find v(xcore.g1) at=12u
+meas tran g1_v find v(g1) at=12u
 meas tran nd1_v find v(xcore.xch1.nd) at=12u
 meas tran m1_v find v(xcore.xch1.m) at=12u
 meas tran mr_v find v(xcore.xref.mr) at=12u

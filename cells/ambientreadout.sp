@@ -10,7 +10,8 @@ Xbias AVDD AVSS IBIAS ENA ENN PBO VBPT VCN VATB bias
 Xvcom AVDD AVSS IBIAS PBO ENA ENN CLAMPN VCOM VCLP GPARK VCP vcom
 
 * front end
-Xcore AVDD AVSS IN1 IN2 IN3 IN4 VCOM VCLP GPARK VCN VCP VBPT VATB INT1 INT2 INT3 INT4 CLAMPA CLAMPN RSTA ENN sbdi_core
+Xcore AVDD AVSS IN1 IN2 IN3 IN4 VCOM VCLP GPARK VCN VCP VBPT VATB
++ G1 G2 G3 G4 G1 G2 G3 G4 INT1 INT2 INT3 INT4 CLAMPA CLAMPN RSTA ENN sbdi_core
 
 * CDS and output stages
 Xcds1 AVDD AVSS INT1 CDSA CDSN SHA SHN PBO ENN H1 cds

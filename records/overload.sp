@@ -9,7 +9,7 @@
 .options reltol=1e-5 abstol=1e-15 vntol=1e-8 chgtol=1e-18 method=gear
 .control
 set num_threads=1
-save v(in1) v(vcom) v(xcore.g1) v(int1) v(h1) v(h2) v(h3) v(h4)
+save v(in1) v(vcom) v(g1) v(int1) v(h1) v(h2) v(h3) v(h4)
 
 * integration window, RST falling to SH falling
 let win_start = 6u
@@ -20,7 +20,7 @@ tran 5n 9.2u 0 20n
 let in_off = v(in1) - v(vcom)
 meas tran in_hi max in_off from=$&win_start to=$&win_stop
 meas tran in_lo min in_off from=$&win_start to=$&win_stop
-meas tran g_lo min v(xcore.g1) from=$&win_start to=$&win_stop
+meas tran g_lo min v(g1) from=$&win_start to=$&win_stop
 meas tran int_hi max v(int1) from=$&win_start to=$&win_stop
 meas tran o2 find v(h2) at=8.7u
 meas tran o3 find v(h3) at=8.7u
