@@ -1,17 +1,27 @@
 * vcom: detector common, clamp level and G park level
 .subckt vcom AVDD AVSS IBIAS PBO ENA ENN CLAMPN VCOM VCLP GPARK VCP
 
-* replica of the input device: CS sits a fixed drop below AVDD
-XMvs VTS ENN AVDD AVDD sg13_lv_pmos w=4u l=0.13u $ EN switch for the active stack
-XRtop VTS VT AVSS rppd w=0.5u l=75u $ 39 kOhm: 0.13 V of tail headroom at 3.3 uA, rppd for its tight corners
-XMvd VT VCOM VCOM VT sg13_lv_pmos w=80u l=1u ng=8 $ half a channel unit at about half its current: Vsg near the input device
+* replica of the input device: VR sits a fixed drop below AVDD
+XMvs VTS ENN AVDD AVDD sg13_lv_pmos w=4u l=0.13u $ EN switch for the replica
+XRtop VTS VT AVSS rppd w=0.5u l=211u $ 110 kOhm: 0.14 V of tail headroom at 1.25 uA, rppd for its tight corners
+XMvd VT VR VR VT sg13_lv_pmos w=28u l=1u ng=4 $ the old follower density at 1.25 uA: Vsg near the input device
+XMq VR VQ VQ VR sg13_lv_pmos w=32u l=1u ng=4 $ twin of the follower input at twice its current: VQ one Vsg under VR
+XMqs VQ IBIAS VQS AVSS sg13_lv_nmos w=4u l=8u ng=2 $ 1 uA, two of the follower bias device
+XMqsen VQS ENA AVSS AVSS sg13_lv_nmos w=2u l=0.13u $ EN switch
 XRtops AVDD VTT AVSS rhigh w=0.5u l=130u $ standby stack, ten times R at a tenth of the current
 XMvds VTT VCOM VCOM VTT sg13_lv_pmos w=8u l=1u $ standby stack keeps VCOM at its active level
 XMvkeep VT AVSS VTT VTT sg13_lv_pmos w=0.15u l=10u $ weak keeper: VT sits at its active level in standby, no kick at wake
 XCdec VCOM AVSS cap_cmim w=26u l=26u $ 1 pF
 XMsb VCOM IBIAS AVSS AVSS sg13_lv_nmos w=2u l=8u $ 0.5 uA standby sink
-XMsa VCOMA IBIAS AVSS AVSS sg13_lv_nmos w=4u l=4u ng=2 $ 2 uA more with EN, and 1 uA through VCP: VCOM output near 11 kOhm
-XMsaen VCOM ENA VCOMA AVSS sg13_lv_nmos w=2u l=0.13u $ EN switch
+
+* flipped follower, active with EN: VCOM = VQ + Vsg of XMf1 at a fixed current
+XMsrc VSRC PBO AVDD AVDD sg13_lv_pmos w=10u l=4u ng=5 $ 3.3 uA in 2 um fingers: bias, VCP and a 1.3 uA overload with room to spare
+XMsrcen VCOM ENN VSRC AVDD sg13_lv_pmos w=4u l=0.13u $ EN switch
+XMf1 XF1 VQ VCOM VCOM sg13_lv_pmos w=16u l=1u ng=2 $ follower input, 0.5 uA, long for the gain at XF
+XMf1en XF ENA XF1 AVSS sg13_lv_nmos w=2u l=0.13u $ EN switch: no current out of VCOM in standby
+XMfb XF IBIAS AVSS AVSS sg13_lv_nmos w=2u l=8u $ 0.5 uA, fixes the follower input current
+XMfoff XF ENN AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u $ sink off in standby
+XMf2 VCOM XF AVSS AVSS sg13_lv_nmos w=1u l=1u $ shunt sink, narrow so XF stays high enough to keep XMfb saturated at fast_hot
 
 * input cascode gate 0.14 V below VCOM
 XRcp VCOM VCP AVSS rhigh w=0.5u l=47u $ 140 kOhm at 1 uA
