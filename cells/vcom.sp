@@ -8,11 +8,11 @@ XMvd VT VR VR VT sg13_lv_pmos w=28u l=1u ng=4 $ the old follower density at 1.25
 XMq VR VQ VQ VR sg13_lv_pmos w=32u l=1u ng=4 $ twin of the follower input at twice its current: VQ one Vsg under VR
 XMqs VQ IBIAS VQS AVSS sg13_lv_nmos w=4u l=8u ng=2 $ 1 uA, two of the follower bias device
 XMqsen VQS ENA AVSS AVSS sg13_lv_nmos w=2u l=0.13u $ EN switch
-XRtops AVDD VTT AVSS rhigh w=0.5u l=130u $ standby stack, ten times R at a tenth of the current
+XRtops AVDD VTT AVSS rhigh w=0.5u l=200u $ standby stack at 0.25 uA: VCOM within 0.13 V of its active level at every corner
 XMvds VTT VCOM VCOM VTT sg13_lv_pmos w=8u l=1u $ standby stack keeps VCOM at its active level
 XMvkeep VT AVSS VTT VTT sg13_lv_pmos w=0.15u l=10u $ weak keeper: VT sits at its active level in standby, no kick at wake
 XCdec VCOM AVSS cap_cmim w=26u l=26u $ 1 pF
-XMsb VCOM IBIAS AVSS AVSS sg13_lv_nmos w=2u l=8u $ 0.5 uA standby sink
+XMsb VCOM IBIAS AVSS AVSS sg13_lv_nmos w=1.5u l=8u $ 0.5 uA standby sink, of which VCLP returns 0.27 uA
 
 * flipped follower, active with EN: VCOM = VQ + Vsg of XMf1 at a fixed current
 XMsrc VSRC PBO AVDD AVDD sg13_lv_pmos w=10u l=4u ng=5 $ 3.3 uA in 2 um fingers: bias, VCP and a 1.3 uA overload with room to spare
