@@ -16,7 +16,7 @@ frame: rtl
 	python3 scripts/plots.py $(FRAME_RUN) build/plots
 
 # recorded runs of the design review, outside CI, each at its corner
-RECORD_RUNS := overload:slow_cold overload:fast_hot two_frames:tt supply_ramp:fast_hot
+RECORD_RUNS := overload:slow_cold overload:fast_hot two_frames:tt supply_ramp:fast_hot vcom_rout:tt vcom_rout:slow_cold vcom_rout:fast_hot
 
 records: rtl
 	mkdir -p build/records

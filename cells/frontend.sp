@@ -13,7 +13,7 @@ XRdeg IN SI AVSS rhigh w=0.5u l=150u $ 450 kOhm: gm at 130 nA down by 2.5 for lo
 XMbyp SI SI IN IN sg13_lv_pmos w=8u l=0.5u ng=2 $ degeneration bypass: a few nA at the 59 mV of full scale, carries most of 1.3 uA
 XMinj D G SI IN sg13_lv_pmos w=8u l=0.5u ng=2 $ weak inversion 5 to 130 nA, wide for G headroom; well on IN so its capacitance does not bypass the degeneration
 XMcas INT AVSS D D sg13_lv_pmos w=4u l=0.5u $ gate at AVSS: most INT headroom, well on its source
-XCc G IN cap_cmim w=11u l=11u $ 0.18 pF: 52 deg at 130 nA, ff and 70 C at either supply; G still settles by CDS at 5 nA
+XCc G IN cap_cmim w=11u l=11u $ 0.18 pF: 52 deg at 130 nA at fast_hot and at ff, 1.08 V, 70 C; G within 3.2 mV of its level when CDS falls at 5 nA
 
 * antiblooming comparator and sink
 XMat CT VBPT AVDD AVDD sg13_lv_pmos w=0.5u l=4u $ about 30 nA from the tail bias, off with EN

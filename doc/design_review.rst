@@ -45,13 +45,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R7
      - A fixed antiblooming bias moves 0.16 V over the corners and clips full scale at fast_hot or misses the cascode limit at slow_cold.
      - blocks row
-     - VATB from a replica on a tap of AVDD (0.225 AVDD), so onset rises with supply.
-     - ``linearity`` and ``frame`` at fast_hot. The 10x overload case fails (R8).
+     - A comparator of about 30 nA per channel senses INT against VATB (a PBO copy in rppd, 0.21 to 0.28 V over corners) and drives a narrow NMOS sink. At fast_hot, 130 nA and INT at 0.19 V the sink takes 0.18 nA.
+     - ``linearity`` and ``frame`` at fast_hot; ``overload`` row.
    * - R8
      - IN staying near VCOM at many times full scale was not shown.
      - costs margin
      - Overload case: IN within 1 mV of VCOM, neighbours within 0.5% FS.
-     - ``make records`` (overload at slow_cold and fast_hot) fails: the degeneration drop runs G into AVSS near 0.35 uA, IN1 ends 459 mV (slow_cold) and 57 mV (fast_hot) above VCOM, neighbours move 0.39% and 1.91% FS. Open.
+     - ``overload`` row at every corner, with a degeneration bypass and a flipped follower on VCOM. IN1 stays within 0.5 mV of VCOM at fast_hot, 44 mV at tt and 344 mV at slow_cold, where the stack cannot carry 1.3 uA. Neighbours move 0.31% FS at slow_cold and 1.4% FS at fast_hot, which misses the row. Open.
    * - R9
      - The NMOS output follower had no static current and never settles to 0.1%.
      - blocks stretch row

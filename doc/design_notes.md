@@ -32,7 +32,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **VCOM kicked at wake.** VCOM overshoots to about 1 V for 0.1 us when EN rises: CS leaves its park level at VCOM and rises by one Vsg, and the reference input devices couple that into VCOM. The VCOM sink then needs about 0.5 us to pull it back. A weak keeper now holds the active stack's VT at its level in standby. The kick is still there and is inside the 1.5 us before CLAMP falls; a larger VCOM decoupling capacitor would shrink it.
 
-**Overload at ten times full scale.** With one channel at 1.3 uA (`make records`, overload) the loop runs out of range. At slow_cold the degeneration alone needs about 0.59 V at 1.3 uA, G reaches AVSS near 0.35 uA, and IN1 climbs to 459 mV above VCOM. At fast_hot the antiblooming device (sized for 1.25 nA at its onset) lets INT reach 0.62 V, the injection device loses its drop and IN1 ends 57 mV high. The VCOM shift (28 and 52 mV) moves the neighbours by 0.39% and 1.91% FS. Not fixed yet: the resistor needs a bypass that conducts only well above full scale, and the antiblooming device must sink microamps.
+**Loop margin at 130 nA.** With Cc of 0.14 pF the `loop` bench gave 46.9 deg at fast_hot and 46.3 deg at ff, 1.08 V, 70 C, and layout can add 10 fF on G (about 0.9 deg). Three remedies were run at ff, 1.08 V, 70 C on the schematic. A nulling resistor of 100 to 300 kOhm in series with Cc gained only 0.5 to 1.5 deg, because it forms a pole with the 60 fF or so on G near the crossing. More degeneration (600 kOhm) gave 49.7 deg, but the nonlinearity at slow_cold rose from 0.04% to 0.68% FS (690 kOhm gave 1.18%), because G runs into the cascoded mirror at full scale. Smaller input and load cascodes gave 51.8 deg, but the DC gain fell by 16 dB and the offset at fast_hot grew to -1.9 mV. A larger Cc lowers the zero gm/Cc against the crossing: 0.18 pF gave 51.9 deg and 0.22 pF 56.6 deg. Cc is now 0.18 pF, because G's remaining move when CDS falls grows with Cc (-2.0 to -3.2 mV at 0.18 pF, -3.3 to -4.4 mV at 0.22 pF, against -0.7 to -1.7 mV at 0.14 pF), and that move puts Cc times itself into INT at 5 nA. The margin also depends on VCOM's impedance near 1.8 MHz: the flipped follower below with 1 pF of decoupling gave 49.3 deg at ff, 1.08 V, 70 C, and 2 pF gives 52.2 deg.
+
+**Overload at ten times full scale.** With one channel at 1.3 uA (the `overload` record) the loop ran out of range. At slow_cold the degeneration alone needed about 0.59 V at 1.3 uA, G reached AVSS near 0.35 uA, and IN1 climbed to 459 mV above VCOM. At fast_hot the old antiblooming PMOS (1.25 nA at its onset) let INT reach 0.62 V, the injection device lost its drop and IN1 ended 57 mV high. A diode-connected PMOS (8/0.5) now bypasses the degeneration. It carries a few nA at the 59 mV of full scale and most of the current above about 0.3 V. The antiblooming device is now a comparator of about 30 nA (PMOS pair on INT and VATB, NMOS mirror, tail from VBPT so it is off with EN) driving a narrow NMOS sink on INT. VATB is a PBO copy of 1.3 uA in 190 kOhm of rppd: 0.25 V at tt, 0.28 V at slow_cold, 0.22 V at fast_hot and 0.21 V at ff, 1.08 V, 70 C. The old tap of AVDD (0.225 AVDD) would sit at 0.184 V at ff, 1.08 V, where INT reaches 0.19 V at full scale. The `overload` bench (schematic) now gives IN1 within 0.45 mV of VCOM at fast_hot, 44 mV off at tt and 290 to 344 mV off at slow_cold, where even the bypassed stack cannot carry 1.3 uA with G at AVSS. The next frame at 50 nA reads within 0.001% FS of a lone one at every corner. The neighbours move by 0.31% FS at slow_cold and 0.001% at tt, but by 1.2 to 1.4% FS at fast_hot, so the row is missed there. At fast_hot VCOM no longer moves inside the window; a neighbour's G is still 26 mV from its level when RST falls and creeps back through Cc during the window, so that neighbour integrates less. The disturbance starts when CLAMP falls: in standby the 1.3 uA returns to VCOM through the clamp and VCLP, and at release it moves to the injection path at once. Not fixed yet.
+
+**VCOM output resistance.** The old follower's output resistance was 43 kOhm at tt (`vcom_rout` record: 1.3 uA step and AC), not the 11 kOhm assumed, because the 39 kOhm replica resistor carried the detector current. VCOM now comes from a flipped follower while EN is high. An unloaded replica of the old stack (now at 1.25 uA) gives VR, a twin of the follower input one Vsg below gives VQ, and the follower input XMf1 runs at a fixed 0.5 uA with its gate on VQ, so VCOM equals VR. A PMOS source of 3.3 uA feeds VCOM and the NMOS shunt XMf2 takes what the loads leave. Without compensation VCOM rang by 3.5 mV peak to peak at fast_hot and the `wake` bench failed at tt and slow_cold (IN1 and G1 still moving at 14 us). A 1.5 pF Miller capacitor across the shunt stops it. `vcom_rout` reads 0.64, 0.75 and 0.79 kOhm at 10 kHz (tt, slow_cold, fast_hot), 1.0 to 1.9 kOhm for a 1.3 uA step, and 2.4 to 3.3 kOhm at 100 kHz; the level is 0.738, 0.551 and 0.948 V, within 3 mV of the old one in the same run. In standby VCOM stays on the weak follower.
+
+**Power.** The follower, the replica and the new VATB added about 0.3 uW, and `power` read 9.99 uW at tt. The standby follower now runs 0.25 uA through twice the resistor (the standby sink is 0.5 uA, of which VCLP returns 0.27 uA), so the standby current fell from 1.73 to 1.55 uA and `power` reads 9.78 uW at tt. Standby VCOM sits 0.04 to 0.13 V below its active level, as before.
 
 **Efficiency above 100%.** The after-wake frame reads 2.7 to 7.4% more than the settled slope: the systematic offset (IN up to 0.6 mV below VCOM at fast_hot) lets the 5 MOhm shunt add current, and G approaches its level from below after the release transient, passing Cc times its remaining move into INT. Both act as a small charge offset at 5 nA.
 

@@ -4,12 +4,15 @@ The design review asks for three runs that no signoff row covers: the overload c
 
 | Run | Review row | Corner | Criterion | Result |
 |---|---|---|---|---|
-| overload | R8 | slow_cold | IN within 1 mV of VCOM, neighbours within 0.5% FS | fails, IN 459 mV off |
-| overload | R8 | fast_hot | as above | fails, IN 57 mV off, neighbours 1.9% FS |
+| overload | R8 | slow_cold | IN within 1 mV of VCOM, neighbours within 0.5% FS | fails, IN 459 mV off (cells before the antiblooming comparator) |
+| overload | R8 | fast_hot | as above | fails, IN 57 mV off, neighbours 1.9% FS (cells before the antiblooming comparator) |
+| vcom_rout | S8 | tt, slow_cold, fast_hot | VCOM at most 2 kOhm while EN is high | met, 0.64 to 0.79 kOhm at 10 kHz |
 | two_frames | R10 | tt | a 5 nA frame after a 130 nA one reads as a lone 5 nA frame | met, 0.009% FS |
 | supply_ramp | R5 | fast_hot | no input device conducts backwards, standby current as in the power bench | met |
 
 ## Overload
+
+The overload case is now the `overload` row of the sign-off configuration, run on the current cells at every corner. This record and the figures below belong to the cells before the antiblooming comparator, the degeneration bypass and the flipped follower on VCOM.
 
 The `overload` deck drives the biases, front end and CDS stages of the four channels as the block benches do (phases through 1 kOhm, the detector model with its 5 MOhm shunt on every channel). It runs four frames after wake. In the first, channel 1 carries 1.3 uA (ten times full scale) and channels 2 to 4 carry 5 nA. The second is the same frame with channel 1 at 5 nA. The third and fourth put 130 nA and 0 on channel 1, and their difference at H1 is the full scale. IN1's distance from VCOM is the worst over the integration window, from RST falling to SH falling. A neighbour's change is its H sample in the overload frame less its sample in the quiet frame, in % of that full scale. Tolerances are those of the crosstalk bench (reltol 1e-5, chgtol 1e-18).
 
@@ -31,6 +34,19 @@ At fast_hot, VCOM is 0.90 V, so the loop holds IN1 within 6 to 13 mV of VCOM whi
 The neighbours see the overload through VCOM. With channel 1 overloaded, VCOM sits 28 mV lower at slow_cold (0.522 V against 0.550 V at RST falling) and 52 mV lower at fast_hot (0.899 V against 0.951 V). What counts is its move inside the window, because every quiet IN follows VCOM and the charge on IN's capacitance to ground reaches INT. VCOM falls 2.7 mV during the window at slow_cold and rises 10.5 mV at fast_hot as channel 1 saturates, which gives +0.39% and -1.91% FS. Both imply about 0.5 to 0.6 pF from each IN to ground, against the 0.3 pF that the crosstalk budget in the architecture (Budgets, Crosstalk) assumes. This figure is our estimate from the two runs, not a measured capacitance.
 
 We reran slow_cold once with reltol 5e-6 and a 10 ns maximum step. The neighbour figure moved from 0.3900% to 0.3908% FS and the IN figure did not move.
+
+## VCOM output resistance
+
+The `vcom_rout` deck holds the biases, VCOM and the core with EN high, CLAMP low and every channel at 5 nA. It prints VCOM's level, the DC change for 1.3 uA more drawn from VCOM, and the magnitude of the AC impedance at 10 kHz, 100 kHz and 1 MHz.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| VCOM (V) | 0.738 | 0.551 | 0.948 |
+| 10 kHz (kOhm) | 0.64 | 0.75 | 0.79 |
+| 1.3 uA step (kOhm) | 0.97 | 0.99 | 1.88 |
+| 100 kHz (kOhm) | 2.7 | 2.4 | 3.3 |
+
+The old follower gave 0.740, 0.550 and 0.951 V and 43, 47 and 41 kOhm at 10 kHz in the same deck.
 
 ## Two frames
 
