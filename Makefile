@@ -8,7 +8,7 @@ CROSSING_CORNERS := slow_hot fast_cold_low slow_cold_bcs fast_hot_wcs tt_low tt_
 CROSSING_BENCHES := efficiency offset wake loop noise linearity crosstalk settling frame power
 CROSSING_TARGETS := $(addprefix crossings-,$(CROSSING_BENCHES))
 
-.PHONY: frame records rtl test crossings $(CROSSING_TARGETS)
+.PHONY: frame layout records rtl test crossings $(CROSSING_TARGETS)
 
 # one whole-readout frame at tt, with plots
 frame: rtl
@@ -29,6 +29,11 @@ records: rtl
 	  echo "wall_s = $$(( $$(date +%s) - start ))" >> build/records/$$bench.$$corner.txt; \
 	  cp build/signoff/records.sim.$$bench/spec/$$bench/$$corner/run.log build/records/$$bench.$$corner.log; \
 	done
+
+# drawn SBDI core; the kit's PCells need its KLayout path
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sbdi_core.py
 
 rtl:
 	mkdir -p build && iverilog -g2012 -o build/sequencer.vvp rtl/sequencer.sv

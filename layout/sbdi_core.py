@@ -1,0 +1,404 @@
+import os
+import pya
+
+OUT = os.environ.get("SBDI_GDS", "build/gds/sbdi_core.gds")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0),
+    "NWell": (31, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "EXTBlock": (111, 0),
+}
+PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2),
+       "Metal5": (67, 2), "TopMetal1": (126, 2)}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
+        "Metal5": (67, 25), "TopMetal1": (126, 25)}
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("sbdi_core")
+
+
+def dbu(value):
+    return int(round(value * 200)) * 5
+
+
+def layer(name, table=LAYERS):
+    return layout.layer(*table[name])
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer(name)).insert(pya.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2))))
+
+
+def place(cell, child, x, y, rotation=0):
+    cell.insert(pya.CellInstArray(child.cell_index(), pya.Trans(rotation, False, dbu(x), dbu(y))))
+
+
+def pcell(name, **params):
+    return layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+
+
+def shapes(cell, name):
+    found = []
+    iterator = cell.begin_shapes_rec(layer(name))
+    while not iterator.at_end():
+        box = iterator.shape().bbox().transformed(iterator.trans())
+        found.append((box.left * 0.001, box.bottom * 0.001, box.right * 0.001, box.top * 0.001))
+        iterator.next()
+    return sorted(set(found))
+
+
+def via(cell, x, y, bottom, upper, columns=1, rows=1):
+    stack = layout.create_cell("via_stack", "SG13_dev", {
+        "b_layer": bottom, "t_layer": upper, "vn_columns": columns, "vn_rows": rows})
+    place(cell, stack, x, y)
+
+    # a lone via's pad is under the minimum metal area
+    if bottom in STACK:
+        for name in STACK[STACK.index(bottom) + 1:STACK.index(upper)]:
+            if name != "Metal5":
+                rect(cell, name, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def pin(net, name, x1, y1, x2, y2):
+    rect(top, name, x1, y1, x2, y2)
+    top.shapes(layer(name, PIN)).insert(pya.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2))))
+    top.shapes(layer(name, TEXT)).insert(pya.Text(net, pya.Trans(dbu((x1 + x2) / 2), dbu((y1 + y2) / 2))))
+
+
+# MOS unit: sources on an M1 bus below, gates on a poly bar and M1 strap
+# above, drains on M2 straps up to an M2 bus above the gate strap. The body
+# tap sits under the source bus, tied to it when the body is the source.
+
+class Unit:
+    pass
+
+
+def mos(kind, w, l, ng, body_is_source=True, dummy=False, tap=True):
+    name = f"{kind}_{w}_{l}_{ng}_{'s' if body_is_source else 'b'}{'d' if dummy else ''}{'t' if tap else ''}"
+    name = name.replace(".", "p")
+    found = layout.cell(name)
+    cell = found or layout.create_cell(name)
+    device = pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
+    unit = Unit()
+    active = max(shapes(device, "Activ"), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+    gates = sorted(set(shapes(device, "GatPoly")))
+    stripes = sorted({(box[0], box[2]) for box in shapes(device, "Metal1")})
+    stripe_low = min(box[1] for box in shapes(device, "Metal1"))
+    stripe_high = max(box[3] for box in shapes(device, "Metal1"))
+    poly_top = max(box[3] for box in gates)
+    sources, drains = stripes[0::2], stripes[1::2]
+
+    # short dogbone stripes get a taller drain pad, which pushes the gate bar up
+    drain_top = max(stripe_high, stripe_low + 0.45)
+    base = max(poly_top, drain_top + 0.2)
+    unit.top = active[3]
+    unit.width = active[2] - active[0]
+    unit.gate_y = base + 0.18
+    unit.drain_y = base + 0.85
+    unit.tap_y = -1.4
+    if drains:
+        unit.drain_x = tuple((x1 + x2) / 2 for x1, x2 in (drains[0], drains[-1]))
+    if found:
+        return cell, unit
+    place(cell, device, 0, 0)
+
+    # gates
+    for gate in gates:
+        rect(cell, "GatPoly", gate[0], poly_top - 0.01, gate[2], base)
+    rect(cell, "GatPoly", gates[0][0], base, max(gates[-1][2], gates[0][0] + 0.36), base + 0.36)
+    for gate in gates:
+        centre = (gate[0] + gate[2]) / 2
+        via(cell, max(centre, gates[0][0] + 0.18), unit.gate_y, "GatPoly", "Metal1")
+    rect(cell, "Metal1", -0.9, base + 0.06, max(active[2], gates[0][0] + 0.36), base + 0.30)
+
+    # sources
+    rect(cell, "Metal1", -0.9, -0.6, active[2] + 0.2, -0.3)
+    for x1, x2 in (stripes if dummy else sources):
+        rect(cell, "Metal1", x1, -0.6, x2, stripe_high)
+
+    # drains
+    if dummy:
+        rect(cell, "Metal1", -0.9, -0.6, -0.6, base + 0.30)
+    else:
+        count = max(1, int((drain_top - stripe_low - 0.1) / 0.5))
+        levels = [stripe_low + (drain_top - stripe_low) * (index + 0.5) / count for index in range(count)]
+        for x1, x2 in drains:
+            centre = (x1 + x2) / 2
+            rect(cell, "Metal1", centre - 0.105, stripe_low, centre + 0.105, drain_top)
+            rect(cell, "Metal2", centre - 0.105, levels[0] - 0.145, centre + 0.105, base + 1.0)
+            for y in levels:
+                rect(cell, "Via1", centre - 0.095, y - 0.095, centre + 0.095, y + 0.095)
+        first, last = unit.drain_x
+        rect(cell, "Metal2", first - 0.105, base + 0.7, last + 0.105, base + 1.0)
+
+    # body tap
+    if tap:
+        strap = pcell("ntap1" if kind == "pmos" else "ptap1", w=f"{max(1.0, round(unit.width, 2))}u", l="1u")
+        place(cell, strap, 0, -1.9)
+        if body_is_source:
+            rect(cell, "Metal1", 0.08, -1.0, max(unit.width, 1.0) - 0.08, -0.6)
+    if kind == "pmos":
+        rect(cell, "NWell", -0.31, -2.14 if tap else -0.6, max(unit.width, 1.0) + 0.31, active[3] + 0.31)
+    return cell, unit
+
+
+# Tracks and rows
+
+PITCH = 0.8
+WIRE = 0.3
+SLOT = 13.0
+ORDER = "R C1 C2 R R C3 C4 R R C4 C3 R R C2 C1 R".split()
+SLOTS = ["dummy"] + ORDER + ["dummy"]
+COLUMN_PITCH = 58.5
+CHANNELS = 4
+REF_X = CHANNELS * COLUMN_PITCH + 2.0
+BUNDLE = ["AVDD", "VCP", "VCN", "ND", "M", "GA", "CLAMPN", "CLAMPA", "VCLP", "GPARK",
+          "IN", "SI", "G", "D", "VATB", "INT", "AVSS", "RSTA"]
+REF_BUNDLE = ["NDR", "MR", "CG", "VCP", "VCN", "CS", "ENN", "VCOM", "AVSS"]
+EAST = REF_X + len(REF_BUNDLE) * PITCH + 1.0
+WEST = -1.5
+
+# vertical track segments, joined into one wire per (net, x) at the end
+spans = {}
+
+
+def reach(net, x, y):
+    low, high = spans.get((net, x), (y, y))
+    spans[(net, x)] = (min(low, y), max(high, y))
+
+
+def hline(name, y, x1=WEST, x2=EAST):
+    rect(top, name, x1, y - WIRE / 2, x2, y + WIRE / 2)
+
+
+def stub(x, y1, y2, onto="Metal3"):
+    rect(top, "Metal2", x - 0.105, y1, x + 0.105, y2)
+    if onto == "Metal3":
+        via(top, x, y2, "Metal2", "Metal3")
+    else:
+        via(top, x, y2, "Metal1", "Metal2")
+
+
+def unit_of(slot, channel_net, reference_net):
+    if slot == "dummy":
+        return None
+    if slot == "R":
+        return reference_net
+    return channel_net.format(slot[1])
+
+
+MIRROR_Y = 0.0
+MIRROR_TRACKS = {net: 7.0 + 0.7 * index for index, net in enumerate(["CG", "MR", "M1", "M2", "M3", "M4"])}
+TAIL_Y = 13.5
+VBPT_Y = TAIL_Y + 7.8
+INPUT_Y = TAIL_Y + 10.5
+INPUT_ORDER = ["NDR", "VCOM", "CS", "IN1", "ND1", "CS", "ND2", "IN2", "CS", "IN3", "ND3", "CS", "ND4", "IN4", "CS"]
+INPUT_TRACK_YS = [INPUT_Y + 11.8 + 0.7 * index for index in range(len(INPUT_ORDER))]
+INPUT_TRACKS = dict(zip(INPUT_ORDER, INPUT_TRACK_YS))
+CS_SHIELDS = [y for net, y in zip(INPUT_ORDER, INPUT_TRACK_YS) if net == "CS"]
+GLOBAL_TRACKS = {net: INPUT_TRACK_YS[-1] + 1.0 + 0.7 * index for index, net in enumerate(
+    ["AVDD", "VCP", "VCN", "VATB", "CLAMPA", "CLAMPN", "VCLP", "GPARK", "AVSS"])}
+COLUMN_Y = max(GLOBAL_TRACKS.values()) + 2.5
+
+
+def array_row(kind, w, l, ng, y, source, gate_net, drain_net, tracks):
+    for index, slot in enumerate(SLOTS):
+        cell, unit = mos(kind, w, l, ng, dummy=slot == "dummy", tap=False)
+        x = index * SLOT + (SLOT - unit.width) / 2
+        place(top, cell, x, y)
+        if slot == "dummy":
+            continue
+        gate = gate_net(slot)
+        if gate in tracks:
+            gate_x = x - 0.75
+            via(top, gate_x, y + unit.gate_y, "Metal1", "Metal2")
+            stub(gate_x, y + unit.gate_y, tracks[gate])
+        drain = drain_net(slot)
+        drain_x = x + unit.drain_x[1]
+        stub(drain_x, y + unit.drain_y, tracks[drain], "Metal1" if drain == "CS" else "Metal3")
+    rect(top, "Metal1", WEST, y - 1.0, EAST, y - 0.3)
+    place(top, pcell("ntap1" if kind == "pmos" else "ptap1", w=f"{SLOT * len(SLOTS)}u", l="1u"), 0, y - 1.9)
+    if kind == "pmos":
+        rect(top, "NWell", WEST, y - 2.14, SLOT * len(SLOTS) + 0.5, y + unit.top + 0.31)
+    return unit
+
+
+# mirror row: diodes and loads, source AVSS
+array_row("nmos", 5, 4, 1, MIRROR_Y, "AVSS", lambda slot: "CG",
+          lambda slot: unit_of(slot, "M{}", "MR"), MIRROR_TRACKS)
+for net, y in MIRROR_TRACKS.items():
+    hline("Metal3", y)
+
+# tail row: source AVDD, drains on the CS strap
+tail = array_row("pmos", 12, 1, 2, TAIL_Y, "AVDD", lambda slot: "VBPT",
+                 lambda slot: "CS", {"VBPT": VBPT_Y, "CS": INPUT_Y - 0.65})
+hline("Metal3", VBPT_Y)
+
+# input row: source and well CS
+input_unit = array_row("pmos", 80, 1, 8, INPUT_Y, "CS", lambda slot: unit_of(slot, "IN{}", "VCOM"),
+                       lambda slot: unit_of(slot, "ND{}", "NDR"), INPUT_TRACKS)
+for y in INPUT_TRACK_YS:
+    hline("Metal3", y)
+for net, y in GLOBAL_TRACKS.items():
+    hline("Metal3", y)
+
+
+# Channel column: one device a row above the arrays, each terminal taken
+# left to its net's vertical M4 track in the column's bundle.
+# (name, device, size, terminals); MOS terminals are source, gate, drain, body.
+
+CHANNEL_DEVICES = [
+    ("Mcp", "pmos", (80, 0.5, 8), ("ND", "VCP", "GA", "ND")),
+    ("Mlc", "nmos", (20, 2, 4), ("M", "VCN", "GA", "AVSS")),
+    ("Mcln", "nmos", (2, 0.13, 1), ("VCLP", "CLAMPA", "IN", "AVSS")),
+    ("Mclp", "pmos", (4, 0.13, 1), ("VCLP", "CLAMPN", "IN", "AVDD")),
+    ("Rdeg", "rhigh", (0.5, 18.75, 8), ("IN", "SI")),
+    ("Mpg", "nmos", (1, 0.13, 1), ("GPARK", "CLAMPA", "G", "AVSS")),
+    ("Minj", "pmos", (8, 0.5, 2), ("SI", "G", "D", "IN")),
+    ("Cc", "cmim", (9.7, 9.7), ("G", "IN")),
+    ("Mcas", "pmos", (4, 0.5, 1), ("D", "AVSS", "INT", "D")),
+    ("Mab", "pmos", (0.5, 1, 1), ("INT", "VATB", "AVSS", "INT")),
+    ("Cint", "cmim", (36.5, 36.5), ("INT", "AVSS")),
+    ("Mrst", "nmos", (0.15, 0.13, 1), ("AVSS", "RSTA", "INT", "AVSS")),
+]
+
+REF_DEVICES = [
+    ("Mcp", "pmos", (320, 0.5, 32), ("NDR", "VCP", "CG", "NDR")),
+    ("Mc", "nmos", (80, 2, 16), ("MR", "VCN", "CG", "AVSS")),
+    ("Mpcs", "nmos", (1, 0.13, 1), ("VCOM", "ENN", "CS", "AVSS")),
+    ("Mpcg", "nmos", (1, 0.13, 1), ("AVSS", "ENN", "CG", "AVSS")),
+]
+
+GAP = 1.2
+
+
+def tie(net, tracks, y, layer_name, x_end, half=0.15):
+    x = tracks[net]
+    rect(top, layer_name, x - 0.15, y - half, x_end, y + half)
+    via(top, x, y, layer_name, "Metal4")
+    reach(net, x, y)
+
+
+def column(x0, y0, devices, bundle, rename):
+    tracks = {net: x0 + 1.0 + PITCH * index for index, net in enumerate(bundle)}
+    x = tracks[bundle[-1]] + 2.4
+    y = y0
+    for name, kind, size, nets in devices:
+        nets = [rename(net) for net in nets]
+        local = {rename(net): tracks[net] for net in bundle}
+        if kind in ("pmos", "nmos"):
+            w, l, ng = size
+            source, gate, drain, body = nets
+            cell, unit = mos(kind, w, l, ng, body_is_source=body == source)
+            y += 2.14
+            place(top, cell, x, y)
+            tie(source, local, y - 0.45, "Metal1", x)
+            tie(gate, local, y + unit.gate_y, "Metal1", x)
+            rect(top, "Metal2", local[drain] - 0.15, y + unit.drain_y - 0.15, x + unit.drain_x[0], y + unit.drain_y + 0.15)
+            via(top, local[drain], y + unit.drain_y, "Metal2", "Metal4")
+            reach(drain, local[drain], y + unit.drain_y)
+            if body != source:
+                tie(body, local, y + unit.tap_y, "Metal1", x + 0.5)
+            y += unit.top + 1.2
+        elif kind == "rhigh":
+            w, l, segments = size
+            cell = pcell("rhigh", w=f"{w}u", l=f"{l}u", b=0, NumberOfSegments=segments,
+                         SegmentConnection="Serial", SegmentSpacing="0.85u")
+            pads = [box for box in shapes(cell, "Metal1") if box[1] < 0 and box[2] - box[0] < 0.5]
+            left = min(box[0] for box in shapes(cell, "EXTBlock"))
+            wide = max(box[2] for box in shapes(cell, "EXTBlock"))
+            y += wide + 0.2
+            place(top, cell, x + 0.7, y, 3)
+            for (x1, y1, x2, y2), net in zip((min(pads), max(pads)), nets):
+                tie(net, local, y - (x1 + x2) / 2, "Metal1", x + 0.7 + (y1 + y2) / 2, 0.13)
+            y += -left
+        else:
+            w, l = size
+            upper, lower = nets
+            cell = pcell("cmim", w=f"{w}u", l=f"{l}u")
+            plate = shapes(cell, "TopMetal1")[0]
+            y += 0.6
+            place(top, cell, x + 0.6, y)
+            rect(top, "Metal5", local[lower] - 0.31, y + 1.0, x + 0.6, y + 2.0)
+            via(top, local[lower], y + 1.5, "Metal4", "Metal5")
+            reach(lower, local[lower], y + 1.5)
+            plate_y = y + l - 3.0
+            rect(top, "TopMetal1", local[upper] - 0.82, plate_y - 0.82, x + 0.6 + plate[0] + 0.5, plate_y + 0.82)
+            via(top, local[upper], plate_y, "Metal4", "TopMetal1")
+            reach(upper, local[upper], plate_y)
+            y += l + 0.6
+        y += GAP
+    return tracks, y
+
+
+tops = []
+for channel in range(1, CHANNELS + 1):
+    x0 = (channel - 1) * COLUMN_PITCH
+    rename = lambda net, k=channel: f"{net}{k}" if net in ("ND", "M", "GA", "G", "IN", "SI", "D", "INT") else net
+    tracks, height = column(x0, COLUMN_Y, CHANNEL_DEVICES, BUNDLE, rename)
+    tops.append(height)
+    for net in ("IN", "ND"):
+        reach(rename(net), tracks[net], INPUT_TRACKS[rename(net)])
+        via(top, tracks[net], INPUT_TRACKS[rename(net)], "Metal3", "Metal4")
+    reach(rename("M"), tracks["M"], MIRROR_TRACKS[rename("M")])
+    via(top, tracks["M"], MIRROR_TRACKS[rename("M")], "Metal3", "Metal4")
+    for net in ("VCP", "VCN", "VATB", "CLAMPA", "CLAMPN", "VCLP", "GPARK", "AVSS", "AVDD"):
+        reach(net, tracks[net], GLOBAL_TRACKS[net])
+        via(top, tracks[net], GLOBAL_TRACKS[net], "Metal3", "Metal4")
+    reach("AVDD", tracks["AVDD"], TAIL_Y - 0.45)
+    via(top, tracks["AVDD"], TAIL_Y - 0.45, "Metal1", "Metal4")
+    reach("AVSS", tracks["AVSS"], MIRROR_Y - 0.45)
+    via(top, tracks["AVSS"], MIRROR_Y - 0.45, "Metal1", "Metal4")
+    for net in ("GA", "G", "INT"):
+        x = tracks[net]
+        low, high = spans[(rename(net), x)]
+        pin(rename(net), "Metal4", x - 0.15, (low + high) / 2 - 0.5, x + 0.15, (low + high) / 2 + 0.5)
+    channel_tracks = tracks
+
+# reference column
+ref_tracks, ref_height = column(REF_X, COLUMN_Y, REF_DEVICES, REF_BUNDLE, lambda net: net)
+tops.append(ref_height)
+for net in ("NDR", "VCOM"):
+    reach(net, ref_tracks[net], INPUT_TRACKS[net])
+    via(top, ref_tracks[net], INPUT_TRACKS[net], "Metal3", "Metal4")
+for y in CS_SHIELDS:
+    reach("CS", ref_tracks["CS"], y)
+    via(top, ref_tracks["CS"], y, "Metal3", "Metal4")
+reach("CS", ref_tracks["CS"], INPUT_Y - 0.65)
+via(top, ref_tracks["CS"], INPUT_Y - 0.65, "Metal1", "Metal4")
+for net in ("CG", "MR"):
+    reach(net, ref_tracks[net], MIRROR_TRACKS[net])
+    via(top, ref_tracks[net], MIRROR_TRACKS[net], "Metal3", "Metal4")
+for net in ("VCP", "VCN", "AVSS"):
+    reach(net, ref_tracks[net], GLOBAL_TRACKS[net])
+    via(top, ref_tracks[net], GLOBAL_TRACKS[net], "Metal3", "Metal4")
+pin("ENN", "Metal4", ref_tracks["ENN"] - 0.15, COLUMN_Y, ref_tracks["ENN"] + 0.15, COLUMN_Y + 1.0)
+reach("ENN", ref_tracks["ENN"], COLUMN_Y)
+
+# reset line at the integrator end, behind an AVSS shield
+SHIELD_Y = max(tops[:CHANNELS]) + 1.0
+RSTA_Y = SHIELD_Y + 1.0
+hline("Metal3", SHIELD_Y, WEST, CHANNELS * COLUMN_PITCH)
+hline("Metal3", RSTA_Y, WEST, CHANNELS * COLUMN_PITCH)
+for channel in range(CHANNELS):
+    x0 = channel * COLUMN_PITCH
+    for net, y in (("AVSS", SHIELD_Y), ("RSTA", RSTA_Y)):
+        x = x0 + 1.0 + PITCH * BUNDLE.index(net)
+        reach(net, x, y)
+        via(top, x, y, "Metal3", "Metal4")
+
+# vertical tracks
+for (net, x), (low, high) in spans.items():
+    rect(top, "Metal4", x - 0.15, low - 0.15, x + 0.15, high + 0.15)
+
+# pins on the horizontal lines, at the west edge
+for net, y in list(GLOBAL_TRACKS.items()) + [("VBPT", VBPT_Y), ("RSTA", RSTA_Y)] + \
+        [(net, INPUT_TRACKS[net]) for net in ("VCOM", "IN1", "IN2", "IN3", "IN4")]:
+    pin(net, "Metal3", WEST, y - WIRE / 2, WEST + 1.0, y + WIRE / 2)
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+layout.write(OUT)
