@@ -33,7 +33,4 @@ XMc4 CG VCN MR AVSS sg13_lv_nmos w=20u l=2u ng=4 $ unit
 XMpcs CS ENN VCOM AVSS sg13_lv_nmos w=1u l=0.13u $ CS to VCOM: every input PMOS off
 XMpcg CG ENN AVSS AVSS sg13_lv_nmos w=1u l=0.13u $ CG to AVSS: mirror loads off
 
-* wire loads
-XCcs CS AVSS cparasitic c=60f
-XCcg CG AVSS cparasitic c=40f
 .ends refhalf
