@@ -11,14 +11,14 @@ CROSSING_TARGETS := $(addprefix crossings-,$(CROSSING_BENCHES))
 .PHONY: frame layout records rtl test crossings $(CROSSING_TARGETS)
 
 # one whole-readout frame at tt, with plots
-frame: rtl
+frame: rtl layout
 	signoff sim signoff/ambientreadout.toml frame --corner tt
 	python3 scripts/plots.py $(FRAME_RUN) build/plots
 
 # recorded runs of the design review, outside CI, each at its corner
 RECORD_RUNS := overload:slow_cold overload:fast_hot two_frames:tt supply_ramp:fast_hot
 
-records: rtl
+records: rtl layout
 	mkdir -p build/records
 	@for run in $(RECORD_RUNS); do \
 	  bench=$${run%%:*}; corner=$${run##*:}; \
@@ -39,7 +39,7 @@ rtl:
 	mkdir -p build && iverilog -g2012 -o build/sequencer.vvp rtl/sequencer.sv
 
 # CI: unit tests, then every configuration whole
-test: rtl
+test: rtl layout
 	@failed=0; summary=""; \
 	python3 -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest: no tests were collected"; failed=1; \
@@ -66,7 +66,7 @@ crossings: $(CROSSING_TARGETS)
 # signoff empties a bench's run folder at every call, so one bench takes its
 # corners in turn and only different benches run in parallel (make -j3). A
 # missed row does not stop the others; a run that printed no row fails.
-$(CROSSING_TARGETS): crossings-%: rtl
+$(CROSSING_TARGETS): crossings-%: rtl layout
 	@mkdir -p build/crossings; failed=0; \
 	for corner in $(CROSSING_CORNERS); do \
 	  out=build/crossings/$*.$$corner.txt; \

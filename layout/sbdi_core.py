@@ -124,14 +124,14 @@ def mos(kind, w, l, ng, body_is_source=True, dummy=False, tap=True):
     if dummy:
         rect(cell, "Metal1", -0.9, -0.6, -0.6, base + 0.30)
     else:
-        count = max(1, int((drain_top - stripe_low - 0.1) / 0.5))
-        levels = [stripe_low + (drain_top - stripe_low) * (index + 0.5) / count for index in range(count)]
+        # one via at the top of each drain stripe keeps M2 off the fingers, which
+        # would add capacitance on the drain node (GA, G's driver, INT)
+        level = drain_top - 0.15
         for x1, x2 in drains:
             centre = (x1 + x2) / 2
-            rect(cell, "Metal1", centre - 0.105, stripe_low, centre + 0.105, drain_top)
-            rect(cell, "Metal2", centre - 0.105, levels[0] - 0.145, centre + 0.105, base + 1.0)
-            for y in levels:
-                rect(cell, "Via1", centre - 0.095, y - 0.095, centre + 0.095, y + 0.095)
+            rect(cell, "Metal1", centre - 0.105, drain_top - 0.45, centre + 0.105, drain_top)
+            rect(cell, "Metal2", centre - 0.105, level - 0.145, centre + 0.105, base + 1.0)
+            rect(cell, "Via1", centre - 0.095, level - 0.095, centre + 0.095, level + 0.095)
         first, last = unit.drain_x
         rect(cell, "Metal2", first - 0.105, base + 0.7, last + 0.105, base + 1.0)
 
