@@ -8,7 +8,7 @@ CROSSING_CORNERS := slow_hot fast_cold_low slow_cold_bcs fast_hot_wcs tt_low tt_
 CROSSING_BENCHES := efficiency offset wake loop noise linearity crosstalk settling frame power
 CROSSING_TARGETS := $(addprefix crossings-,$(CROSSING_BENCHES))
 
-.PHONY: frame layout records rtl test crossings $(CROSSING_TARGETS)
+.PHONY: frame layout layout-png records rtl test crossings $(CROSSING_TARGETS)
 
 # one whole-readout frame at tt, with plots
 frame: rtl layout
@@ -34,6 +34,10 @@ records: rtl layout
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sbdi_core.py
+
+# the committed picture of the core
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_png.py
 
 rtl:
 	mkdir -p build && iverilog -g2012 -o build/sequencer.vvp rtl/sequencer.sv
