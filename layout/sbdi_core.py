@@ -175,10 +175,22 @@ def hline(name, y, x1=WEST, x2=EAST):
     rect(top, name, x1, y - WIRE / 2, x2, y + WIRE / 2)
 
 
+# band lines that serve a few units run only as far as their last via
+ends = {}
+
+
+def band(y, x, upper="Metal2"):
+    ends.setdefault(y, []).append(x)
+    if upper == "Metal4":
+        via(top, x, y, "Metal3", "Metal4")
+    else:
+        via(top, x, y, "Metal2", "Metal3")
+
+
 def stub(x, y1, y2, onto="Metal3"):
     rect(top, "Metal2", x - 0.105, y1, x + 0.105, y2)
     if onto == "Metal3":
-        via(top, x, y2, "Metal2", "Metal3")
+        band(y2, x)
     else:
         via(top, x, y2, "Metal1", "Metal2")
 
@@ -197,7 +209,7 @@ TAIL_Y = 13.5
 VBPT_Y = TAIL_Y + 7.8
 INPUT_Y = TAIL_Y + 10.5
 INPUT_ORDER = ["NDR", "VCOM", "CS", "IN1", "ND1", "CS", "ND2", "IN2", "CS", "IN3", "ND3", "CS", "ND4", "IN4", "CS"]
-INPUT_TRACK_YS = [INPUT_Y + 11.8 + 0.7 * index for index in range(len(INPUT_ORDER))]
+INPUT_TRACK_YS = [INPUT_Y + 11.8 + 1.2 * index for index in range(len(INPUT_ORDER))]
 INPUT_TRACKS = dict(zip(INPUT_ORDER, INPUT_TRACK_YS))
 CS_SHIELDS = [y for net, y in zip(INPUT_ORDER, INPUT_TRACK_YS) if net == "CS"]
 GLOBAL_TRACKS = {net: INPUT_TRACK_YS[-1] + 1.0 + 0.7 * index for index, net in enumerate(
@@ -230,8 +242,6 @@ def array_row(kind, w, l, ng, y, source, gate_net, drain_net, tracks):
 # mirror row: diodes and loads, source AVSS
 array_row("nmos", 5, 4, 1, MIRROR_Y, "AVSS", lambda slot: "CG",
           lambda slot: unit_of(slot, "M{}", "MR"), MIRROR_TRACKS)
-for net, y in MIRROR_TRACKS.items():
-    hline("Metal3", y)
 
 # tail row: source AVDD, drains on the CS strap
 tail = array_row("pmos", 12, 1, 2, TAIL_Y, "AVDD", lambda slot: "VBPT",
@@ -241,7 +251,7 @@ hline("Metal3", VBPT_Y)
 # input row: source and well CS
 input_unit = array_row("pmos", 80, 1, 8, INPUT_Y, "CS", lambda slot: unit_of(slot, "IN{}", "VCOM"),
                        lambda slot: unit_of(slot, "ND{}", "NDR"), INPUT_TRACKS)
-for y in INPUT_TRACK_YS:
+for y in CS_SHIELDS:
     hline("Metal3", y)
 for net, y in GLOBAL_TRACKS.items():
     hline("Metal3", y)
@@ -343,9 +353,9 @@ for channel in range(1, CHANNELS + 1):
     tops.append(height)
     for net in ("IN", "ND"):
         reach(rename(net), tracks[net], INPUT_TRACKS[rename(net)])
-        via(top, tracks[net], INPUT_TRACKS[rename(net)], "Metal3", "Metal4")
+        band(INPUT_TRACKS[rename(net)], tracks[net], "Metal4")
     reach(rename("M"), tracks["M"], MIRROR_TRACKS[rename("M")])
-    via(top, tracks["M"], MIRROR_TRACKS[rename("M")], "Metal3", "Metal4")
+    band(MIRROR_TRACKS[rename("M")], tracks["M"], "Metal4")
     for net in ("VCP", "VCN", "VATB", "CLAMPA", "CLAMPN", "VCLP", "GPARK", "AVSS", "AVDD"):
         reach(net, tracks[net], GLOBAL_TRACKS[net])
         via(top, tracks[net], GLOBAL_TRACKS[net], "Metal3", "Metal4")
@@ -364,7 +374,7 @@ ref_tracks, ref_height = column(REF_X, COLUMN_Y, REF_DEVICES, REF_BUNDLE, lambda
 tops.append(ref_height)
 for net in ("NDR", "VCOM"):
     reach(net, ref_tracks[net], INPUT_TRACKS[net])
-    via(top, ref_tracks[net], INPUT_TRACKS[net], "Metal3", "Metal4")
+    band(INPUT_TRACKS[net], ref_tracks[net], "Metal4")
 for y in CS_SHIELDS:
     reach("CS", ref_tracks["CS"], y)
     via(top, ref_tracks["CS"], y, "Metal3", "Metal4")
@@ -372,7 +382,7 @@ reach("CS", ref_tracks["CS"], INPUT_Y - 0.65)
 via(top, ref_tracks["CS"], INPUT_Y - 0.65, "Metal1", "Metal4")
 for net in ("CG", "MR"):
     reach(net, ref_tracks[net], MIRROR_TRACKS[net])
-    via(top, ref_tracks[net], MIRROR_TRACKS[net], "Metal3", "Metal4")
+    band(MIRROR_TRACKS[net], ref_tracks[net], "Metal4")
 for net in ("VCP", "VCN", "AVSS"):
     reach(net, ref_tracks[net], GLOBAL_TRACKS[net])
     via(top, ref_tracks[net], GLOBAL_TRACKS[net], "Metal3", "Metal4")
@@ -383,22 +393,28 @@ reach("ENN", ref_tracks["ENN"], COLUMN_Y)
 SHIELD_Y = max(tops[:CHANNELS]) + 1.0
 RSTA_Y = SHIELD_Y + 1.0
 hline("Metal3", SHIELD_Y, WEST, CHANNELS * COLUMN_PITCH)
-hline("Metal3", RSTA_Y, WEST, CHANNELS * COLUMN_PITCH)
 for channel in range(CHANNELS):
     x0 = channel * COLUMN_PITCH
     for net, y in (("AVSS", SHIELD_Y), ("RSTA", RSTA_Y)):
         x = x0 + 1.0 + PITCH * BUNDLE.index(net)
         reach(net, x, y)
-        via(top, x, y, "Metal3", "Metal4")
+        band(y, x, "Metal4")
 
 # vertical tracks
 for (net, x), (low, high) in spans.items():
     rect(top, "Metal4", x - 0.15, low - 0.15, x + 0.15, high + 0.15)
 
-# pins on the horizontal lines, at the west edge
-for net, y in list(GLOBAL_TRACKS.items()) + [("VBPT", VBPT_Y), ("RSTA", RSTA_Y)] + \
-        [(net, INPUT_TRACKS[net]) for net in ("VCOM", "IN1", "IN2", "IN3", "IN4")]:
+# band lines
+for y, xs in ends.items():
+    if y not in CS_SHIELDS + list(GLOBAL_TRACKS.values()) + [VBPT_Y, SHIELD_Y]:
+        hline("Metal3", y, min(xs) - 0.5, max(xs) + 0.5)
+
+# pins on the horizontal lines, at their west ends
+for net, y in list(GLOBAL_TRACKS.items()) + [("VBPT", VBPT_Y)]:
     pin(net, "Metal3", WEST, y - WIRE / 2, WEST + 1.0, y + WIRE / 2)
+for net, y in [("RSTA", RSTA_Y)] + [(net, INPUT_TRACKS[net]) for net in ("VCOM", "IN1", "IN2", "IN3", "IN4")]:
+    west = min(ends[y]) - 0.5
+    pin(net, "Metal3", west, y - WIRE / 2, west + 1.0, y + WIRE / 2)
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
