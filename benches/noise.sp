@@ -66,7 +66,7 @@ set n1 = none
 set n2 = none
 set n3 = none
 set sources = ( n.xcore.xch1.xmin.nsg13_lv_pmos n.xcore.xch1.xmtl.nsg13_lv_pmos n.xcore.xch1.xmld.nsg13_lv_nmos n.xcore.xch1.xmlc.nsg13_lv_nmos )
-set sources = ( $sources n.xcore.xch1.xminj.nsg13_lv_pmos n.xcore.xch1.xmcas.nsg13_lv_pmos n.xcore.xch1.xrdeg.nr1 n.xcore.xch1.xmab.nsg13_lv_pmos )
+set sources = ( $sources n.xcore.xch1.xminj.nsg13_lv_pmos n.xcore.xch1.xmcas.nsg13_lv_pmos n.xcore.xch1.xrdeg.nr1 n.xcore.xch1.xmsk.nsg13_lv_nmos n.xcore.xch1.xmbyp.nsg13_lv_pmos )
 set sources = ( $sources n.xcore.xch1.xmrst.nsg13_lv_nmos n.xcore.xch1.xmcln.nsg13_lv_nmos n.xcore.xch1.xmclp.nsg13_lv_pmos n.xcore.xch1.xmpg.nsg13_lv_nmos )
 set sources = ( $sources n.xcore.xref.xmin1.nsg13_lv_pmos n.xcore.xref.xmtl1.nsg13_lv_pmos n.xcore.xref.xmd1.nsg13_lv_nmos n.xcore.xref.xmc1.nsg13_lv_nmos )
 set sources = ( $sources n.xbias.xmptl.nsg13_lv_pmos n.xbias.xmnb.nsg13_lv_nmos n.xbias.xmntl.nsg13_lv_nmos n.xbias.xmpbo.nsg13_lv_pmos )

@@ -19,14 +19,8 @@ XMncn VCN VCN AVSS AVSS sg13_lv_nmos w=1.5u l=8u $ narrow: load drains at 0.20 t
 XMncnoff VCN ENN AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u $ cascodes off in standby
 
 * antiblooming level, active only with EN
-XMpdiv DIVT ENN AVDD AVDD sg13_lv_pmos w=2u l=0.13u $ divider switch
-XRdiv1 DIVT QAB AVSS rhigh w=0.5u l=310u $ 0.92 MOhm: 1 uA divider, Q at 0.225 of AVDD
-XRdiv2 QAB AVSS AVSS rhigh w=0.5u l=90u $ 0.27 MOhm
-XMabr VATB VATB QAB QAB sg13_lv_pmos w=10u l=1u $ 20x the antiblooming device: 1% of full scale at INT = Q
-XMabs1 VATB IBIAS ABS1 AVSS sg13_lv_nmos w=0.5u l=8u $ 25 nA sink, five in series
-XMabs2 ABS1 IBIAS ABS2 AVSS sg13_lv_nmos w=0.5u l=8u $ series
-XMabs3 ABS2 IBIAS ABS3 AVSS sg13_lv_nmos w=0.5u l=8u $ series
-XMabs4 ABS3 IBIAS ABS4 AVSS sg13_lv_nmos w=0.5u l=8u $ series
-XMabs5 ABS4 IBIAS AVSS AVSS sg13_lv_nmos w=0.5u l=8u $ series
+XMpab ABT PBO AVDD AVDD sg13_lv_pmos w=4u l=4u ng=2 $ twice PBO in 2 um fingers, 1.3 uA
+XMpaben VATB ENN ABT AVDD sg13_lv_pmos w=2u l=0.13u $ EN switch
+XRab VATB AVSS AVSS rppd w=0.5u l=370u $ 190 kOhm: VATB 0.25 V at tt, 0.22 V at fast_hot, where INT reaches 0.19 V at full scale
 
 .ends bias

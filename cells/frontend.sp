@@ -10,12 +10,18 @@ XMlc GA VCN M AVSS sg13_lv_nmos w=20u l=2u ng=4 $ cascode: the lv NMOS Early vol
 
 * injection and cascode
 XRdeg IN SI AVSS rhigh w=0.5u l=150u $ 450 kOhm: gm at 130 nA down by 2.5 for loop margin, 59 mV drop leaves G room at slow_cold
+XMbyp SI SI IN IN sg13_lv_pmos w=8u l=0.5u ng=2 $ degeneration bypass: a few nA at the 59 mV of full scale, carries most of 1.3 uA
 XMinj D G SI IN sg13_lv_pmos w=8u l=0.5u ng=2 $ weak inversion 5 to 130 nA, wide for G headroom; well on IN so its capacitance does not bypass the degeneration
 XMcas INT AVSS D D sg13_lv_pmos w=4u l=0.5u $ gate at AVSS: most INT headroom, well on its source
-XCc G IN cap_cmim w=9.7u l=9.7u $ 0.14 pF: 50 deg at 130 nA, fast_hot; release transient at 5 nA settles by CDS
+XCc G IN cap_cmim w=11u l=11u $ 0.18 pF: 52 deg at 130 nA, ff and 70 C at either supply; G still settles by CDS at 5 nA
 
-* antiblooming
-XMab AVSS VATB INT INT sg13_lv_pmos w=0.5u l=1u $ a twentieth of its replica: 1.25 nA (1% of full scale) at INT = 0.225 AVDD
+* antiblooming comparator and sink
+XMat CT VBPT AVDD AVDD sg13_lv_pmos w=0.5u l=4u $ about 30 nA from the tail bias, off with EN
+XMai CA INT CT CT sg13_lv_pmos w=2u l=2u $ 4 um2 pair: a few mV of offset against the 25 mV below VATB at full scale
+XMar CB VATB CT CT sg13_lv_pmos w=2u l=2u $ reference side
+XMad CA CA AVSS AVSS sg13_lv_nmos w=1u l=2u $ mirror diode
+XMam CB CA AVSS AVSS sg13_lv_nmos w=1u l=2u $ mirror output: CB sits near AVSS until INT passes VATB
+XMsk INT CB AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u $ narrow: leaks 0.2 nA at Vgs 0 and 70 C, a CB near AVDD sinks tens of uA
 
 * integrator and reset
 XCint INT AVSS cap_cmim w=36.5u l=36.5u $ 2 pF
@@ -26,4 +32,8 @@ XMcln IN CLAMPA VCLP AVSS sg13_lv_nmos w=2u l=0.13u $ wide: photocurrent through
 XMclp IN CLAMPN VCLP AVDD sg13_lv_pmos w=4u l=0.13u $ passes near 0.55 V at slow_cold
 XMpg G CLAMPA GPARK AVSS sg13_lv_nmos w=1u l=0.13u $ carries the park buffer current, about 2 kOhm
 
+* wire loads
+XCin IN AVSS cparasitic c=20f
+XCg G AVSS cparasitic c=10f
+XCint_w INT AVSS cparasitic c=20f
 .ends frontend
