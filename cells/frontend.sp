@@ -32,8 +32,4 @@ XMcln IN CLAMPA VCLP AVSS sg13_lv_nmos w=2u l=0.13u $ wide: photocurrent through
 XMclp IN CLAMPN VCLP AVDD sg13_lv_pmos w=4u l=0.13u $ passes near 0.55 V at slow_cold
 XMpg G CLAMPA GPARK AVSS sg13_lv_nmos w=1u l=0.13u $ carries the park buffer current, about 2 kOhm
 
-* wire loads
-XCin IN AVSS cparasitic c=20f
-XCg G AVSS cparasitic c=10f
-XCint_w INT AVSS cparasitic c=20f
 .ends frontend

@@ -156,8 +156,8 @@ SLOTS = ["dummy"] + ORDER + ["dummy"]
 COLUMN_PITCH = 58.5
 CHANNELS = 4
 REF_X = CHANNELS * COLUMN_PITCH + 2.0
-BUNDLE = ["AVDD", "VCP", "VCN", "ND", "M", "GA", "CLAMPN", "CLAMPA", "VCLP", "GPARK",
-          "IN", "SI", "G", "D", "VATB", "INT", "AVSS", "RSTA"]
+BUNDLE = ["AVDD", "VBPT", "VCP", "VCN", "ND", "M", "GA", "CLAMPN", "CLAMPA", "VCLP", "GPARK",
+          "IN", "SI", "G", "D", "CT", "CA", "CB", "VATB", "INT", "AVSS", "RSTA"]
 REF_BUNDLE = ["NDR", "MR", "CG", "VCP", "VCN", "CS", "ENN", "VCOM", "AVSS"]
 EAST = REF_X + len(REF_BUNDLE) * PITCH + 1.0
 WEST = -1.5
@@ -267,11 +267,17 @@ CHANNEL_DEVICES = [
     ("Mcln", "nmos", (2, 0.13, 1), ("VCLP", "CLAMPA", "IN", "AVSS")),
     ("Mclp", "pmos", (4, 0.13, 1), ("VCLP", "CLAMPN", "IN", "AVDD")),
     ("Rdeg", "rhigh", (0.5, 18.75, 8), ("IN", "SI")),
+    ("Mbyp", "pmos", (8, 0.5, 2), ("IN", "SI", "SI", "IN")),
     ("Mpg", "nmos", (1, 0.13, 1), ("GPARK", "CLAMPA", "G", "AVSS")),
     ("Minj", "pmos", (8, 0.5, 2), ("SI", "G", "D", "IN")),
-    ("Cc", "cmim", (9.7, 9.7), ("G", "IN")),
+    ("Cc", "cmim", (11, 11), ("G", "IN")),
     ("Mcas", "pmos", (4, 0.5, 1), ("D", "AVSS", "INT", "D")),
-    ("Mab", "pmos", (0.5, 1, 1), ("INT", "VATB", "AVSS", "INT")),
+    ("Mai", "pmos", (2, 2, 1), ("CT", "INT", "CA", "CT")),
+    ("Mar", "pmos", (2, 2, 1), ("CT", "VATB", "CB", "CT")),
+    ("Mat", "pmos", (0.5, 4, 1), ("AVDD", "VBPT", "CT", "AVDD")),
+    ("Mad", "nmos", (1, 2, 1), ("AVSS", "CA", "CA", "AVSS")),
+    ("Mam", "nmos", (1, 2, 1), ("AVSS", "CA", "CB", "AVSS")),
+    ("Msk", "nmos", (0.3, 0.13, 1), ("AVSS", "CB", "INT", "AVSS")),
     ("Cint", "cmim", (36.5, 36.5), ("INT", "AVSS")),
     ("Mrst", "nmos", (0.15, 0.13, 1), ("AVSS", "RSTA", "INT", "AVSS")),
 ]
@@ -284,6 +290,7 @@ REF_DEVICES = [
 ]
 
 GAP = 1.2
+LOCAL = ("ND", "M", "GA", "G", "IN", "SI", "D", "INT", "CT", "CA", "CB")
 
 
 def tie(net, tracks, y, layer_name, x_end, half=0.15):
@@ -345,10 +352,14 @@ def column(x0, y0, devices, bundle, rename):
     return tracks, y
 
 
+def channel_nets(channel):
+    return lambda net: f"{net}{channel}" if net in LOCAL else net
+
+
 tops = []
 for channel in range(1, CHANNELS + 1):
     x0 = (channel - 1) * COLUMN_PITCH
-    rename = lambda net, k=channel: f"{net}{k}" if net in ("ND", "M", "GA", "G", "IN", "SI", "D", "INT") else net
+    rename = channel_nets(channel)
     tracks, height = column(x0, COLUMN_Y, CHANNEL_DEVICES, BUNDLE, rename)
     tops.append(height)
     for net in ("IN", "ND"):
@@ -359,6 +370,8 @@ for channel in range(1, CHANNELS + 1):
     for net in ("VCP", "VCN", "VATB", "CLAMPA", "CLAMPN", "VCLP", "GPARK", "AVSS", "AVDD"):
         reach(net, tracks[net], GLOBAL_TRACKS[net])
         via(top, tracks[net], GLOBAL_TRACKS[net], "Metal3", "Metal4")
+    reach("VBPT", tracks["VBPT"], VBPT_Y)
+    via(top, tracks["VBPT"], VBPT_Y, "Metal3", "Metal4")
     reach("AVDD", tracks["AVDD"], TAIL_Y - 0.45)
     via(top, tracks["AVDD"], TAIL_Y - 0.45, "Metal1", "Metal4")
     reach("AVSS", tracks["AVSS"], MIRROR_Y - 0.45)
