@@ -17,6 +17,8 @@ frame: rtl layout
 
 # recorded runs of the design review, outside CI, each at its corner
 RECORD_RUNS := overload:slow_cold overload:fast_hot two_frames:tt supply_ramp:fast_hot
+# supply_ramp reads device currents by instance name, which only the schematic keeps
+SCHEMATIC_RECORDS := supply_ramp
 
 records: rtl layout
 	mkdir -p build/records
@@ -24,7 +26,8 @@ records: rtl layout
 	  bench=$${run%%:*}; corner=$${run##*:}; \
 	  echo "== $$bench at $$corner"; \
 	  start=$$(date +%s); \
-	  signoff sim records/records.toml $$bench --corner $$corner | tee build/records/$$bench.$$corner.txt; \
+	  view=; case " $(SCHEMATIC_RECORDS) " in *" $$bench "*) view=--schematic ;; esac; \
+	  signoff sim records/records.toml $$bench --corner $$corner $$view | tee build/records/$$bench.$$corner.txt; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || exit 1; \
 	  echo "wall_s = $$(( $$(date +%s) - start ))" >> build/records/$$bench.$$corner.txt; \
 	  cp build/signoff/records.sim.$$bench/spec/$$bench/$$corner/run.log build/records/$$bench.$$corner.log; \
