@@ -56,7 +56,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Taps and small pads.** The first drawing failed the kit's DRC deck in four ways (`signoff run signoff/core.toml --only drc`). Every ntap1 draws nBuLay, and one tap under each input unit put them 1.2 um apart (NBL.b asks 1.5 um), so each array row now has one tap strip. A lone via's M2 and M3 pads are under the 0.144 um2 minimum area, so every via stack gets 0.4 um pads. The dogbone stripes of the 0.15 and 0.3 um wide devices left a drain pad under the M1 minimum area and 0.17 um from the gate strap, so drain pads are at least 0.45 um tall and the gate bar sits above them. The rhigh segments at 0.9 um pitch left 0.04 um gaps in pSD and EXTBlock; at 0.85 um the layers merge.
 
-**Wiring on IN.** In the first drawing every band line ran the whole array at 0.7 um pitch, which put 106 fF of wiring on IN1 (45 fF of it to the CS shields and 32 fF to ND1), against 20 fF in the schematic. On that drawing `crosstalk` read 0.223% FS at slow_cold (extracted core, Cc 0.14 pF). Band lines now end at their last via and the input band has a 1.2 um pitch, which gives 60 to 72 fF on IN.
+**Wiring on IN.** In the first drawing every band line ran the whole array at 0.7 um pitch, which put 106 fF of wiring on IN1 (48 fF of it to the CS shields and 32 fF to ND1), against 20 fF in the schematic. On that drawing `crosstalk` read 0.223% FS at slow_cold (extracted core, Cc 0.14 pF). Band lines now end at their last via and the input band has a 1.2 um pitch, which gave 60 to 72 fF on IN; with the comparator and bypass added to the column the four IN carry 65 to 77 fF.
 
 **Loop margin on the first drawing.** With Cc at 0.14 pF the extracted core gave 45.7 deg at fast_hot and 45.3 deg at ff, 1.08 V, 70 C (`loop`, 130 nA), against 48.2 deg on the schematic without wire loads at fast_hot. G carried 8.3 fF of wiring, but GA, which the top joins to G, carried another 13 to 15 fF, mostly the input cascode's drain stripes beside its source stripes and the gate strap. One drain via for each finger (instead of M2 along the whole finger) took GA from 14.9 to 12.8 fF. With Cc at 0.18 pF (circuit branch, 8af8495) the extracted core gives 52.2 deg at fast_hot and 51.6 deg at ff, 1.08 V, 70 C.
 
