@@ -52,20 +52,22 @@ The chain gain and full-scale rows are the project's own rows, and the efficienc
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: `bias`, `vcom`, `refhalf`, `frontend`, `sbdi_core`, `cds`, `outstage`, `phases`, and the top `ambientreadout` |
+| `layout/sbdi_core.py` | the drawn core: a klayout.db script that places the kit's PCells and draws straight wires on fixed tracks |
 | `rtl/sequencer.sv` | the frame sequencer (8 MHz clock, START, EN, CLAMP, RST, CDS, SH, SEL1-4, DYRST, ADC strobes) |
 | `benches/` | plain ngspice decks, one a figure, and their shared includes in `benches/common/` |
-| `scripts/` | measurement scripts run after decks (`measure.py`) and the plot script |
+| `scripts/` | measurement scripts run after decks (`measure.py`), the core's wiring capacitance (`core_caps.py`), the plot script and the layout picture script |
 | `tests/` | pytest tests of the measurement scripts and the sequencer |
-| `signoff/` | the signoff configuration, the locked limits it includes, and the pending list |
+| `signoff/` | the signoff configurations (`ambientreadout.toml` for the rows, `core.toml` for the drawn core), the locked limits they include, and the pending list |
 | `doc/` | design review table and design notes |
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine kind, together with ngspice 45, Icarus Verilog 13 and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list. Python 3 with numpy, pytest and matplotlib runs the scripts and tests.
+The project needs `signoff`, the sign-off command installed on this machine kind, together with ngspice 45, Icarus Verilog 13, KLayout 0.30 (drawing and DRC), Magic and netgen (extraction and LVS) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list. Python 3 with numpy, pytest and matplotlib runs the scripts and tests.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer and runs one whole-readout frame at tt, with plots in `build/plots/` |
+| `make layout` | draws the core into `build/gds/sbdi_core.gds` with KLayout (`make layout-png` also renews `doc/sbdi_core.png`) |
 | `make test` | what CI runs: the RTL build, `python3 -m pytest -q tests`, then `signoff run` on every configuration in `signoff/`; it fails unless each verdict is PASS or OPEN |
 | `bash .ci/run` | CI: checks the tools, installs missing Python packages, runs `make test` with an empty HOME |
 
