@@ -68,7 +68,7 @@ The project needs `signoff`, the sign-off command installed on this machine kind
 |---|---|
 | `make` | builds the sequencer and runs one whole-readout frame at tt, with plots in `build/plots/` |
 | `make layout` | draws the core into `build/gds/sbdi_core.gds` with KLayout (`make layout-png` also renews `doc/sbdi_core.png`) |
-| `make test` | what CI runs: the RTL build, `python3 -m pytest -q tests`, then `signoff run` on every configuration in `signoff/`; it fails unless each verdict is PASS or OPEN |
+| `make test` | what CI runs: the RTL build and the layout, `python3 -m pytest -q tests`, then `signoff run` on every configuration in `signoff/`; it fails unless each verdict is PASS or OPEN |
 | `bash .ci/run` | CI: checks the tools, installs missing Python packages, runs `make test` with an empty HOME |
 
 ## Run times
