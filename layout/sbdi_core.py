@@ -1,11 +1,10 @@
 import os
 import pya
 
-OUT = os.environ.get("SBDI_GDS", "build/gds/sbdi_core.gds")
+OUT = "build/gds/sbdi_core.gds"
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0),
-    "NWell": (31, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "NWell": (31, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "EXTBlock": (111, 0),
 }
@@ -51,9 +50,9 @@ def shapes(cell, name):
     return sorted(set(found))
 
 
-def via(cell, x, y, bottom, upper, columns=1, rows=1):
+def via(cell, x, y, bottom, upper):
     stack = layout.create_cell("via_stack", "SG13_dev", {
-        "b_layer": bottom, "t_layer": upper, "vn_columns": columns, "vn_rows": rows})
+        "b_layer": bottom, "t_layer": upper, "vn_columns": 1, "vn_rows": 1})
     place(cell, stack, x, y)
 
     # a lone via's pad is under the minimum metal area
@@ -217,7 +216,7 @@ GLOBAL_TRACKS = {net: INPUT_TRACK_YS[-1] + 1.0 + 0.7 * index for index, net in e
 COLUMN_Y = max(GLOBAL_TRACKS.values()) + 2.5
 
 
-def array_row(kind, w, l, ng, y, source, gate_net, drain_net, tracks):
+def array_row(kind, w, l, ng, y, gate_net, drain_net, tracks):
     for index, slot in enumerate(SLOTS):
         cell, unit = mos(kind, w, l, ng, dummy=slot == "dummy", tap=False)
         x = index * SLOT + (SLOT - unit.width) / 2
@@ -240,17 +239,16 @@ def array_row(kind, w, l, ng, y, source, gate_net, drain_net, tracks):
 
 
 # mirror row: diodes and loads, source AVSS
-array_row("nmos", 5, 4, 1, MIRROR_Y, "AVSS", lambda slot: "CG",
+array_row("nmos", 5, 4, 1, MIRROR_Y, lambda slot: "CG",
           lambda slot: unit_of(slot, "M{}", "MR"), MIRROR_TRACKS)
 
 # tail row: source AVDD, drains on the CS strap
-tail = array_row("pmos", 12, 1, 2, TAIL_Y, "AVDD", lambda slot: "VBPT",
-                 lambda slot: "CS", {"VBPT": VBPT_Y, "CS": INPUT_Y - 0.65})
+array_row("pmos", 12, 1, 2, TAIL_Y, lambda slot: "VBPT", lambda slot: "CS", {"VBPT": VBPT_Y, "CS": INPUT_Y - 0.65})
 hline("Metal3", VBPT_Y)
 
 # input row: source and well CS
-input_unit = array_row("pmos", 80, 1, 8, INPUT_Y, "CS", lambda slot: unit_of(slot, "IN{}", "VCOM"),
-                       lambda slot: unit_of(slot, "ND{}", "NDR"), INPUT_TRACKS)
+array_row("pmos", 80, 1, 8, INPUT_Y, lambda slot: unit_of(slot, "IN{}", "VCOM"),
+          lambda slot: unit_of(slot, "ND{}", "NDR"), INPUT_TRACKS)
 for y in CS_SHIELDS:
     hline("Metal3", y)
 for net, y in GLOBAL_TRACKS.items():
@@ -304,7 +302,7 @@ def column(x0, y0, devices, bundle, rename):
     tracks = {net: x0 + 1.0 + PITCH * index for index, net in enumerate(bundle)}
     x = tracks[bundle[-1]] + 2.4
     y = y0
-    for name, kind, size, nets in devices:
+    for _, kind, size, nets in devices:
         nets = [rename(net) for net in nets]
         local = {rename(net): tracks[net] for net in bundle}
         if kind in ("pmos", "nmos"):
@@ -380,7 +378,6 @@ for channel in range(1, CHANNELS + 1):
         x = tracks[net]
         low, high = spans[(rename(net), x)]
         pin(rename(net), "Metal4", x - 0.15, (low + high) / 2 - 0.5, x + 0.15, (low + high) / 2 + 0.5)
-    channel_tracks = tracks
 
 # reference column
 ref_tracks, ref_height = column(REF_X, COLUMN_Y, REF_DEVICES, REF_BUNDLE, lambda net: net)
