@@ -203,7 +203,8 @@ def unit_of(slot, channel_net, reference_net):
 
 
 MIRROR_Y = 0.0
-MIRROR_TRACKS = {net: 7.0 + 0.7 * index for index, net in enumerate(["CG", "MR", "M1", "M2", "M3", "M4"])}
+CG_Y = 7.2
+MIRROR_TRACKS = {"CG": CG_Y} | {net: 8.3 + 0.7 * index for index, net in enumerate(["MR", "M1", "M2", "M3", "M4"])}
 TAIL_Y = 13.5
 VBPT_Y = TAIL_Y + 7.8
 INPUT_Y = TAIL_Y + 10.5
@@ -238,9 +239,10 @@ def array_row(kind, w, l, ng, y, gate_net, drain_net, tracks):
     return unit
 
 
-# mirror row: diodes and loads, source AVSS
+# mirror row: diodes and loads, source AVSS, gates on a 1 um CG strap
 array_row("nmos", 5, 4, 1, MIRROR_Y, lambda slot: "CG",
           lambda slot: unit_of(slot, "M{}", "MR"), MIRROR_TRACKS)
+rect(top, "Metal3", WEST, CG_Y - 0.5, EAST, CG_Y + 0.5)
 
 # tail row: source AVDD, drains on the CS strap
 array_row("pmos", 12, 1, 2, TAIL_Y, lambda slot: "VBPT", lambda slot: "CS", {"VBPT": VBPT_Y, "CS": INPUT_Y - 0.65})
@@ -416,7 +418,7 @@ for (net, x), (low, high) in spans.items():
 
 # band lines
 for y, xs in ends.items():
-    if y not in CS_SHIELDS + list(GLOBAL_TRACKS.values()) + [VBPT_Y, SHIELD_Y]:
+    if y not in CS_SHIELDS + list(GLOBAL_TRACKS.values()) + [VBPT_Y, SHIELD_Y, CG_Y]:
         hline("Metal3", y, min(xs) - 0.5, max(xs) + 0.5)
 
 # pins on the horizontal lines, at their west ends
