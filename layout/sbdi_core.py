@@ -154,7 +154,7 @@ ORDER = "R C1 C2 R R C3 C4 R R C4 C3 R R C2 C1 R".split()
 SLOTS = ["dummy"] + ORDER + ["dummy"]
 COLUMN_PITCH = 58.5
 CHANNELS = 4
-REF_X = CHANNELS * COLUMN_PITCH + 2.0
+REF_X = (CHANNELS - 1) * COLUMN_PITCH + 42.0
 BUNDLE = ["AVDD", "VBPT", "VCP", "VCN", "ND", "M", "GA", "CLAMPN", "CLAMPA", "VCLP", "GPARK",
           "IN", "SI", "G", "D", "CT", "CA", "CB", "VATB", "INT", "AVSS", "RSTA"]
 REF_BUNDLE = ["NDR", "MR", "CG", "VCP", "VCN", "CS", "ENN", "VCOM", "AVSS"]
@@ -283,8 +283,14 @@ CHANNEL_DEVICES = [
 ]
 
 REF_DEVICES = [
-    ("Mcp", "pmos", (320, 0.5, 32), ("NDR", "VCP", "CG", "NDR")),
-    ("Mc", "nmos", (80, 2, 16), ("MR", "VCN", "CG", "AVSS")),
+    ("Mcp1", "pmos", (80, 0.5, 8), ("NDR", "VCP", "CG", "NDR")),
+    ("Mcp2", "pmos", (80, 0.5, 8), ("NDR", "VCP", "CG", "NDR")),
+    ("Mcp3", "pmos", (80, 0.5, 8), ("NDR", "VCP", "CG", "NDR")),
+    ("Mcp4", "pmos", (80, 0.5, 8), ("NDR", "VCP", "CG", "NDR")),
+    ("Mc1", "nmos", (20, 2, 4), ("MR", "VCN", "CG", "AVSS")),
+    ("Mc2", "nmos", (20, 2, 4), ("MR", "VCN", "CG", "AVSS")),
+    ("Mc3", "nmos", (20, 2, 4), ("MR", "VCN", "CG", "AVSS")),
+    ("Mc4", "nmos", (20, 2, 4), ("MR", "VCN", "CG", "AVSS")),
     ("Mpcs", "nmos", (1, 0.13, 1), ("VCOM", "ENN", "CS", "AVSS")),
     ("Mpcg", "nmos", (1, 0.13, 1), ("AVSS", "ENN", "CG", "AVSS")),
 ]
@@ -304,7 +310,8 @@ def column(x0, y0, devices, bundle, rename):
     tracks = {net: x0 + 1.0 + PITCH * index for index, net in enumerate(bundle)}
     x = tracks[bundle[-1]] + 2.4
     y = y0
-    for _, kind, size, nets in devices:
+    for name, kind, size, nets in devices:
+        bottoms[name] = y
         nets = [rename(net) for net in nets]
         local = {rename(net): tracks[net] for net in bundle}
         if kind in ("pmos", "nmos"):
@@ -357,6 +364,7 @@ def channel_nets(channel):
 
 
 tops = []
+bottoms = {}
 for channel in range(1, CHANNELS + 1):
     x0 = (channel - 1) * COLUMN_PITCH
     rename = channel_nets(channel)
@@ -381,9 +389,9 @@ for channel in range(1, CHANNELS + 1):
         low, high = spans[(rename(net), x)]
         pin(rename(net), "Metal4", x - 0.15, (low + high) / 2 - 0.5, x + 0.15, (low + high) / 2 + 0.5)
 
-# reference column
+# reference column, in the last channel column beside its device stack and under its Cint
 ref_tracks, ref_height = column(REF_X, COLUMN_Y, REF_DEVICES, REF_BUNDLE, lambda net: net)
-tops.append(ref_height)
+assert ref_height < bottoms["Cint"], "the reference column runs into the last Cint"
 for net in ("NDR", "VCOM"):
     reach(net, ref_tracks[net], INPUT_TRACKS[net])
     band(INPUT_TRACKS[net], ref_tracks[net], "Metal4")
