@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each row below is a fault they showed with a failing case, the fix the design carries, and the test or run that covers it. Rows R21 to R23 come from a second review of the plan. "Not yet run" means no bench or recorded run covers the row today; it stays open until one does.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each row below is a fault they showed with a failing case, the fix the design carries, and the test or run that covers it. Rows R21 to R23 come from a second review of the plan. Rows S1 and S2 come from the review of the plan for the drawn core. "Not yet run" means no bench or recorded run covers the row today; it stays open until one does.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - blocks stretch row
      - The ADC switch closes at the start of the slot, so DYRST empties it too; the settling bench starts with the capacitor at full scale and reads zero.
      - ``settling`` bench, ``sequencer_smoke`` and ``tests/test_sequencer.py`` for the strobe timing.
+   * - S1
+     - Interleaved input and mirror units put each channel's cascodes 200 um apart, so GA and G crossed both arrays with about 30 fF on G against 10 fF in the schematic, and each 10 fF costs about 0.9 deg of margin at 130 nA.
+     - blocks row
+     - Each channel's input and load cascodes are single devices in its own column, so only their sources ND and M cross the arrays, and GA and G stay in the column.
+     - ``g_wiring`` row of ``signoff/core.toml`` (extracted wiring on each G within 10 fF of the schematic's 10 fF), and ``loop`` on the extracted core.
+   * - S2
+     - RSTA swings 1.2 V and falls 125 ns before CDS, and each fF from RSTA into IN costs about 8 points of efficiency at 5 nA.
+     - blocks row
+     - RSTA runs along the INT end of the columns behind an AVSS line and reaches no IN track.
+     - ``rsta_coupling`` row of ``signoff/core.toml`` (extracted RSTA to IN under 0.1 fF), with the planted fault ``tests/faults/rsta_beside_in1.patch``, which that row catches.
