@@ -73,7 +73,7 @@ crossings: $(CROSSING_TARGETS)
 # signoff empties a bench's run folder at every call, so one bench takes its
 # corners in turn and only different benches run in parallel (make -j3). A
 # missed row does not stop the others; a run that printed no row fails.
-$(CROSSING_TARGETS): crossings-%: rtl layout
+$(CROSSING_TARGETS): crossings-%: rtl
 	@mkdir -p build/crossings; failed=0; \
 	for corner in $(CROSSING_CORNERS); do \
 	  out=build/crossings/$*.$$corner.txt; \

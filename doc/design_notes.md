@@ -58,11 +58,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Wiring on IN.** In the first drawing every band line ran the whole array at 0.7 um pitch, which put 106 fF of wiring on IN1 (48 fF of it to the CS shields and 32 fF to ND1), against 20 fF in the schematic. On that drawing `crosstalk` read 0.223% FS at slow_cold (extracted core, Cc 0.14 pF). Band lines now end at their last via and the input band has a 1.2 um pitch, which gave 60 to 72 fF on IN; with the comparator and bypass added to the column the four IN carry 65 to 77 fF.
 
-**Loop margin on the first drawing.** With Cc at 0.14 pF the extracted core gave 45.7 deg at fast_hot and 45.3 deg at ff, 1.08 V, 70 C (`loop`, 130 nA), against 48.2 deg on the schematic without wire loads at fast_hot. G carried 8.3 fF of wiring, but GA, which the top joins to G, carried another 13 to 15 fF, mostly the input cascode's drain stripes beside its source stripes and the gate strap. One drain via for each finger (instead of M2 along the whole finger) took GA from 14.9 to 12.8 fF. With Cc at 0.18 pF (circuit branch, 8af8495) the extracted core gives 52.2 deg at fast_hot and 51.6 deg at ff, 1.08 V, 70 C.
-
-## Benches
+**Loop margin on the first drawing.** With Cc at 0.14 pF the extracted core gave 45.7 deg at fast_hot and 45.3 deg at ff, 1.08 V, 70 C (`loop`, 130 nA), against 48.2 deg on the schematic without wire loads at fast_hot. G carried 8.3 fF of wiring, but GA, which the top joins to G, carried another 13 to 15 fF, mostly the input cascode's drain stripes beside its source stripes and the gate strap. One drain via for each finger (instead of M2 along the whole finger) took GA from 14.9 to 12.8 fF. With Cc at 0.18 pF (commit 8af8495) the extracted core gives 52.2 deg at fast_hot and 51.6 deg at ff, 1.08 V, 70 C.
 
 **Noise breakdown on the extracted core.** `noise` at tt fails once the core is extracted: its list of the three largest sources names devices as in the schematic (n.xcore.xch1.xmin...), and Magic's netlist numbers its devices, so ngspice stops on every `onoise_` vector of that list. Not fixed yet. The same holds for `supply_ramp` in the records, which `make records` therefore runs on the schematic.
+
+## Benches
 
 **A measure named after a node.** A `meas` result called `int1` replaced the node vector of the same name, and the saved INT waveform read as a constant. Measure names never repeat a node name now.
 
