@@ -8,33 +8,45 @@ CROSSING_CORNERS := slow_hot fast_cold_low slow_cold_bcs fast_hot_wcs tt_low tt_
 CROSSING_BENCHES := efficiency offset wake loop noise linearity crosstalk settling frame power
 CROSSING_TARGETS := $(addprefix crossings-,$(CROSSING_BENCHES))
 
-.PHONY: frame records rtl test crossings $(CROSSING_TARGETS)
+.PHONY: frame layout layout-png records rtl test crossings $(CROSSING_TARGETS)
 
 # one whole-readout frame at tt, with plots
-frame: rtl
+frame: rtl layout
 	signoff sim signoff/ambientreadout.toml frame --corner tt
 	python3 scripts/plots.py $(FRAME_RUN) build/plots
 
 # recorded runs of the design review, outside CI, each at its corner
 RECORD_RUNS := overload:slow_cold overload:fast_hot two_frames:tt supply_ramp:fast_hot vcom_rout:tt vcom_rout:slow_cold vcom_rout:fast_hot
+# supply_ramp reads device currents by instance name, which only the schematic keeps
+SCHEMATIC_RECORDS := supply_ramp
 
-records: rtl
+records: rtl layout
 	mkdir -p build/records
 	@for run in $(RECORD_RUNS); do \
 	  bench=$${run%%:*}; corner=$${run##*:}; \
 	  echo "== $$bench at $$corner"; \
 	  start=$$(date +%s); \
-	  signoff sim records/records.toml $$bench --corner $$corner | tee build/records/$$bench.$$corner.txt; \
+	  view=; case " $(SCHEMATIC_RECORDS) " in *" $$bench "*) view=--schematic ;; esac; \
+	  signoff sim records/records.toml $$bench --corner $$corner $$view | tee build/records/$$bench.$$corner.txt; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || exit 1; \
 	  echo "wall_s = $$(( $$(date +%s) - start ))" >> build/records/$$bench.$$corner.txt; \
 	  cp build/signoff/records.sim.$$bench/spec/$$bench/$$corner/run.log build/records/$$bench.$$corner.log; \
 	done
 
+# drawn SBDI core; the kit's PCells need its KLayout path
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/sbdi_core.py
+
+# the committed picture of the core
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_png.py
+
 rtl:
 	mkdir -p build && iverilog -g2012 -o build/sequencer.vvp rtl/sequencer.sv
 
 # CI: unit tests, then every configuration whole
-test: rtl
+test: rtl layout
 	@failed=0; summary=""; \
 	python3 -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest: no tests were collected"; failed=1; \
