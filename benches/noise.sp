@@ -58,44 +58,9 @@ let in_fa = 1e15*onoise_spectrum/$transfer
 echo "in_fa = $&in_fa"
 echo "transfer_aa = $transfer"
 
-* three largest listed sources, input-referred
-let t1 = 0
-let t2 = 0
-let t3 = 0
-set n1 = none
-set n2 = none
-set n3 = none
-set sources = ( n.xcore.xch1.xmin.nsg13_lv_pmos n.xcore.xch1.xmtl.nsg13_lv_pmos n.xcore.xch1.xmld.nsg13_lv_nmos n.xcore.xch1.xmlc.nsg13_lv_nmos )
-set sources = ( $sources n.xcore.xch1.xminj.nsg13_lv_pmos n.xcore.xch1.xmcas.nsg13_lv_pmos n.xcore.xch1.xrdeg.nr1 n.xcore.xch1.xmab.nsg13_lv_pmos )
-set sources = ( $sources n.xcore.xch1.xmrst.nsg13_lv_nmos n.xcore.xch1.xmcln.nsg13_lv_nmos n.xcore.xch1.xmclp.nsg13_lv_pmos n.xcore.xch1.xmpg.nsg13_lv_nmos )
-set sources = ( $sources n.xcore.xref.xmin1.nsg13_lv_pmos n.xcore.xref.xmtl1.nsg13_lv_pmos n.xcore.xref.xmd1.nsg13_lv_nmos n.xcore.xref.xmc1.nsg13_lv_nmos )
-set sources = ( $sources n.xbias.xmptl.nsg13_lv_pmos n.xbias.xmnb.nsg13_lv_nmos n.xbias.xmntl.nsg13_lv_nmos n.xbias.xmpbo.nsg13_lv_pmos )
-set sources = ( $sources n.xbias.xmnbo.nsg13_lv_nmos n.xbias.xmpcn.nsg13_lv_pmos n.xbias.xmncn.nsg13_lv_nmos )
-foreach dev $sources
-  let val = 1e15*onoise_{$dev}/$transfer
-  if val > t1
-    let t3 = t2
-    set n3 = "$n2"
-    let t2 = t1
-    set n2 = "$n1"
-    let t1 = val
-    set n1 = "$dev"
-  else
-    if val > t2
-      let t3 = t2
-      set n3 = "$n2"
-      let t2 = val
-      set n2 = "$dev"
-    else
-      if val > t3
-        let t3 = val
-        set n3 = "$dev"
-      end
-    end
-  end
-end
-echo "largest: $n1 at $&t1 fA/rtHz"
-echo "second: $n2 at $&t2 fA/rtHz"
-echo "third: $n3 at $&t3 fA/rtHz"
+* every source at 10 kHz; scripts/measure.py lists the largest by device path
+set wr_singlescale
+set wr_vecnames
+wrdata noise_sources.txt all
 .endc
 .end

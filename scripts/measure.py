@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 FULL_SCALE_A = 130e-9
+NOISE_SOURCES_LISTED = 3
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -122,6 +123,66 @@ def column(data, *names):
         if found:
             return data[found[0]]
     raise MeasureError(f"no column named {' or '.join(names)} among {', '.join(signals)}")
+
+
+def noise_names(header):
+    """Vector names of a noise1 header line.
+
+    OSDI devices name some of their parts with spaces ("onoise_n.x1.nr1_end 1
+    resistance thermal noise"), so after the first onoise_ or inoise_ word a
+    word without that prefix continues the name before it.
+    """
+    names = []
+    for word in header.split():
+        if names and names[-1].startswith(("onoise_", "inoise_")) and not word.startswith(("onoise_", "inoise_")):
+            names[-1] += " " + word
+        else:
+            names.append(word)
+    return names
+
+
+def read_noise_sources(path):
+    """Output noise density of each device at the first frequency of a noise1 plot written with wrdata.
+
+    ngspice writes a device's total as onoise_<path> and its parts as
+    onoise_<path>_<part> (flicker, idid, ...); only totals are kept.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path} holds no data row")
+
+    names = noise_names(lines[0])
+    if names[0].lower() != "frequency":
+        raise MeasureError(f"{path}: first column is {names[0]!r}, not frequency (set wr_vecnames before wrdata)")
+    fields = lines[1].split()
+    if len(fields) != len(names):
+        raise MeasureError(f"{path} line 2: {len(fields)} fields under {len(names)} names")
+    if not all(NUMBER.match(field) for field in fields):
+        raise MeasureError(f"{path} line 2: a field is not a number")
+
+    sources = [(name.lower(), float(field)) for name, field in zip(names, fields)
+               if name.lower().startswith("onoise_") and name.lower() != "onoise_spectrum"
+               and not name.lower().startswith("onoise_total")]
+    known = {name for name, _ in sources}
+
+    # a part may repeat (PSP lists two flicker parts under one name); a total may not
+    totals = {}
+    for name, value in sources:
+        if any(name.startswith(other + "_") for other in known if other != name):
+            continue
+        device = name[len("onoise_"):]
+        if device in totals and totals[device] != value:
+            raise MeasureError(f"{path}: {name} appears twice with different values")
+        totals[device] = value
+    if not totals:
+        raise MeasureError(f"{path} holds no device noise source")
+    negative = [name for name, value in totals.items() if value < 0]
+    if negative:
+        raise MeasureError(f"{path}: negative noise density for {', '.join(negative)}")
+    return totals
 
 
 def first_signal(data):
@@ -296,6 +357,30 @@ def measure_loop(folder):
     return {"pm_deg": margins[worst], "pm_worst_na": 5 if worst == "pm5" else 130}
 
 
+def noise_listing(folder):
+    """The largest device sources, input-referred, as figures and as lines naming each device."""
+    transfer = figure(load_figures(folder), "transfer_aa")
+    if not transfer > 0:
+        raise MeasureError(f"transfer_aa = {transfer:g} is not positive")
+    totals = read_noise_sources(Path(folder) / "noise_sources.txt")
+    largest = sorted(totals.items(), key=lambda item: item[1], reverse=True)[:NOISE_SOURCES_LISTED]
+
+    figures = {f"source{rank}_fa": 1e15 * value / transfer for rank, (_, value) in enumerate(largest, start=1)}
+    lines = [f"source {rank}: {device}" for rank, (device, _) in enumerate(largest, start=1)]
+    return figures, lines
+
+
+def measure_noise(folder):
+    # in_fa comes from the deck, and a failed post would void it, so a listing
+    # that cannot be made is reported and leaves the run standing
+    try:
+        figures, lines = noise_listing(folder)
+    except MeasureError as error:
+        print(f"measure.py noise: listing not made: {error}", file=sys.stderr)
+        return {}
+    return {**figures, "listing": lines}
+
+
 SUBCOMMANDS = {
     "frame": (measure_frame,
               "reads iph1_na..iph4_na, adc1_v..adc4_v, tint_us, cint_pf; prints error_pct, gain, fs_mv"),
@@ -308,6 +393,9 @@ SUBCOMMANDS = {
                   "prints xtalk_pct, worst_channel, step_mv"),
     "loop": (measure_loop,
              "reads pm5_deg and pm130_deg; prints pm_deg, the lower, and pm_worst_na, its current"),
+    "noise": (measure_noise,
+              "reads transfer_aa and noise_sources.txt (wrdata of the noise1 plot); "
+              "prints source1_fa..source3_fa, the largest devices input-referred, and their paths"),
     "wake": (measure_wake,
              "reads en_rise_us, wake_end_us, in1_final_v, g1_final_v and columns in1 (or in), g1 (or g) "
              "of wake.txt; prints t_us, t_in_us, t_g_us"),
@@ -335,7 +423,10 @@ def main(argv=None):
         return 1
 
     for name, value in results.items():
-        print(f"{name} = {value:.9g}")
+        if name != "listing":
+            print(f"{name} = {value:.9g}")
+    for line in results.get("listing", []):
+        print(line)
     return 0
 
 

@@ -550,3 +550,108 @@ def test_loop_bad_log_fails(tmp_path, capsys, text):
     (tmp_path / "run.log").write_text(text)
     assert measure.main(["loop", "--dir", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+# noise
+
+def write_noise_sources(path, sources, header="frequency frequency"):
+    names = header.split() + list(sources)
+    values = [1e4] * len(header.split()) + list(sources.values())
+    path.write_text(" " + " ".join(names) + "\n " + " ".join(f"{value:.8e}" for value in values) + "\n")
+
+
+def noise_folder(tmp_path, sources, transfer=0.5):
+    (tmp_path / "run.log").write_text(f"in_fa = 20\ntransfer_aa = {transfer}\n")
+    write_noise_sources(tmp_path / "noise_sources.txt", sources)
+    return tmp_path
+
+
+def listed(capsys):
+    out = capsys.readouterr().out
+    return read_figures(out), [line.split(": ", 1)[1] for line in out.splitlines() if line.startswith("source ")]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_noise_lists_largest_totals_in_either_order(tmp_path, capsys, order):
+    devices = ["n.xcore.xch1.xmin.nsg13_lv_pmos", "n.xcore.xch1.xmld.nsg13_lv_nmos",
+               "n.xcore.xch1.xminj.nsg13_lv_pmos", "n.xcore.xch1.xrdeg.nr1"]
+    densities = [8e-15, 4e-15, 2e-15, 1e-15]
+    sources = {"in_fa": 20.0, "inoise_spectrum": 1.0, "onoise_spectrum": 9e-14}
+    for index in order:
+        sources[f"onoise_{devices[index]}"] = densities[index]
+    assert run(noise_folder(tmp_path, sources), "noise") == 0
+    figures, paths = listed(capsys)
+    assert paths == devices[:3]
+    assert [figures[f"source{k}_fa"] for k in (1, 2, 3)] == pytest.approx([16, 8, 4], rel=1e-6)
+
+
+def test_noise_parts_are_not_devices(tmp_path, capsys):
+    sources = {
+        "onoise_n.x1_min.nsg13_lv_pmos": 3e-15,
+        "onoise_n.x1_min.nsg13_lv_pmos_flicker": 2.9e-15,
+        "onoise_n.x1_min.nsg13_lv_pmos_flicker ": 2e-16,
+        "onoise_n.x1_min.nsg13_lv_pmos_idid": 1e-16,
+        "onoise_n.x1_ld.nsg13_lv_nmos": 1e-15,
+    }
+    assert run(noise_folder(tmp_path, sources, transfer=1.0), "noise") == 0
+    figures, paths = listed(capsys)
+    assert paths == ["n.x1_min.nsg13_lv_pmos", "n.x1_ld.nsg13_lv_nmos"]
+    assert figures == {"source1_fa": pytest.approx(3.0), "source2_fa": pytest.approx(1.0)}
+
+
+def test_noise_names_with_spaces(tmp_path, capsys):
+    header = ("frequency frequency in_fa inoise_spectrum onoise_n.xm1.nsg13_lv_pmos onoise_n.xm1.nsg13_lv_pmos_flicker "
+              "onoise_n.xr1.nr1 onoise_n.xr1.nr1_end 1 resistance thermal noise onoise_n.xr1.nr1_1/f noise "
+              "onoise_spectrum")
+    assert measure.noise_names(header)[4:] == [
+        "onoise_n.xm1.nsg13_lv_pmos", "onoise_n.xm1.nsg13_lv_pmos_flicker", "onoise_n.xr1.nr1",
+        "onoise_n.xr1.nr1_end 1 resistance thermal noise", "onoise_n.xr1.nr1_1/f noise", "onoise_spectrum"]
+    values = [1e4, 1e4, 20, 1e-14, 1e-15, 9e-16, 3e-15, 2.9e-15, 1e-16, 4e-15]
+    (tmp_path / "run.log").write_text("transfer_aa = 1\n")
+    (tmp_path / "noise_sources.txt").write_text(" " + header + "\n " + " ".join(f"{v:.6e}" for v in values) + "\n")
+    assert run(tmp_path, "noise") == 0
+    figures, paths = listed(capsys)
+    assert paths == ["n.xr1.nr1", "n.xm1.nsg13_lv_pmos"]
+    assert figures == {"source1_fa": pytest.approx(3.0), "source2_fa": pytest.approx(1.0)}
+
+
+@pytest.mark.parametrize("transfer, sources, message", [
+    (0.5, {"onoise_spectrum": 1e-14}, "no device noise source"),
+    (0.5, {"onoise_n.xm1.nsg13_lv_pmos": -1e-15}, "negative noise density"),
+    (0.5, {"onoise_n.xm1.nsg13_lv_pmos": 1e-15, "onoise_n.xm1.nsg13_lv_pmos ": 2e-15}, "appears twice"),
+    (0.0, {"onoise_n.xm1.nsg13_lv_pmos": 1e-15}, "not positive"),
+    ("failed", {"onoise_n.xm1.nsg13_lv_pmos": 1e-15}, "not a number"),
+])
+def test_noise_bad_input_leaves_listing_out(tmp_path, capsys, transfer, sources, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.noise_listing(noise_folder(tmp_path, sources, transfer))
+    assert run(tmp_path, "noise") == 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "listing not made" in captured.err and message in captured.err
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no data row"),
+    (" frequency onoise_n.xm1.nsg13_lv_pmos\n", "no data row"),
+    (" time onoise_n.xm1.nsg13_lv_pmos\n 0 1e-15\n", "not frequency"),
+    (" frequency onoise_n.xm1.nsg13_lv_pmos\n 1e4\n", "1 fields under 2 names"),
+    (" frequency onoise_n.xm1.nsg13_lv_pmos\n 1e4 nan\n", "not a number"),
+])
+def test_noise_garbled_sources_fail(tmp_path, capsys, text, message):
+    (tmp_path / "noise_sources.txt").write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        measure.read_noise_sources(tmp_path / "noise_sources.txt")
+    (tmp_path / "run.log").write_text("transfer_aa = 1\n")
+    assert run(tmp_path, "noise") == 0
+    captured = capsys.readouterr()
+    assert captured.out == "" and message in captured.err
+
+
+def test_noise_missing_sources_or_log_leave_listing_out(tmp_path, capsys):
+    assert run(tmp_path, "noise") == 0
+    assert "run.log does not exist" in capsys.readouterr().err
+    (tmp_path / "run.log").write_text("transfer_aa = 1\n")
+    assert run(tmp_path, "noise") == 0
+    captured = capsys.readouterr()
+    assert captured.out == "" and "noise_sources.txt does not exist" in captured.err
