@@ -3,12 +3,25 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FRAME_RUN := build/signoff/ambientreadout.sim.frame/spec/frame/tt
 
-CROSSING_CONFIG := records/crossings.toml
-CROSSING_CORNERS := slow_hot fast_cold_low slow_cold_bcs fast_hot_wcs tt_low tt_high
-CROSSING_BENCHES := efficiency offset wake loop noise linearity crosstalk settling frame power
-CROSSING_TARGETS := $(addprefix crossings-,$(CROSSING_BENCHES))
+# Crossings of the specification's ranges. Supply and temperature move from a
+# locked corner with --at; only the passives swaps have corners of their own.
+# Each entry is the configuration, the corner and the settings that move.
+CROSSINGS := slow_hot fast_cold_low fast_hot_low tt_low tt_high slow_cold_bcs fast_hot_wcs
+crossing.slow_hot := signoff/ambientreadout.toml slow_cold temp=70
+crossing.fast_cold_low := signoff/ambientreadout.toml fast_hot vdd=1.08 temp=0
+crossing.fast_hot_low := signoff/ambientreadout.toml fast_hot vdd=1.08
+crossing.tt_low := signoff/ambientreadout.toml tt vdd=1.08
+crossing.tt_high := signoff/ambientreadout.toml tt vdd=1.32
+crossing.slow_cold_bcs := records/crossings.toml slow_cold_bcs
+crossing.fast_hot_wcs := records/crossings.toml fast_hot_wcs
 
-.PHONY: frame records rtl test crossings $(CROSSING_TARGETS)
+# every block's shortest bench; offset alone keeps its mismatch samples
+CROSSING_BENCHES := efficiency offset wake loop noise linearity crosstalk settling frame power
+CROSSING_BENCHES += $(if $(shell grep -s '^name = "overload"' signoff/ambientreadout.toml),overload)
+CROSSING_SAMPLED := offset
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),crossing-$(bench).$(crossing)))
+
+.PHONY: frame records rtl test crossings $(CROSSING_RUNS)
 
 # one whole-readout frame at tt, with plots
 frame: rtl
@@ -53,20 +66,39 @@ test: rtl
 	echo "== signoff/pending: open rows and parts not built yet"; cat signoff/pending; \
 	exit $$failed
 
-# every block's shortest bench at each crossing corner, outside CI
-crossings: $(CROSSING_TARGETS)
-	@grep -h '^row ' $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).txt)) \
-	  | tee build/crossings/rows.txt | grep -v ', met on' || true
-
-# signoff empties a bench's run folder at every call, so one bench takes its
-# corners in turn and only different benches run in parallel (make -j3). A
-# missed row does not stop the others; a run that printed no row fails.
-$(CROSSING_TARGETS): crossings-%: rtl
-	@mkdir -p build/crossings; failed=0; \
-	for corner in $(CROSSING_CORNERS); do \
-	  out=build/crossings/$*.$$corner.txt; \
-	  signoff sim $(CROSSING_CONFIG) $* --corner $$corner > $$out 2>&1; \
-	  echo "$* $$corner: exit $$?"; \
-	  grep -q '^row ' $$out || { echo "$* $$corner: no row printed, see $$out"; failed=1; }; \
-	done; \
+# every block's shortest bench at each crossing, outside CI (make -j2 crossings)
+# A missed row does not stop the others; a run that printed no row fails at the end.
+crossings: $(CROSSING_RUNS)
+	@failed=0; \
+	for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do \
+	  out=build/crossings/$$bench.$$crossing.txt; \
+	  grep -q '^row ' $$out || { echo "$$bench $$crossing: no row printed, see $$out"; failed=1; }; \
+	done; done; \
+	grep -h '^row ' $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),build/crossings/$(bench).$(crossing).txt)) \
+	  > build/crossings/rows.txt; \
+	grep -v ', met on' build/crossings/rows.txt; \
 	exit $$failed
+
+# Each run has its own folder, so two crossings of one bench may run at once.
+# --at vdd= leaves the corner's dvdd alone, so a deck that uses the logic swing
+# gets dvdd moved with the supply, as at every locked corner.
+$(CROSSING_RUNS): crossing-%: rtl
+	@mkdir -p build/crossings; \
+	bench=$(word 1,$(subst ., ,$*)); crossing=$(word 2,$(subst ., ,$*)); \
+	set -- $(crossing.$(word 2,$(subst ., ,$*))); config=$$1; corner=$$2; shift 2; \
+	deck=$$(sed -n "/^name = \"$$bench\"$$/{n;s/^deck = \"\(.*\)\"$$/\1/p;}" signoff/ambientreadout.toml); \
+	[ -f "$$deck" ] || { echo "$$bench: no deck for it in signoff/ambientreadout.toml"; exit 1; }; \
+	includes=$$(sed -n 's|^\.include \$$ROOT/||p' $$deck); \
+	at=""; \
+	for setting in "$$@"; do \
+	  at="$$at --at $$setting"; \
+	  case $$setting in vdd=*) \
+	    if grep -qs '{dvdd}' $$deck $$includes; then at="$$at --at dvdd=$${setting#vdd=}"; fi ;; \
+	  esac; \
+	done; \
+	samples="--samples 0"; \
+	case " $(CROSSING_SAMPLED) " in *" $$bench "*) samples="" ;; esac; \
+	start=$$(date +%s); \
+	signoff sim -j 1 --out build/crossings/runs/$$bench.$$crossing $$config $$bench --corner $$corner $$at $$samples \
+	  > build/crossings/$$bench.$$crossing.txt 2>&1; code=$$?; \
+	echo "$$bench $$crossing ($$corner$$at): exit $$code, $$(( $$(date +%s) - start )) s"
