@@ -72,28 +72,41 @@ reset
 tran 5n 23.2u 0 20n
 meas tran v5 find v(h1) at=22.7u
 set v5_s = "$&v5"
-meas tran ramp5 find v(int1) at=22.6u
+let half = vecmax(v(cdsa))/2
+meas tran t_cds5 when v(cdsa)=$&half fall=1
+meas tran t_sh5 when v(sha)=$&half fall=1
+meas tran start5 find v(int1) at=$&t_cds5
+meas tran end5 find v(int1) at=$&t_sh5
+let ramp5 = end5 - start5
 set ramp5_s = "$&ramp5"
 alterparam iph1=10n
 reset
 tran 5n 23.2u 0 20n
 meas tran v10 find v(h1) at=22.7u
 set v10_s = "$&v10"
-meas tran ramp10 find v(int1) at=22.6u
+let half = vecmax(v(cdsa))/2
+meas tran t_cds10 when v(cdsa)=$&half fall=1
+meas tran t_sh10 when v(sha)=$&half fall=1
+meas tran start10 find v(int1) at=$&t_cds10
+meas tran end10 find v(int1) at=$&t_sh10
+let ramp10 = end10 - start10
 
 * figures
-* The dark charge is the input charge that moves the settled chain as far, and
-* the node capacitance is what the settled 5 nA step charges on INT in the
-* 2.6 us from RST falling.
+* The dark charge is the input charge that moves the settled chain as far. The
+* node capacitance is what the settled 5 nA step charges on INT over the window
+* (Cint, wire loads, junctions, and Ccds in series with X and H), and
+* eta_node_pct is the window's charge on INT against it.
 let eta = 100*($v1_s - $vz_s)/($v10_s - $v5_s)
 let dark = 100*($vd_s - $vz_s)/($v10_s - $v5_s)
 let creep = 1e15*($vd_s - $vz_s)/($v10_s - $v5_s)*$iph_s*$tint_s
-let cnode_pf = 1e12*$iph_s*2.6e-6/(ramp10 - $ramp5_s)
+let cnode_pf = 1e12*$iph_s*(t_sh10 - t_cds10)/(ramp10 - $ramp5_s)
+let eta_node = $eta_int_s*cnode_pf/(1e12*$cint_s)
 let gdist = 1000*($g1wake_s - $g1end_s)
 let tint_us = 1e6*$tint_s
 let cint_pf = 1e12*$cint_s
 echo "eta_pct = $&eta"
 echo "eta_int_pct = $eta_int_s"
+echo "eta_node_pct = $&eta_node"
 echo "dark_pct = $&dark"
 echo "creep_fc = $&creep"
 echo "ioffset_pa = $ioffset_s"
