@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each row below is a fault they showed with a failing case, the fix the design carries, and the test or run that covers it. Rows R21 to R23 come from a second review of the plan. "Not yet run" means no bench or recorded run covers the row today; it stays open until one does.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each row below is a fault they showed with a failing case, the fix the design carries, and the test or run that covers it. Rows R21 to R23 come from a second review of the plan, and rows S4 to S9 from the review of the first cut and the plan for the drawn core (only the rows whose coverage is built are listed). "Not yet run" means no bench or recorded run covers the row today; it stays open until one does.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - After wake a 5 nA channel whose loop balances 2 mV above VCOM waits 4 us for the photocurrent to charge IN, losing a third of its charge.
      - blocks row
      - CLAMP ties IN to VCLP, 4 mV above VCOM (more with photocurrent in the clamps), beyond the worst offset, so the loop settles by discharging IN.
-     - ``injection_efficiency_mismatch`` row: the efficiency bench at 5 nA with 10 mismatch samples per corner.
+     - ``injection_efficiency_mismatch`` row: the efficiency bench at 5 nA with 30 mismatch samples at every corner.
    * - R22
      - Full scale is 0.13 V against 0.16 V and no row holds the gain, so a chain of half the gain passes.
      - row cannot fail
@@ -127,3 +127,23 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - blocks stretch row
      - The ADC switch closes at the start of the slot, so DYRST empties it too; the settling bench starts with the capacitor at full scale and reads zero.
      - ``settling`` bench, ``sequencer_smoke`` and ``tests/test_sequencer.py`` for the strobe timing.
+   * - S4
+     - The dark frame measures loop creep, not leakage: a dark channel still delivers about 2 fC in the CDS window, and a model that adds it at 100 nA is 0.6% FS high.
+     - wrong in use
+     - Leakage is INT's drift with the injection device held off through the G1 pin; creep is the dark frame's charge, a model term of its own.
+     - ``leakage`` bench prints ``leak_pa``; ``efficiency`` bench prints ``creep_fc`` and ``dark_pct``, every corner.
+   * - S5
+     - The crossing record lacked ff, 1.08 V, 70 C.
+     - costs margin
+     - The crossing is added (``fast_hot_low``). Supply and temperature crossings run from the locked corners with ``--at``, and every crossing is rerun once the core is drawn.
+     - ``make crossings``, recorded in the crossing record.
+   * - S7
+     - Efficiency reads 102.7 to 107.4%, and a figure above 100% hides a 3% error.
+     - wrong in use
+     - The bench also prints the integrator-level efficiency, the dark frame, the offset current and the capacitances they use; documents quote the parts.
+     - ``efficiency`` bench (``eta_int_pct``, ``dark_pct``, ``ioffset_pa``, ``cint_pf``, ``cnode_pf``), every corner.
+   * - S9
+     - The efficiency row with mismatch ran at tt only, while the offset is least favourable at slow_cold.
+     - costs margin
+     - The row runs 30 samples at every corner.
+     - ``injection_efficiency_mismatch`` row.

@@ -35,6 +35,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Overload at ten times full scale.** With one channel at 1.3 uA (`make records`, overload) the loop runs out of range. At slow_cold the degeneration alone needs about 0.59 V at 1.3 uA, G reaches AVSS near 0.35 uA, and IN1 climbs to 459 mV above VCOM. At fast_hot the antiblooming device (sized for 1.25 nA at its onset) lets INT reach 0.62 V, the injection device loses its drop and IN1 ends 57 mV high. The VCOM shift (28 and 52 mV) moves the neighbours by 0.39% and 1.91% FS. Not fixed yet: the resistor needs a bypass that conducts only well above full scale, and the antiblooming device must sink microamps.
 
 **Efficiency above 100%.** The after-wake frame reads 2.7 to 7.4% more than the settled slope: the systematic offset (IN up to 0.6 mV below VCOM at fast_hot) lets the 5 MOhm shunt add current, and G approaches its level from below after the release transient, passing Cc times its remaining move into INT. Both act as a small charge offset at 5 nA.
+The efficiency bench now prints these parts apart (integrator-level efficiency, dark frame, creep charge and offset current), and the document "Efficiency, dark charge and leakage" quotes them at each corner.
 
 ## CDS and output stage
 
@@ -76,3 +77,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Current of an unsaved device.** A `meas` on an `@device[current]` vector that was not saved printed 0 instead of failing; the power bench meters IBIAS through a 0 V source.
 
 **Bench ADC switch.** A 2/4 um transmission gate reached 22 kOhm at 0.55 V at slow_cold and added a 20 ns pole; the settling bench uses 6/12 um (under 7 kOhm), which the real ADC switch must also meet.
+
+**Noise sources by fixed device path.** The noise bench looked up a fixed list of device paths in the noise plot. A path missing from the netlist, as every path will be in the flat extracted core, is an ngspice error and voids `in_fa`. The deck now writes every source of the noise plot to a file, and `measure.py noise` lists the three largest devices from whatever it holds. A listing that cannot be made is reported in the post log and leaves `in_fa` standing. Note that OSDI resistors name some noise parts with spaces ("..._end 1 resistance thermal noise") and PSP lists two flicker parts under one name, which the reader allows for (`noise` at tt, schematic).
+
+**Device current after reset.** In the efficiency bench a `meas avg` of `@i1[current]` read 5 nA in the first transient but 0 in the settled frames that follow `alterparam` and `reset`, and signoff refused the run (`efficiency` at tt, schematic). The bench takes the 5 nA step of the settled frames from the spec frame's measured current instead.
+
+**Leakage bench with the loop broken.** With G1 pulled to AVDD in a frame after wake, INT1 drifted by 75 uV over the window, a current of 60 pA at tt. The drift falls through the window, so it is not a steady leak. The likely causes are the drain node between the injection device and its cascode, which keeps emptying into INT through the cascode after G1 rises, and INT itself, which the reset switch leaves 24 uV below AVSS; neither was separated in a run. The leakage bench now runs a settled frame, so G1 has been high for 19 us when CDS falls, and prints the second half of the window apart: 25.8 pA over the window and 10.9 pA over its second half (`leakage` at tt, schematic).
