@@ -30,8 +30,8 @@ gsh4 vcom in4 vcom in4 0.2u
 
 * bias, detector common and core, channel 1 broken between GA1 and G1
 xbias avdd 0 ibias ena enn pbo vbpt vcn vatb bias
-xvcom avdd 0 ibias pbo ena enn clampn vcom vclp gpark vcp vcom
-xcore avdd 0 in1 in2 in3 in4 vcom vclp gpark vcn vcp vbpt vatb
+xvcom avdd 0 ibias pbo ena enn clampn vcom vclp1 vclp2 vclp3 vclp4 gpark vcp vcom
+xcore avdd 0 in1 in2 in3 in4 vcom vclp1 vclp2 vclp3 vclp4 gpark vcn vcp vbpt vatb
 + ga1 g2 g3 g4 g1 g2 g3 g4 int1 int2 int3 int4 clampa clampn rsta enn sbdi_core
 vprobe g1 ga1 dc 0 ac 1
 iprobe 0 g1 dc 0 ac 0

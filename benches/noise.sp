@@ -39,8 +39,8 @@ hout out 0 vint1 1
 
 * bias, detector common and readout front end
 xbias avdd 0 ibias ena enn pbo vbpt vcn vatb bias
-xvcom avdd 0 ibias pbo ena enn clampn vcom vclp gpark vcp vcom
-xcore avdd 0 in1 in2 in3 in4 vcom vclp gpark vcn vcp vbpt vatb
+xvcom avdd 0 ibias pbo ena enn clampn vcom vclp1 vclp2 vclp3 vclp4 gpark vcp vcom
+xcore avdd 0 in1 in2 in3 in4 vcom vclp1 vclp2 vclp3 vclp4 gpark vcn vcp vbpt vatb
 + g1 g2 g3 g4 g1 g2 g3 g4 int1 int2 int3 int4 clampa clampn rsta enn sbdi_core
 
 .control

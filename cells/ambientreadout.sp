@@ -7,10 +7,10 @@ Xphases AVDD AVSS EN CLAMP RST CDS SH SEL1 SEL2 SEL3 SEL4 DYRST ENA ENN CLAMPA C
 
 * biases and detector common
 Xbias AVDD AVSS IBIAS ENA ENN PBO VBPT VCN VATB bias
-Xvcom AVDD AVSS IBIAS PBO ENA ENN CLAMPN VCOM VCLP GPARK VCP vcom
+Xvcom AVDD AVSS IBIAS PBO ENA ENN CLAMPN VCOM VCLP1 VCLP2 VCLP3 VCLP4 GPARK VCP vcom
 
 * front end
-Xcore AVDD AVSS IN1 IN2 IN3 IN4 VCOM VCLP GPARK VCN VCP VBPT VATB
+Xcore AVDD AVSS IN1 IN2 IN3 IN4 VCOM VCLP1 VCLP2 VCLP3 VCLP4 GPARK VCN VCP VBPT VATB
 + G1 G2 G3 G4 G1 G2 G3 G4 INT1 INT2 INT3 INT4 CLAMPA CLAMPN RSTA ENN sbdi_core
 
 * CDS and output stages

@@ -1,5 +1,5 @@
-* vcom: detector common, clamp level and G park level
-.subckt vcom AVDD AVSS IBIAS PBO ENA ENN CLAMPN VCOM VCLP GPARK VCP
+* vcom: detector common, clamp levels and G park level
+.subckt vcom AVDD AVSS IBIAS PBO ENA ENN CLAMPN VCOM VCLP1 VCLP2 VCLP3 VCLP4 GPARK VCP
 
 * replica of the input device: VR sits a fixed drop below AVDD
 XMvs VTS ENN AVDD AVDD sg13_lv_pmos w=4u l=0.13u $ EN switch for the replica
@@ -12,7 +12,8 @@ XRtops AVDD VTT AVSS rhigh w=0.5u l=200u $ standby stack at 0.25 uA: VCOM within
 XMvds VTT VCOM VCOM VTT sg13_lv_pmos w=8u l=1u $ standby stack keeps VCOM at its active level
 XMvkeep VT AVSS VTT VTT sg13_lv_pmos w=0.15u l=10u $ weak keeper: VT sits at its active level in standby, no kick at wake
 XCdec VCOM AVSS cap_cmim w=36.5u l=36.5u $ 2 pF: the injection loops see VCOM near their crossing, 1 pF cost 3 deg at 130 nA
-XMsb VCOM IBIAS AVSS AVSS sg13_lv_nmos w=1.5u l=8u $ 0.5 uA standby sink, of which VCLP returns 0.27 uA
+XMsb VCOM IBIAS VSB AVSS sg13_lv_nmos w=1.5u l=8u $ 0.5 uA standby sink, of which the clamp levels return 0.2 uA
+XMsben VSB ENN AVSS AVSS sg13_lv_nmos w=1u l=0.13u $ standby only: with EN the shunt sinks what the loads leave
 
 * flipped follower, active with EN: VCOM = VQ + Vsg of XMf1 at a fixed current
 XMsrc VSRC PBO AVDD AVDD sg13_lv_pmos w=10u l=4u ng=5 $ 3.3 uA in 2 um fingers: bias, VCP and a 1.3 uA overload with room to spare
@@ -29,9 +30,16 @@ XRcp VCOM VCP AVSS rhigh w=0.5u l=47u $ 140 kOhm at 1 uA
 XMcps VCPS IBIAS AVSS AVSS sg13_lv_nmos w=2u l=4u $ 1 uA
 XMcpen VCP ENA VCPS AVSS sg13_lv_nmos w=1u l=0.13u $ EN switch
 
-* clamp level a few mV above VCOM
-XMpc VCLP PBO AVDD AVDD sg13_lv_pmos w=2u l=10u $ 0.2 uA
-XRc VCLP VCOM AVSS rppd w=0.5u l=19u $ 10 kOhm: 2 mV above VCOM plus 10 kOhm times the photocurrent in the clamps
+* clamp levels a few mV above VCOM, one a channel: a shared level moved with
+* one channel's photocurrent and started every neighbour's loop off balance
+XMpc1 VCLP1 PBO AVDD AVDD sg13_lv_pmos w=0.5u l=10u $ 50 nA: a quarter of the old shared source (2u/10u) at its length
+XRc1 VCLP1 VCOM AVSS rppd w=0.5u l=76u $ 40 kOhm: 2 mV above VCOM, plus 40 kOhm times this channel's photocurrent in its clamps
+XMpc2 VCLP2 PBO AVDD AVDD sg13_lv_pmos w=0.5u l=10u $ 50 nA: a quarter of the old shared source (2u/10u) at its length
+XRc2 VCLP2 VCOM AVSS rppd w=0.5u l=76u $ 40 kOhm: 2 mV above VCOM, plus 40 kOhm times this channel's photocurrent in its clamps
+XMpc3 VCLP3 PBO AVDD AVDD sg13_lv_pmos w=0.5u l=10u $ 50 nA: a quarter of the old shared source (2u/10u) at its length
+XRc3 VCLP3 VCOM AVSS rppd w=0.5u l=76u $ 40 kOhm: 2 mV above VCOM, plus 40 kOhm times this channel's photocurrent in its clamps
+XMpc4 VCLP4 PBO AVDD AVDD sg13_lv_pmos w=0.5u l=10u $ 50 nA: a quarter of the old shared source (2u/10u) at its length
+XRc4 VCLP4 VCOM AVSS rppd w=0.5u l=76u $ 40 kOhm: 2 mV above VCOM, plus 40 kOhm times this channel's photocurrent in its clamps
 
 * G park level: injection device at 5 nA
 XMgr GREF GREF VCOM VCOM sg13_lv_pmos w=40u l=0.5u ng=5 $ five injection devices at 25 nA

@@ -213,7 +213,7 @@ INPUT_TRACK_YS = [INPUT_Y + 11.8 + 1.2 * index for index in range(len(INPUT_ORDE
 INPUT_TRACKS = dict(zip(INPUT_ORDER, INPUT_TRACK_YS))
 CS_SHIELDS = [y for net, y in zip(INPUT_ORDER, INPUT_TRACK_YS) if net == "CS"]
 GLOBAL_TRACKS = {net: INPUT_TRACK_YS[-1] + 1.0 + 0.7 * index for index, net in enumerate(
-    ["AVDD", "VCP", "VCN", "VATB", "CLAMPA", "CLAMPN", "VCLP", "GPARK", "AVSS"])}
+    ["AVDD", "VCP", "VCN", "VATB", "CLAMPA", "CLAMPN", "GPARK", "AVSS"])}
 COLUMN_Y = max(GLOBAL_TRACKS.values()) + 2.5
 
 
@@ -296,7 +296,7 @@ REF_DEVICES = [
 ]
 
 GAP = 1.2
-LOCAL = ("ND", "M", "GA", "G", "IN", "SI", "D", "INT", "CT", "CA", "CB")
+LOCAL = ("ND", "M", "GA", "G", "IN", "SI", "D", "INT", "CT", "CA", "CB", "VCLP")
 
 
 def tie(net, tracks, y, layer_name, x_end, half=0.15):
@@ -375,7 +375,7 @@ for channel in range(1, CHANNELS + 1):
         band(INPUT_TRACKS[rename(net)], tracks[net], "Metal4")
     reach(rename("M"), tracks["M"], MIRROR_TRACKS[rename("M")])
     band(MIRROR_TRACKS[rename("M")], tracks["M"], "Metal4")
-    for net in ("VCP", "VCN", "VATB", "CLAMPA", "CLAMPN", "VCLP", "GPARK", "AVSS", "AVDD"):
+    for net in ("VCP", "VCN", "VATB", "CLAMPA", "CLAMPN", "GPARK", "AVSS", "AVDD"):
         reach(net, tracks[net], GLOBAL_TRACKS[net])
         via(top, tracks[net], GLOBAL_TRACKS[net], "Metal3", "Metal4")
     reach("VBPT", tracks["VBPT"], VBPT_Y)
@@ -384,7 +384,7 @@ for channel in range(1, CHANNELS + 1):
     via(top, tracks["AVDD"], TAIL_Y - 0.45, "Metal1", "Metal4")
     reach("AVSS", tracks["AVSS"], MIRROR_Y - 0.45)
     via(top, tracks["AVSS"], MIRROR_Y - 0.45, "Metal1", "Metal4")
-    for net in ("GA", "G", "INT"):
+    for net in ("GA", "G", "INT", "VCLP"):
         x = tracks[net]
         low, high = spans[(rename(net), x)]
         pin(rename(net), "Metal4", x - 0.15, (low + high) / 2 - 0.5, x + 0.15, (low + high) / 2 + 0.5)
