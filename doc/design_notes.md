@@ -34,7 +34,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Loop margin at 130 nA.** With Cc of 0.14 pF the `loop` bench gave 46.9 deg at fast_hot and 46.3 deg at ff, 1.08 V, 70 C, and layout can add 10 fF on G (about 0.9 deg). Three remedies were run at ff, 1.08 V, 70 C on the schematic. A nulling resistor of 100 to 300 kOhm in series with Cc gained only 0.5 to 1.5 deg, because it forms a pole with the 60 fF or so on G near the crossing. More degeneration (600 kOhm) gave 49.7 deg, but the nonlinearity at slow_cold rose from 0.04% to 0.68% FS (690 kOhm gave 1.18%), because G runs into the cascoded mirror at full scale. Smaller input and load cascodes gave 51.8 deg, but the DC gain fell by 16 dB and the offset at fast_hot grew to -1.9 mV. A larger Cc lowers the zero gm/Cc against the crossing: 0.18 pF gave 51.9 deg and 0.22 pF 56.6 deg. Cc is now 0.18 pF, because G's remaining move when CDS falls grows with Cc (-2.0 to -3.2 mV at 0.18 pF, -3.3 to -4.4 mV at 0.22 pF, against -0.7 to -1.7 mV at 0.14 pF), and that move puts Cc times itself into INT at 5 nA. The margin also depends on VCOM's impedance near 1.8 MHz: the flipped follower below with 1 pF of decoupling gave 49.3 deg at ff, 1.08 V, 70 C, and 2 pF gives 52.2 deg.
 
-**Overload at ten times full scale.** With one channel at 1.3 uA (the `overload` record) the loop ran out of range. At slow_cold the degeneration alone needed about 0.59 V at 1.3 uA, G reached AVSS near 0.35 uA, and IN1 climbed to 459 mV above VCOM. At fast_hot the old antiblooming PMOS (1.25 nA at its onset) let INT reach 0.62 V, the injection device lost its drop and IN1 ended 57 mV high. A diode-connected PMOS (8/0.5) now bypasses the degeneration. It carries a few nA at the 59 mV of full scale and most of the current above about 0.3 V. The antiblooming device is now a comparator of about 30 nA (PMOS pair on INT and VATB, NMOS mirror, tail from VBPT so it is off with EN) driving a narrow NMOS sink on INT. VATB is a PBO copy of 1.3 uA in 190 kOhm of rppd: 0.25 V at tt, 0.28 V at slow_cold, 0.22 V at fast_hot and 0.21 V at ff, 1.08 V, 70 C. The old tap of AVDD (0.225 AVDD) would sit at 0.184 V at ff, 1.08 V, where INT reaches 0.19 V at full scale. The `overload` bench (schematic) now gives IN1 within 0.45 mV of VCOM at fast_hot, 44 mV off at tt and 290 to 344 mV off at slow_cold, where even the bypassed stack cannot carry 1.3 uA with G at AVSS. The next frame at 50 nA reads within 0.001% FS of a lone one at every corner. The neighbours move by 0.31% FS at slow_cold and 0.001% at tt, but by 1.2 to 1.4% FS at fast_hot, so the row is missed there. At fast_hot VCOM no longer moves inside the window; a neighbour's G is still 26 mV from its level when RST falls and creeps back through Cc during the window, so that neighbour integrates less. The disturbance starts when CLAMP falls: in standby the 1.3 uA returns to VCOM through the clamp and VCLP, and at release it moves to the injection path at once. Not fixed yet.
+**Overload at ten times full scale.** With one channel at 1.3 uA (the `overload` record) the loop ran out of range. At slow_cold the degeneration alone needed about 0.59 V at 1.3 uA, G reached AVSS near 0.35 uA, and IN1 climbed to 459 mV above VCOM. At fast_hot the old antiblooming PMOS (1.25 nA at its onset) let INT reach 0.62 V, the injection device lost its drop and IN1 ended 57 mV high. A diode-connected PMOS (8/0.5) now bypasses the degeneration. It carries a few nA at the 59 mV of full scale and most of the current above about 0.3 V. The antiblooming device is now a comparator of about 30 nA (PMOS pair on INT and VATB, NMOS mirror, tail from VBPT so it is off with EN) driving a narrow NMOS sink on INT. VATB is a PBO copy of 1.3 uA in 190 kOhm of rppd: 0.25 V at tt, 0.28 V at slow_cold, 0.22 V at fast_hot and 0.21 V at ff, 1.08 V, 70 C. The old tap of AVDD (0.225 AVDD) would sit at 0.184 V at ff, 1.08 V, where INT reaches 0.19 V at full scale. The `overload` bench (schematic) now gives IN1 within 0.45 mV of VCOM at fast_hot, 44 mV off at tt and 290 to 344 mV off at slow_cold, where even the bypassed stack cannot carry 1.3 uA with G at AVSS. The next frame at 50 nA reads within 0.001% FS of a lone one at every corner. The neighbours move by 0.31% FS at slow_cold and 0.001% at tt, but by 1.2 to 1.4% FS at fast_hot, so the row is missed there. At fast_hot VCOM no longer moves inside the window; a neighbour's G is still 26 mV from its level when RST falls and creeps back through Cc during the window, so that neighbour integrates less. The disturbance starts when CLAMP falls: in standby the 1.3 uA returns to VCOM through the clamp and VCLP, and at release it moves to the injection path at once.
+
+**Overload: one shared clamp level.** Three attempts, each in the `overload` bench at fast_hot on the schematic (neighbour change, limit 0.5% FS). (1) More VCOM source current (the follower's source 3.3 to 5.3 uA) and the 0.5 uA standby sink switched off while EN is high: 1.42 to 1.00%. VCOM still fell 0.18 V at CLAMP falling, with the follower's shunt fully off for 0.2 us. (2) Four times the VCOM decoupling (8 pF) on top: 0.85%. (3) The clamp level replaced by an ideal source 2 mV above VCOM, as a diagnosis only: 0.009%. The cause was the shared clamp level, not VCOM's output resistance: the 1.3 uA in channel 1's clamps flowed through the one 10 kOhm clamp-level resistor, so every neighbour's IN sat 12 mV instead of 2 mV above VCOM when CLAMP fell. Each loop then drove its G 0.55 V down, the four injection devices emptied the detector nodes and pulled VCOM 0.2 V down through the detector capacitance, and at 5 nA a neighbour's G was still 24 mV above its level when RST fell. Fix: one clamp level a channel, each a 50 nA PBO copy (0.5/10 um, a quarter of the old 2/10 um source at its length) into 40 kOhm of rppd to VCOM, so a channel's photocurrent moves only its own level. The total current is the same 0.2 uA. The levels sit 2.1, 3.6 and 1.6 mV above VCOM with CLAMP high (tt, slow_cold, fast_hot), against about 2 mV before. The follower's source went back to 3.3 uA; the standby sink stays off while EN is high. The `overload` bench (schematic) now reads 0.009% (tt), 0.023% (slow_cold), 0.079% (fast_hot) and 0.090% at ff, 1.08 V, 70 C (`--at vdd=1.08` from fast_hot). The core's VCLP pin became VCLP1 to VCLP4, each on its channel's column track. On the extracted core the row read 0.35% at fast_hot: the overloaded channel itself now starts 44 mV above VCOM (its own level rises by 40 kOhm times 1.3 uA), and as its loop empties IN1, VCOM follows through the 10 pF detector capacitance by 10/(10 + Cdec) and fell 0.2 V. With 5.3 uA of follower source the row read 0.19% (extracted, fast_hot), with 4 pF of decoupling 0.21%, and with 8 pF 0.12%. VCOM now has 8 pF of decoupling (73 by 73 um of cap_cmim, outside the core) and the follower keeps its 3.3 uA, which the power limit needs. Extracted, `overload` reads 0.003% (tt), 0.03% (slow_cold), 0.12% (fast_hot) and 0.19% at ff, 1.08 V, 70 C; the loop margin rose from 51.2 to 54.1 deg at fast_hot.
 
 **VCOM output resistance.** The old follower's output resistance was 43 kOhm at tt (`vcom_rout` record: 1.3 uA step and AC), not the 11 kOhm assumed, because the 39 kOhm replica resistor carried the detector current. VCOM now comes from a flipped follower while EN is high. An unloaded replica of the old stack (now at 1.25 uA) gives VR, a twin of the follower input one Vsg below gives VQ, and the follower input XMf1 runs at a fixed 0.5 uA with its gate on VQ, so VCOM equals VR. A PMOS source of 3.3 uA feeds VCOM and the NMOS shunt XMf2 takes what the loads leave. Without compensation VCOM rang by 3.5 mV peak to peak at fast_hot and the `wake` bench failed at tt and slow_cold (IN1 and G1 still moving at 14 us). A 1.5 pF Miller capacitor across the shunt stops it. `vcom_rout` reads 0.64, 0.75 and 0.79 kOhm at 10 kHz (tt, slow_cold, fast_hot), 1.0 to 1.9 kOhm for a 1.3 uA step, and 2.4 to 3.3 kOhm at 100 kHz; the level is 0.738, 0.551 and 0.948 V, within 3 mV of the old one in the same run. In standby VCOM stays on the weak follower.
 
