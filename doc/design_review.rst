@@ -137,6 +137,11 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - blocks row
      - RSTA runs along the INT end of the columns behind an AVSS line and reaches no IN track.
      - ``rsta_coupling`` row of ``signoff/core.toml`` (extracted RSTA to IN under 0.1 fF), with the planted fault ``tests/faults/rsta_beside_in1.patch``, which that row catches.
+   * - S3
+     - No single antiblooming PMOS can hold an overloaded stack at every corner, and an overloaded channel that drops out inside the window steps VCOM's load.
+     - wrong in use
+     - An antiblooming comparator of about 30 nA (PMOS pair on INT and VATB, NMOS mirror) drives a narrow NMOS sink on INT; a diode-connected PMOS bypasses the degeneration well above full scale; VCOM comes from a flipped follower while EN is high. Each channel has its own clamp level, since one shared level moved with the overloaded channel's current and started every neighbour's loop off balance, and VCOM has 8 pF of decoupling, since the overloaded channel's own release pulled VCOM through its detector capacitance.
+     - Own row ``overload`` (neighbours within 0.5% FS with one channel at 1.3 uA; also prints the overloaded IN's excursion and that channel's error in the next frame) at every corner on the extracted core; ``make records`` runs it again at slow_cold and fast_hot.
    * - S4
      - The dark frame measures loop creep, not leakage: a dark channel still delivers about 2 fC in the CDS window, and a model that adds it at 100 nA is 0.6% FS high.
      - wrong in use
@@ -147,13 +152,23 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - costs margin
      - The crossing is added (``fast_hot_low``). Supply and temperature crossings run from the locked corners with ``--at``, and every crossing is rerun once the core is drawn.
      - ``make crossings``, recorded in the crossing record.
+   * - S6
+     - The loop's phase margin was under 2 deg above the limit at fast_hot and at ff, 1.08 V, 70 C before layout added capacitance.
+     - blocks row once drawn
+     - Cc 0.18 pF, VCOM decoupling 8 pF; the core brings out GAk and Gk as separate pins, joined in the top's netlist, so the loop bench breaks the loop on the extracted core.
+     - ``loop_phase_margin`` row on the extracted core at every corner; ``make crossings`` at every crossing, extracted.
    * - S7
      - Efficiency reads 102.7 to 107.4%, and a figure above 100% hides a 3% error.
      - wrong in use
      - The bench also prints the integrator-level efficiency, the dark frame, the offset current and the capacitances they use; documents quote the parts.
      - ``efficiency`` bench (``eta_int_pct``, ``dark_pct``, ``ioffset_pa``, ``cint_pf``, ``cnode_pf``), every corner.
+   * - S8
+     - VCOM's output resistance (43 kOhm when measured, not the 11 kOhm assumed) carried every detector's current into the neighbours.
+     - costs margin
+     - A flipped follower drives VCOM while EN is high (0.6 to 0.8 kOhm at 10 kHz, 1.0 to 1.9 kOhm for a 1.3 uA step); the standby stack falls to 0.25 uA and the standby sink is off while EN is high.
+     - ``crosstalk`` and ``overload`` rows on the extracted core at every corner; the ``vcom_rout`` record (``make records``).
    * - S9
      - The efficiency row with mismatch ran at tt only, while the offset is least favourable at slow_cold.
      - costs margin
-     - The row runs 30 samples at every corner.
+     - The row runs at every corner, with 20 samples at each: with 30 at each, this configuration alone took 29.6 minutes on 8 cores on the extracted core, which leaves CI no room within its 30 minutes.
      - ``injection_efficiency_mismatch`` row.

@@ -3,16 +3,19 @@
 ambientreadout is a four-channel photodiode current readout for the optical front end of a wearable pulse oximeter, on IHP SG13G2 at 1.2 V (1.08 to 1.32 V, 0 to 70 C). Each channel holds its detector at zero bias with share-buffered direct injection (SBDI), integrates the photocurrent on a 2 pF cap_cmim for 2.5 us, removes the reset level in a switched-capacitor CDS stage and drives a 1 pF ADC sampling capacitor through a dynamic-discharge source follower. The front end is off between LED pulses and wakes in under 5 us. A SystemVerilog sequencer makes the frame.
 
 ```
-              AVDD ──┬──────────────────────────────────────────────────────────────┐
-  IBIAS ──► bias ────┤ VBPT, VCN, VATB, PBO                                          │
-  EN CLAMP RST CDS SH SEL1-4 DYRST ──► phases ──► switch phases (true, complement)   │
-             vcom ───┤ VCOM (detector common), VCLP (clamp level), GPARK, VCP         │
-                     │                                                               │
-           ┌─────────┴─ refhalf (4 units) ══ CS, CG shared ══╗                       │
-  IN1-4 ──►│ frontend x4: input PMOS + cascode, cascoded NMOS mirror load, tail ─► G  │
-           │   G ─► PMOS injection (450 kOhm degeneration, Cc to IN) ─► cascode ─► INT (2 pF, reset)
-           └────────────────────────────────────────────────────────────────────────┘
-  INT ─► cds x4 (4 pF Ccds, own clamp level, sample switch) ─► H ─► outstage x4 (PMOS shifter, NMOS follower, 1 uA sink, discharge) ─► OUT1-4
+  IBIAS ──► bias ──► VBPT, VCN, VATB, PBO
+  EN CLAMP RST CDS SH SEL1-4 DYRST ──► phases ──► switch phases (true and complement)
+            vcom ──► VCOM (flipped follower, 8 pF), VCLP1-4 (one clamp level a channel), GPARK, VCP
+
+  ┌─ sbdi_core (drawn: layout/sbdi_core.py) ────────────────────────────────────────────────┐
+  │ refhalf: 4 reference units at VCOM ══ CS, CG shared by the four channels                │
+  │ frontend x4:                                                                            │
+  │   IN ─► input PMOS + cascode, cascoded NMOS mirror load ─► GA ══ G (joined in the top)  │
+  │   G ─► PMOS injection (450 kOhm degeneration, diode bypass, Cc 0.18 pF to IN)           │
+  │     ─► cascode ─► INT (2 pF Cint, reset; antiblooming comparator and sink)              │
+  └─────────────────────────────────────────────────────────────────────────────────────────┘
+  INT ─► cds x4 (4 pF Ccds, sample switch) ─► H ─► outstage x4 (PMOS shifter, NMOS follower,
+         dynamic discharge) ─► OUT1-4
 ```
 
 One reference half at VCOM serves the four channels through the shared source (CS) and mirror gate (CG) lines, so each channel's output depends only on its own input (Wu and Hsieh, "New design techniques for a complementary metal-oxide semiconductor current readout integrated circuit for infrared detector arrays", section 2). The output stage follows section 3 of the same paper.
