@@ -46,7 +46,7 @@ Xdut AVDD 0 IBIAS IN1 IN2 IN3 IN4 VCOM EN CLAMP RST CDS SH SEL1 SEL2 SEL3 SEL4 D
 .options reltol=1e-4 method=gear
 .control
 set num_threads=1
-save AVDD VCOM IN1 xdut.xcore.cs xdut.xcore.xch1.nd xdut.xcore.g1 vavdd#branch vbias_meter#branch
+save AVDD VCOM IN1 xdut.xcore.cs xdut.xcore.xch1.nd xdut.g1 vavdd#branch vbias_meter#branch
 + @n.xdut.xcore.xch1.xmin.nsg13_lv_pmos[ids] @n.xdut.xcore.xch2.xmin.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xch3.xmin.nsg13_lv_pmos[ids] @n.xdut.xcore.xch4.xmin.nsg13_lv_pmos[ids]
 + @n.xdut.xcore.xref.xmin1.nsg13_lv_pmos[ids] @n.xdut.xcore.xref.xmin2.nsg13_lv_pmos[ids]
@@ -108,7 +108,7 @@ meas tran vcom_end find v(VCOM) at=50u
 meas tran cs_end find v(xdut.xcore.cs) at=50u
 meas tran in1_end find v(IN1) at=50u
 meas tran nd1_end find v(xdut.xcore.xch1.nd) at=50u
-meas tran g1_end find v(xdut.xcore.g1) at=50u
+meas tran g1_end find v(xdut.g1) at=50u
 
 let ramp_peak_ua = i_ramp*1e6
 let standby_peak_ua = i_late*1e6

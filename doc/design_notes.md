@@ -102,3 +102,9 @@ The efficiency bench now prints these parts apart (integrator-level efficiency, 
 **Device current after reset.** In the efficiency bench a `meas avg` of `@i1[current]` read 5 nA in the first transient but 0 in the settled frames that follow `alterparam` and `reset`, and signoff refused the run (`efficiency` at tt, schematic). The bench takes the 5 nA step of the settled frames from the spec frame's measured current instead.
 
 **Leakage bench with the loop broken.** With G1 pulled to AVDD in a frame after wake, INT1 drifted by 75 uV over the window, a current of 60 pA at tt. The drift falls through the window, so it is not a steady leak. The likely causes are the drain node between the injection device and its cascode, which keeps emptying into INT through the cascode after G1 rises, and INT itself, which the reset switch leaves 24 uV below AVSS; neither was separated in a run. The leakage bench now runs a settled frame, so G1 has been high for 19 us when CDS falls, and prints the second half of the window apart: 25.8 pA over the window and 10.9 pA over its second half (`leakage` at tt, schematic).
+
+**Efficiency against halved tolerances, extracted core.** The efficiency bench was run on the extracted core at tt with reltol 5e-6 (from 1e-5) and a maximum step of 10 ns (from 20 ns), from a scratch copy of the deck on commit 977569a (`signoff sim` of that copy). eta_pct read 103.021% in both runs, eta_int_pct 98.6958 and 98.6977%, dark_pct 31.320 and 31.336%. The largest move is 0.02 points, far inside the 8 points of margin.
+
+**Operating point at slow_cold.** Since the clamp levels were split and the standby sink switched with EN, the standby operating point of the efficiency and linearity decks at slow_cold converges only through ngspice's transient fallback (signoff notes it), on the schematic and on the extracted core; at commit 34845b0 it converged directly. The decks start in standby and wake at 1 us, so the state the fallback leaves is then driven by the loop. The cause was not found: with the standby sink always on the fallback stayed, and with one shared clamp level it stayed too. In the same change the nonlinearity at slow_cold rose from 0.015% to 0.11% FS (schematic): each channel's clamp level now rises by 40 kOhm times its own photocurrent (4.8 mV at 120 nA), so each channel starts its loop a little further off balance in proportion to its current, and at slow_cold the loop is slowest to remove it. With 10 kOhm a channel (and four times the current, as a diagnosis only) it read 0.069%. The limit is 1%.
+
+**Mismatch samples and CI time.** The efficiency row with mismatch ran 30 samples at each of the three corners on the extracted core in one `signoff run signoff/ambientreadout.toml` (commit f445080): its worst sample read 99.95% (tt), the greatest 110.92%, and the configuration took 29.6 minutes of wall time (229 CPU minutes) on 8 cores, of which the 90 samples took about 180 CPU minutes at about 2 minutes each. CI must finish within 30 minutes, so the row now takes 20 samples at each corner.

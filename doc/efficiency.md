@@ -22,28 +22,28 @@ The leakage bench runs a settled frame (EN at 0.1 us, CLAMP falling at 0.3 us, R
 
 ## Results
 
-Every figure is from the schematic, run with `signoff sim signoff/ambientreadout.toml BENCH --corner CORNER --samples 0`: efficiency on commit 615acd4 and leakage on commit a8b99d9.
+Every figure is from the extracted core (`sbdi_core` from its layout, capacitance only) with the schematics of the other blocks. The efficiency figures are from the nominal runs of `signoff run signoff/ambientreadout.toml` on commit f445080; the leakage figures from `signoff sim signoff/ambientreadout.toml leakage --corner tt,slow_cold,fast_hot` on commit 977569a, which has the same circuits.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| eta_pct (%) | 102.67 | 103.06 | 107.36 |
-| eta_int_pct (%) | 98.32 | 98.61 | 102.61 |
-| eta_node_pct (%) | 102.67 | 102.93 | 107.47 |
+| eta_pct (%) | 103.02 | 105.44 | 105.32 |
+| eta_int_pct (%) | 98.70 | 100.95 | 100.40 |
+| eta_node_pct (%) | 103.06 | 105.42 | 105.59 |
 | cint_pf (pF) | 2.004 | 2.204 | 1.805 |
-| cnode_pf (pF) | 2.093 | 2.300 | 1.890 |
-| ioffset_pa (pA) | -31.5 | +8.9 | -157.7 |
-| dark_pct (% of the 5 nA signal) | 24.2 | 26.8 | 27.8 |
-| creep_fc (fC) | 3.02 | 3.35 | 3.48 |
-| g_dist_mv (mV) | -0.70 | -1.73 | -0.66 |
-| leak_pa (pA) | 25.8 | 23.3 | 79.2 |
-| leak_late_pa (pA) | 10.9 | 13.5 | 62.0 |
+| cnode_pf (pF) | 2.093 | 2.301 | 1.898 |
+| ioffset_pa (pA) | -31.5 | +8.8 | -156.7 |
+| dark_pct (% of the 5 nA signal) | 31.3 | 33.9 | 31.0 |
+| creep_fc (fC) | 3.91 | 4.24 | 3.88 |
+| g_dist_mv (mV) | -2.43 | -3.26 | -0.02 |
+| leak_pa (pA) | 24.4 | 22.8 | 62.5 |
+| leak_late_pa (pA) | 9.5 | 12.9 | 45.1 |
 
-With 30 mismatch samples at tt (`signoff sim signoff/ambientreadout.toml efficiency --corner tt` on commit 834f7b7, same definitions except `cnode_pf`), eta_pct spans 100.03 to 106.07% (sigma 1.41), eta_int_pct 95.93 to 101.62% (sigma 1.35), ioffset_pa -212.7 to +103.4 pA (sigma 74.6) and dark_pct 23.0 to 25.6%.
+With 30 mismatch samples at each corner in the same run (commit f445080, before the row went to 20 samples), eta_pct spans 99.95 to 107.22% at tt (sigma 1.62), 101.18 to 110.92% at slow_cold (sigma 1.92) and 101.97 to 109.03% at fast_hot (sigma 1.58); eta_int_pct spans 95.73 to 106.08% over all 90 samples; ioffset_pa spans -388 to +172 pA (sigma 87 to 90 at each corner); dark_pct spans 29.4 to 36.8%.
 
 ## Reading the parts
 
-The charge that INT gathers over the window, counted against the node's whole capacitance, equals the CDS figure within 0.13 points at all three corners. The chain from INT to H therefore adds nothing to the ratio, and the zero-charge frame is a fair zero. The integrator-level figure against Cint alone reads 4.3 to 4.8 points lower, because INT also carries its wire loads (20 and 15 fF), the junctions of the cascode, reset and antiblooming devices, and Ccds in series with X and H (about 47 fF). The model must take Cint and the efficiency from the same column: `eta_int_pct` goes with Cint (as the frame's chain gain does), `eta_node_pct` with `cnode_pf`.
+The charge that INT gathers over the window, counted against the node's whole capacitance, equals the CDS figure within 0.3 points at all three corners. The chain from INT to H therefore adds nothing to the ratio, and the zero-charge frame is a fair zero. The integrator-level figure against Cint alone reads 4.3 to 4.9 points lower, because INT also carries its wiring, the junctions of the cascode, reset and antiblooming devices, and Ccds in series with X and H (about 90 fF in all). The model must take Cint and the efficiency from the same column: `eta_int_pct` goes with Cint (as the frame's chain gain does), `eta_node_pct` with `cnode_pf`.
 
-What lifts the figure above 100% is the charge itself. The offset current accounts for 0.6 points at tt and 3.2 points at fast_hot, where IN sits 0.79 mV below VCOM. At slow_cold IN sits slightly above VCOM and the shunt takes 0.2 points away. The rest (2.0 points at tt, 3.2 at slow_cold and 4.2 at fast_hot) comes from the loop, whose G approaches its level from below after CLAMP releases and passes Cc times its remaining move into INT.
+What lifts the figure above 100% is the charge itself. The offset current accounts for 0.6 points at tt and 3.1 points at fast_hot, where IN sits 0.78 mV below VCOM. At slow_cold IN sits slightly above VCOM and the shunt takes 0.2 points away. The rest (2.4 points at tt, 5.6 at slow_cold and 2.5 at fast_hot) comes from the loop, whose G approaches its level from below after CLAMP releases and passes Cc times its remaining move into INT.
 
-The dark frame is creep, not leakage. G is parked at its 5 nA level, so a dark channel keeps injecting while the loop raises G through Cc, and it delivers 3.0 to 3.5 fC over the window (24 to 28% of the 5 nA signal, about 1% of full scale). Leakage with the injection device held off is 23 to 79 pA, at most 1.6% of 5 nA, and it falls through the window at every corner. The model carries creep as a term of its own and never adds it where the loop has settled.
+The dark frame is creep, not leakage. G is parked at its 5 nA level, so a dark channel keeps injecting while the loop raises G through Cc, and it delivers 3.9 to 4.2 fC over the window (31 to 34% of the 5 nA signal, about 1.3% of full scale). Leakage with the injection device held off is 23 to 62 pA, at most 1.3% of 5 nA, and it falls through the window at every corner. The model carries creep as a term of its own and never adds it where the loop has settled.
