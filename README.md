@@ -22,33 +22,67 @@ One reference half at VCOM serves the four channels through the shared source (C
 
 ## Results
 
-Every figure below is from the CI run of `signoff run signoff/ambientreadout.toml` on commit 486b909, in a clean clone (the table signoff writes to `build/signoff/ambientreadout/spec/table.md`), simulated on the schematic with the kit's wire loads; nothing is from an extracted layout or from the model yet. "Worst" is the worst corner of tt, slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C).
+Every figure in the first table is from the CI run (`bash .ci/run`) of commit 96585a2 in a clean clone, as signoff wrote it to `build/signoff/ambientreadout/spec/table.md`; "Worst" is the worst of tt, slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). Every bench that holds the front end instantiates `sbdi_core`, which signoff takes from its layout and extracts (capacitance only); the other blocks (bias, vcom, cds, outstage, phases) are not drawn and run from their schematics. signoff therefore labels every row "met on the schematic", and the Netlist column says what the core was. The settling bench holds only a CDS stage and an output stage. Nothing is from the model yet.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| Injection efficiency at 5 nA, after wake | at least 95 | 102.67 | % | tt | met on the schematic |
-| Injection efficiency at 5 nA (stretch) | at least 98 | 102.67 | % | tt | met on the schematic (stretch) |
-| CDS output nonlinearity at 50, 75, 100 and 120 nA | at most 1 | 0.037223 | % FS | slow_cold | met on the schematic |
-| Crosstalk into a quiet neighbour from a 130 nA step | at most 0.5 | 0.17565 | % FS | slow_cold | met on the schematic |
-| Detector bias offset, sigma over mismatch | at most 3 | 0.37268 | mV | tt, sigma of 30 samples | met on the schematic |
-| Enable to input node within 1% of settled, 50 nA | at most 5 | 3.5831 | us | slow_cold | met on the schematic |
-| Readout-added input noise current at 10 kHz (.noise estimate) | at most 40 | 24.173 | fA/rtHz | fast_hot | met on the schematic |
-| Average power over a 100 us frame | at most 10 | 9.6871 | uW | tt | met on the schematic |
-| Output settling to 0.1% into the 1 pF ADC load (2 MHz readout, stretch) | at most 250 | 237.07 | ns | fast_hot | met on the schematic (stretch) |
-| Whole readout, one frame: worst channel error of the ADC samples, typical | at most 3 | 0.39703 | % FS | tt | met on the schematic |
-| Whole readout, one frame: worst channel error of the ADC samples | at most 3 | 0.47502 | % FS | fast_hot | met on the schematic |
-| Injection loop phase margin, worst of 5 nA and 130 nA | at least 45 | 46.922 | deg | fast_hot | met on the schematic |
-| Real-number model against transistors, CDS output at 100 nA | at most 1 |  | % FS |  | not built yet (pending) |
-| Sequencer self-checking bench failures | at most 0 |  | count |  | not built yet (pending) |
-| Sequencer outputs unknown after reset | at most 0 |  | count |  | not built yet (pending) |
-| Sequencer routed violations | at most 0 |  | count |  | not built yet (pending) |
-| Sequencer worst setup slack, slow and fast | at least 0 |  | ns |  | not built yet (pending) |
-| Sequencer worst hold slack, slow and fast | at least 0 |  | ns |  | not built yet (pending) |
-| Chain gain from Cint to the ADC samples, with its sign (slope x Cint / Tint) | at least 0.7, at most 1.05 | 0.93878 | V/V | fast_hot | met on the schematic |
-| ADC sample change at 130 nA against the specification's 0.16 V; +-20% holds the cap_cmim corner of +-10% and the chain gain | at least 128, at most 192 | 138.05 | mV | slow_cold | met on the schematic |
-| Injection efficiency at 5 nA after wake, with mismatch: an offset that places the balance point above the clamp level must not stall the loop | at least 95 | 100.53 | % | tt sample 4 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Injection efficiency at 5 nA, after wake | at least 95 | 103.02 | % | tt | extracted core | met |
+| Injection efficiency at 5 nA (stretch) | at least 98 | 103.02 | % | tt | extracted core | met (stretch) |
+| Injection efficiency at 5 nA after wake, with mismatch (own row) | at least 95 | 99.95 | % | tt, sample 16 of 20 at each corner | extracted core | met |
+| CDS output nonlinearity at 50, 75, 100 and 120 nA | at most 1 | 0.108 | % FS | slow_cold | extracted core | met |
+| Crosstalk into a quiet neighbour from a 130 nA step | at most 0.5 | 0.078 | % FS | slow_cold | extracted core | met |
+| Neighbours with one channel at ten times full scale (own row) | at most 0.5 | 0.122 | % FS | fast_hot | extracted core | met |
+| Detector bias offset, sigma over mismatch | at most 3 | 0.447 | mV | tt, sigma of 30 samples | extracted core | met |
+| Enable to input node within 1% of settled, 50 nA | at most 5 | 3.32 | us | slow_cold | extracted core | met |
+| Readout-added input noise current at 10 kHz (.noise estimate) | at most 40 | 24.7 | fA/rtHz | fast_hot | `.noise` on the extracted core's netlist | met |
+| Average power over a 100 us frame | at most 10 | 9.76 | uW | tt | extracted core | met |
+| Output settling to 0.1% into the 1 pF ADC load (stretch) | at most 250 | 237.1 | ns | fast_hot | schematic (CDS and output stage, no core) | met (stretch) |
+| Whole readout, one frame: worst channel error, typical | at most 3 | 0.451 | % FS | tt | extracted core | met |
+| Whole readout, one frame: worst channel error | at most 3 | 0.546 | % FS | fast_hot | extracted core | met |
+| Injection loop phase margin, worst of 5 nA and 130 nA | at least 45 | 54.1 | deg | fast_hot | extracted core | met |
+| Chain gain from Cint to the ADC samples (own row) | 0.7 to 1.05 | 0.938 to 0.940 | V/V | all three | extracted core | met |
+| ADC sample change at 130 nA (own row) | 128 to 192 | 138.4 | mV | slow_cold | extracted core | met |
+| Real-number model against transistors, CDS output at 100 nA | at most 1 |  | % FS |  |  | not built (pending) |
+| Sequencer self-checking bench failures | at most 0 |  | count |  |  | not built (pending) |
+| Sequencer outputs unknown after reset | at most 0 |  | count |  |  | not built (pending) |
+| Sequencer routed violations | at most 0 |  | count |  |  | not built (pending) |
+| Sequencer worst setup slack, slow and fast | at least 0 |  | ns |  |  | not built (pending) |
+| Sequencer worst hold slack, slow and fast | at least 0 |  | ns |  |  | not built (pending) |
 
-The chain gain and full-scale rows are the project's own rows. In that run the efficiency row with mismatch took 10 samples at tt; it now takes 30 samples at each of the three corners. Efficiency reads above 100% because the systematic offset puts IN slightly below VCOM at tt and fast_hot, so the 5 MOhm shunt adds current, and because G is still settling upward when CDS falls. The efficiency bench prints these parts apart, and the `leakage` bench prints INT's drift with the injection device held off; the document "Efficiency, dark charge and leakage" quotes both at each corner. The datasheet is not written yet. Rows and parts still open are listed in `signoff/pending`, which CI prints.
+In that run `signoff run signoff/ambientreadout.toml` ended `SIGNOFF OPEN` (every failure is a pending row: the model and the sequencer's rows, not built yet) and `signoff run signoff/core.toml` ended `SIGNOFF PASS`. Only a last line of `SIGNOFF PASS` is signed off.
+
+Efficiency above 100% is the sum of parts that the bench prints apart (document "Efficiency, dark charge and leakage"). At tt on the extracted core the integrator gathers 98.70% of 5 nA times the window (`eta_int_pct`, against the corner's measured Cint of 2.004 pF), the detector offset drives -31.5 pA through the 5 MOhm shunt (0.6 points), INT's wiring and junctions add 4.4 points against Cint alone, and a dark frame after wake still delivers 3.9 fC of loop creep (31% of the 5 nA signal); at slow_cold and fast_hot the integrator reads 100.95% and 100.40%. Leakage with the injection device held off is 23 to 62 pA (`leakage` bench, extracted core).
+
+### The drawn core
+
+`layout/sbdi_core.py` draws `sbdi_core` (the reference half and four channels) with the kit's PCells: input PMOS, tail PMOS and mirror NMOS units in one common-centroid row each with dummies at the ends, each channel's cascodes, injection device, antiblooming comparator and Cint in its own column, and RSTA at the INT end behind an AVSS shield. In the same CI run `signoff run signoff/core.toml` passed DRC (kit deck), LVS, extraction and its two rows:
+
+| Row (own, `signoff/core.toml`) | Limit | Figure | Netlist |
+|---|---|---|---|
+| Wiring capacitance on each G against the schematic's 10 fF, worst channel | within 10 fF | -0.81 fF | extracted |
+| Wiring capacitance from RSTA to each IN, worst channel | at most 0.1 fF | 0 fF | extracted |
+| Core area | | 56,064 um2 | layout |
+
+Its planted fault (`tests/faults/rsta_beside_in1.patch`, an RSTA track drawn beside IN1) was caught by the RSTA row. `doc/sbdi_core.png` is the drawn core, made by `scripts/layout_png.py` (`make layout-png`):
+
+![sbdi_core layout](doc/sbdi_core.png)
+
+### Crossings
+
+`make -j8 crossings` ran every block's shortest bench at the seven crossings of the specification's ranges on the extracted core (commit 977569a; document "Crossing corners"). Every locked row that applies there is met; the least margins are:
+
+| Figure | Limit | Worst crossing | Value |
+|---|---|---|---|
+| Loop phase margin | at least 45 deg | ff, 1.08 V, 70 C | 53.3 deg |
+| Injection efficiency | at least 95 % | ss, 1.08 V, 0 C, bcs passives | 101.24 % |
+| Wake | at most 5 us | ss, 1.08 V, 70 C | 3.97 us |
+| Crosstalk | at most 0.5 % FS | ss, 1.08 V, 0 C, bcs passives | 0.040 % FS |
+| Overload, neighbours | at most 0.5 % FS | ff, 1.08 V, 70 C | 0.186 % FS |
+| Output settling (stretch) | at most 250 ns | ff, 1.32 V, 70 C, wcs passives | 246.2 ns |
+| Frame error | at most 3 % FS | ff, 1.32 V, 70 C, wcs passives | 0.52 % FS |
+| Frame power (limit at typical only) | 10 uW | tt, 1.32 V / ff, 1.32 V, 70 C, wcs | 11.03 / 11.59 uW, above 10 |
+
+The datasheet is not written yet. Rows and parts still open are listed in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -76,8 +110,8 @@ The project needs `signoff`, the sign-off command installed on this machine kind
 
 ## Run times
 
-On this 8-core machine the whole of `bash .ci/run` took 96 s in a clean clone of commit 486b909 (pytest 4 s, `signoff run` 89 s of simulation over three corners and 40 mismatch samples). A later clean-clone run of commit 4292d1f, which moved the loop-margin pick into `scripts/measure.py`, took 93 s and gave the same table. One whole-readout frame with the sequencer at tt (`make`, 17.2 us of simulated time) took 18 s of wall time. One efficiency run (five frames, `signoff sim signoff/ambientreadout.toml efficiency --corner tt` on commit 834f7b7) took 44 s of CPU time on average over the nominal run and 30 mismatch samples (1366 s for 31 runs, 704 s of wall time on 2 cores). The mismatch row at three corners is therefore about 93 runs and 68 CPU minutes, near 9 minutes of wall time on 8 cores.
+On this 8-core machine the whole of `bash .ci/run` took 20 min 13 s in a clean clone of commit 96585a2 (`make test` 1210 s: pytest 5 s, `signoff run signoff/ambientreadout.toml` 1187 s with 154 CPU minutes, `signoff run signoff/core.toml` about 20 s). Most of it is the efficiency row with mismatch: 20 samples at each of three corners at about 2 CPU minutes each on the extracted core. With 30 samples at each corner the same configuration took 29.6 minutes alone (commit f445080), so the row runs 20.
 
 `make frame` leaves `build/plots/frame.png`; `doc/frame_tt.png` is a copy of it from a run at commit ab4d86b (outputs, ADC samples, INT1, H1, EN and SH), generated by `scripts/plots.py`.
 
-Records outside CI: `make records` runs the design review's overload, two-frame and supply-ramp cases (`doc/records.md`), and `make -j2 crossings` runs every block's shortest bench at the crossings of the specification's ranges, from the locked corners with `--at` (`doc/crossings.md`).
+Records outside CI: `make records` runs the design review's overload, VCOM output resistance, two-frame and supply-ramp cases (`doc/records.md`, about 8 minutes), and `make -j8 crossings` (12.6 minutes) runs every block's shortest bench at the crossings of the specification's ranges, from the locked corners with `--at` (`doc/crossings.md`).
