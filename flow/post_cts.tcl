@@ -1,0 +1,10 @@
+# Port delays count from the mean clock arrival, which exists only once the
+# tree is built, so the constraints are read again before timing repair.
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+set_propagated_clock [all_clocks]
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
