@@ -67,6 +67,20 @@ Its planted fault (`tests/faults/rsta_beside_in1.patch`, an RSTA track drawn bes
 
 ![sbdi_core layout](doc/sbdi_core.png)
 
+### The sequencer through the flow
+
+`flow/run_flow.sh` takes `rtl/sequencer.sv` through the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` for the ihp-sg13g2 platform, from synthesis (Yosys with `read_slang`) to the routed and filled layout, in a work folder under the bench's run folder (or `build/flow` when run by hand). Its settings are in `flow/config.mk`. The die is 140 um square with a 100 um core, so that the power ring fits. The flow times and repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with 5% early and late derates and a hold margin of 0.1 ns. The port delays in `flow/constraint.sdc` count from the mean clock arrival at the registers, so the constraints are read again once the clock tree is built and timing is repaired after that (`flow/post_cts.tcl`). After the final report the flow writes each corner's worst setup and hold slack, and `scripts/flow_figures.py` prints the worst of the two corners together with the router's DRC and antenna violations.
+
+One run of `signoff sim signoff/ambientreadout.toml flow --out build/signoff/flow.flow` on this machine met the three sequencer rows. The bench has not yet been part of a CI run.
+
+| Row | Limit | Figure | Corner |
+|---|---|---|---|
+| Sequencer routed violations | at most 0 | 0 | |
+| Sequencer worst setup slack, slow and fast | at least 0 | 98.73 ns | slow |
+| Sequencer worst hold slack, slow and fast | at least 0 | 0.106 ns | fast |
+
+The sequencer maps to 134 standard cells (2,038 um2). The 125 ns clock leaves a wide setup margin. The repair after the clock tree found no setup or hold violation against its 0.1 ns hold margin. The run took 74 s of wall time on two threads. The flow's `make lvs` is not run, because it fails as installed.
+
 ### Crossings
 
 `make -j8 crossings` ran every block's shortest bench at the seven crossings of the specification's ranges on the extracted core (commit 977569a; document "Crossing corners"). Every locked row that applies there is met; the least margins are:
@@ -91,15 +105,16 @@ The datasheet is not written yet. Rows and parts still open are listed in `signo
 | `cells/` | one hand-written SPICE subcircuit a block: `bias`, `vcom`, `refhalf`, `frontend`, `sbdi_core`, `cds`, `outstage`, `phases`, and the top `ambientreadout` |
 | `layout/sbdi_core.py` | the drawn core: a klayout.db script that places the kit's PCells and draws straight wires on fixed tracks |
 | `rtl/sequencer.sv` | the frame sequencer (8 MHz clock, START, EN, CLAMP, RST, CDS, SH, SEL1-4, DYRST, ADC strobes) |
+| `flow/` | the sequencer's run through the stock OpenROAD flow: script, flow settings, constraints and the flow's own Tcl steps |
 | `benches/` | plain ngspice decks, one a figure, and their shared includes in `benches/common/` |
-| `scripts/` | measurement scripts run after decks (`measure.py`), the core's wiring capacitance (`core_caps.py`), the plot script and the layout picture script |
+| `scripts/` | measurement scripts run after decks (`measure.py`), the flow's figures (`flow_figures.py`), the core's wiring capacitance (`core_caps.py`), the plot script and the layout picture script |
 | `tests/` | pytest tests of the measurement scripts and the sequencer |
 | `signoff/` | the signoff configurations (`ambientreadout.toml` for the rows, `core.toml` for the drawn core), the locked limits they include, and the pending list |
 | `doc/` | design review table and design notes |
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine kind, together with ngspice 45, Icarus Verilog 13, KLayout 0.30 (drawing and DRC), Magic and netgen (extraction and LVS) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list. Python 3 with numpy, pytest and matplotlib runs the scripts and tests.
+The project needs `signoff`, the sign-off command installed on this machine kind, together with ngspice 45, Icarus Verilog 13, KLayout 0.30 (drawing and DRC), Magic and netgen (extraction and LVS), OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (the sequencer's flow) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list. Python 3 with numpy, pytest and matplotlib runs the scripts and tests.
 
 | Command | What it does |
 |---|---|
@@ -113,5 +128,7 @@ The project needs `signoff`, the sign-off command installed on this machine kind
 On this 8-core machine the whole of `bash .ci/run` took 20 min 13 s in a clean clone of commit 96585a2 (`make test` 1210 s: pytest 5 s, `signoff run signoff/ambientreadout.toml` 1187 s with 154 CPU minutes, `signoff run signoff/core.toml` about 20 s). Most of it is the efficiency row with mismatch: 20 samples at each of three corners at about 2 CPU minutes each on the extracted core. With 30 samples at each corner the same configuration took 29.6 minutes alone (commit f445080), so the row runs 20.
 
 `make frame` leaves `build/plots/frame.png`; `doc/frame_tt.png` is a copy of it from a run at commit ab4d86b (outputs, ADC samples, INT1, H1, EN and SH), generated by `scripts/plots.py`.
+
+The sequencer's flow bench adds about 75 s on two threads to the configuration's run.
 
 Records outside CI: `make records` runs the design review's overload, VCOM output resistance, two-frame and supply-ramp cases (`doc/records.md`, about 8 minutes), and `make -j8 crossings` (12.6 minutes) runs every block's shortest bench at the crossings of the specification's ranges, from the locked corners with `--at` (`doc/crossings.md`).
