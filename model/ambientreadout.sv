@@ -54,6 +54,7 @@ module ambientreadout_model (
     real     q[4];
     real     tint = 0.0;
 
+    // Icarus reads the string "\r" as a plain r, so the characters are codes.
     function automatic bit is_space(input byte c);
         return c == 8'd32 || c == 8'd9 || c == 8'd10 || c == 8'd13;
     endfunction
