@@ -30,6 +30,8 @@ frame: rtl layout
 
 # recorded runs of the design review, outside CI, each at its corner
 RECORD_RUNS := overload:slow_cold overload:fast_hot two_frames:tt supply_ramp:fast_hot vcom_rout:tt vcom_rout:slow_cold vcom_rout:fast_hot
+# the model's full linearity record, 50 to 120 nA in 5 nA steps
+RECORD_RUNS += model_record:tt model_record:slow_cold model_record:fast_hot
 # supply_ramp reads device currents by instance name, which only the schematic keeps
 SCHEMATIC_RECORDS := supply_ramp
 
@@ -43,7 +45,9 @@ records: rtl layout
 	  signoff sim records/records.toml $$bench --corner $$corner $$view | tee build/records/$$bench.$$corner.txt; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || exit 1; \
 	  echo "wall_s = $$(( $$(date +%s) - start ))" >> build/records/$$bench.$$corner.txt; \
-	  cp build/signoff/records.sim.$$bench/spec/$$bench/$$corner/run.log build/records/$$bench.$$corner.log; \
+	  run=build/signoff/records.sim.$$bench/spec/$$bench/$$corner; \
+	  log=$$run/run.log; [ -f $$log ] || log=$$run/command.log; \
+	  cp $$log build/records/$$bench.$$corner.log; \
 	done
 
 # drawn SBDI core; the kit's PCells need its KLayout path
