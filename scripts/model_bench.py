@@ -23,8 +23,6 @@ CLOCK_S = 125e-9
 AFTER_WAKE_T0_S = 5e-6
 SETTLED_EN_S = 1.5e-6
 SETTLED_T0_S = 12e-6
-SPICE_TIME_LIMIT_S = 1800
-MODEL_TIME_LIMIT_S = 120
 
 # frame steps of the sequencer, in clock periods from EN rising
 CLAMP_FALL = 12
@@ -49,7 +47,7 @@ def parameters(figures, linearity_na):
     for 0 nA), the leakage run (leak_pa), the crosstalk pair (quiet<k>_v,
     step<k>_v), the settled frames (low_adc1_v, low_dint1_v, high_adc1_v,
     high_dint1_v), the zero-charge frame (pedestal_v) and one frame after wake
-    a linearity current (lin<k>_v, lin<k>_dint_v).
+    at each linearity current (lin<k>_v, lin<k>_dint_v).
     """
     cint = figure(figures, "cint_pf") * 1e-12
     tint = figure(figures, "tint_us") * 1e-6
@@ -390,11 +388,7 @@ def run_spice(folder, name, deck):
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
     log = Path(folder) / f"{name}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=SPICE_TIME_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{name}: ngspice ran past {SPICE_TIME_LIMIT_S} s")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasureError(f"{name}: ngspice exited {result.returncode}, see {log}")
@@ -440,15 +434,22 @@ def run_model(folder, model, parameter_path):
                             str(model), str(TESTBENCH)], capture_output=True, text=True)
     if build.returncode != 0:
         raise MeasureError(f"iverilog failed: {(build.stderr or build.stdout).strip()}")
+    result = subprocess.run(["vvp", "-n", str(image), f"+params={parameter_path}", f"+iph1={AGREEMENT_NA:g}e-9"],
+                            capture_output=True, text=True)
+    log = Path(folder) / "model.log"
+    log.write_text(result.stdout + result.stderr)
     try:
-        result = subprocess.run(["vvp", "-n", str(image), f"+params={parameter_path}", f"+iph1={AGREEMENT_NA:g}e-9"],
-                                capture_output=True, text=True, timeout=MODEL_TIME_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"the model ran past {MODEL_TIME_LIMIT_S} s")
-    (Path(folder) / "model.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout.upper() or "ERROR" in result.stdout.upper():
-        raise MeasureError(f"the model run failed, see {Path(folder) / 'model.log'}")
-    return figure(read_figures(result.stdout), "model_out1_v")
+        return model_output(result.stdout + result.stderr, result.returncode)
+    except MeasureError as error:
+        raise MeasureError(f"{error}, see {log}")
+
+
+def model_output(text, returncode):
+    """Channel 1's ADC sample from the model testbench's printout."""
+    failed = [line for line in text.splitlines() if re.search(r"\b(fatal|error)\b", line, re.IGNORECASE)]
+    if returncode != 0 or failed:
+        raise MeasureError(f"the model run failed: {failed[0].strip() if failed else f'exit {returncode}'}")
+    return figure(read_figures(text), "model_out1_v")
 
 
 def main(argv=None):

@@ -211,6 +211,29 @@ def test_failed_simulation_fails(tmp_path):
         model_bench.run_spice(tmp_path, "broken", deck)
 
 
+MODEL_PRINTOUT = """ambientreadout_model: corner tt
+model_out1_v = 0.520388
+benches/model_tb.sv:41: $finish called at 9001000 (1ps)
+"""
+
+
+def test_model_output_known_answer():
+    assert model_bench.model_output(MODEL_PRINTOUT, 0) == pytest.approx(0.520388)
+
+
+def test_model_output_missing_sample_fails():
+    with pytest.raises(MeasureError, match="model_out1_v"):
+        model_bench.model_output(MODEL_PRINTOUT.replace("model_out1_v = 0.520388\n", ""), 0)
+
+
+def test_model_fatal_fails():
+    text = "FATAL: model/ambientreadout.sv:80: ambientreadout_model: xtalk missing from the parameter file\n"
+    with pytest.raises(MeasureError, match="xtalk missing"):
+        model_bench.model_output(text + MODEL_PRINTOUT, 1)
+    with pytest.raises(MeasureError, match="exit 1"):
+        model_bench.model_output(MODEL_PRINTOUT, 1)
+
+
 def test_missing_model_fails(tmp_path):
     with pytest.raises(MeasureError, match="does not exist"):
         model_bench.run_model(tmp_path, tmp_path / "absent_model.sv", tmp_path / "model.params")
