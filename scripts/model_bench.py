@@ -85,8 +85,8 @@ def parameters(figures, linearity_na):
         "creep_fc": creep * 1e15,
         "creep_limit_na": CREEP_LIMIT_NA,
         "xtalk": crosstalk(figures),
-        "lin_na": list(currents),
-        "lin_res_pct": list(residuals),
+        "lin_na": [float(current) for current in currents],
+        "lin_res_pct": [float(residual) for residual in residuals],
         "fs_v": full_scale,
     }
 

@@ -60,3 +60,7 @@ From `signoff sim signoff/ambientreadout.toml model --corner tt,slow_cold,fast_h
 | worst lin_res_pct (% FS) | 0.0048 | 0.045 | 0.0095 |
 
 The agreement at 100 nA is close by construction: the 100 nA frame is one of the four points of both the efficiency slope and the linearity line, and the pedestal and gain describe the same chain. What the figure does test is that the parameters measured apart (Cint, the zero-charge pedestal, the settled gain, offset and leakage) join into the transistors' sample through the model's equation and the sequencer's timing in Icarus. It does not test the model below 50 nA, where creep, offset and leakage matter most.
+
+With the tolerances halved once at tt (reltol 5e-5 in the whole-readout runs and 5e-6 in the block run, the maximum step 10 ns in every run; the leakage run stopped with "timestep too small" at reltol 5e-6, so only its step was halved), error_pct read 0.043% FS against 0.037%, the transistors' 100 nA sample moved by 29 uV, `gain` by 0.005% and `xtalk` from -0.000052 to -0.000039.
+
+The full record (`signoff sim records/records.toml model_record --corner tt`, 15 points from 50 to 120 nA) took 7 min 3 s on one core. Its worst residual is 0.011% FS (at 80 nA), and error_pct reads 0.035% FS with that record in the parameter file. The record was not run at slow_cold or fast_hot.
