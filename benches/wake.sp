@@ -12,7 +12,7 @@ set num_threads=1
 
 * from standby: EN rises at t0, CLAMP falls at t0 + 1.5 us; the values at
 * 15 us, 14 us after EN, are taken as settled
-save v(in1) v(g1)
+save v(in1) v(g1) v(vcom)
 tran 5n 15u 0 20n
 let in1 = v(in1)
 let g1 = v(g1)
@@ -20,7 +20,8 @@ meas tran in1_end find v(in1) at=15u
 meas tran g1_end find v(g1) at=15u
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt in1 g1
+* vcom is for the datasheet curve only
+wrdata wake.txt in1 g1 v(vcom)
 echo "in1_final_v = $&in1_end"
 echo "g1_final_v = $&g1_end"
 echo "en_rise_us = 1"
