@@ -21,7 +21,7 @@ CROSSING_BENCHES += $(if $(shell grep -s '^name = "overload"' signoff/ambientrea
 CROSSING_SAMPLED := offset
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),crossing-$(bench).$(crossing)))
 
-.PHONY: frame layout layout-png records rtl test crossings $(CROSSING_RUNS)
+.PHONY: frame layout layout-png records rtl test crossings datasheet-plots $(CROSSING_RUNS)
 
 # one whole-readout frame at tt, with plots
 frame: rtl layout
@@ -54,6 +54,19 @@ layout:
 # the committed picture of the core
 layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_png.py
+
+# datasheet curves at the three locked corners, outside CI
+# The sweep's rows miss their limits away from 5 nA by design, so signoff's exit
+# status is not the verdict here. The plot script fails on any missing figure.
+DATASHEET_RUN := build/datasheet
+DATASHEET_CORNERS := tt,slow_cold,fast_hot
+DATASHEET_CURRENTS := 2n,5n,10n,20n,50n
+
+datasheet-plots: layout
+	-signoff sim signoff/ambientreadout.toml efficiency --corner $(DATASHEET_CORNERS) --at iph1=$(DATASHEET_CURRENTS) --samples 0 -j 2 --out $(DATASHEET_RUN)/eff
+	signoff sim signoff/ambientreadout.toml wake --corner $(DATASHEET_CORNERS) --samples 0 -j 2 --out $(DATASHEET_RUN)/wake
+	signoff sim signoff/ambientreadout.toml settling --corner $(DATASHEET_CORNERS) --samples 0 -j 2 --out $(DATASHEET_RUN)/settling
+	python3 scripts/datasheet_plots.py --efficiency $(DATASHEET_RUN)/eff --wake $(DATASHEET_RUN)/wake --settling $(DATASHEET_RUN)/settling --out doc
 
 rtl:
 	mkdir -p build && iverilog -g2012 -o build/sequencer.vvp rtl/sequencer.sv

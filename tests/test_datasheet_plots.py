@@ -1,0 +1,188 @@
+import numpy as np
+import pytest
+
+import datasheet_plots
+from datasheet_plots import read_efficiency, read_settling, read_wake, referred_to_current, spice_value
+from measure import MeasureError
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+PNG = b"\x89PNG\r\n\x1a\n"
+
+
+def write_wrdata(path, names, columns):
+    lines = [" " + "".join(f"{name:<15} " for name in names)]
+    for row in zip(*columns):
+        lines.append(" " + "".join(f"{value: .8e}  " for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def efficiency_run(root, points):
+    for (corner, value), (eta, eta_int) in points.items():
+        folder = root / "spec" / "efficiency" / f"{corner}_iph1_{value}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"eta_pct = {eta}\neta_int_pct = {eta_int}\n")
+    return root
+
+
+def full_efficiency_run(root):
+    points = {}
+    for offset, corner in enumerate(CORNERS):
+        points[(corner, "10n")] = (206.0 + offset, 99.0 + offset)
+        points[(corner, "2n")] = (41.0 + offset, 97.0 + offset)
+        points[(corner, "5n")] = (103.0 + offset, 98.0 + offset)
+    return efficiency_run(root, points)
+
+
+def wake_run(root, corners=CORNERS, names=("in1", "g1", "v(vcom)")):
+    time = np.linspace(0, 15e-6, 31)
+    for offset, corner in enumerate(corners):
+        folder = root / "spec" / "wake" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("en_rise_us = 1\nwake_end_us = 14\n")
+        in1 = 0.75 + 0.002 * (offset + 1) + 0 * time
+        g1 = 0.4 + 0.1 * offset + time * 1e3
+        vcom = 0.75 + 0 * time
+        write_wrdata(folder / "wake.txt", ("time",) + names, (time, in1, g1, vcom)[:len(names) + 1])
+    return root
+
+
+def settling_run(root, corners=CORNERS):
+    time = np.linspace(0, 40e-6, 401)
+    for offset, corner in enumerate(corners):
+        folder = root / "spec" / "settling" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("read_start_ns = 20000\nread_end_ns = 20600\nband_mv = 0.15\n")
+        adc = 0.5 + 0.1 * offset - time * 1e3
+        write_wrdata(folder / "settle.txt", ("time", "v(adc)"), (time, adc))
+    return root
+
+
+# numbers
+
+@pytest.mark.parametrize("text, value", [("2n", 2e-9), ("50n", 50e-9), ("2.5e-9", 2.5e-9), ("1meg", 1e6),
+                                         ("130nA", 130e-9), ("3", 3.0)])
+def test_spice_value(text, value):
+    assert spice_value(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["n", "2x", "", "2..5n"])
+def test_garbled_spice_value_fails(text):
+    with pytest.raises(MeasureError):
+        spice_value(text)
+
+
+def test_referred_to_current():
+    assert referred_to_current([206.0, 41.0], [10e-9, 2e-9]) == pytest.approx([103.0, 102.5])
+
+
+# efficiency
+
+def test_efficiency_sorted_by_current(tmp_path):
+    curves = read_efficiency(full_efficiency_run(tmp_path))
+    assert list(curves) == list(CORNERS)
+    assert curves["tt"]["iph"] == pytest.approx([2e-9, 5e-9, 10e-9])
+    assert curves["tt"]["eta_pct"] == pytest.approx([41.0, 103.0, 206.0])
+    assert curves["fast_hot"]["eta_int_pct"] == pytest.approx([99.0, 100.0, 101.0])
+
+
+def test_efficiency_missing_corner_fails(tmp_path):
+    efficiency_run(tmp_path, {("tt", "2n"): (41, 97), ("tt", "5n"): (103, 98),
+                              ("slow_cold", "2n"): (41, 97), ("slow_cold", "5n"): (103, 98)})
+    with pytest.raises(MeasureError, match="0 iph1 point"):
+        read_efficiency(tmp_path)
+
+
+def test_efficiency_missing_figure_fails(tmp_path):
+    full_efficiency_run(tmp_path)
+    (tmp_path / "spec" / "efficiency" / "slow_cold_iph1_5n" / "run.log").write_text("eta_pct = 103\n")
+    with pytest.raises(MeasureError, match="eta_int_pct is missing"):
+        read_efficiency(tmp_path)
+
+
+def test_efficiency_missing_log_fails(tmp_path):
+    full_efficiency_run(tmp_path)
+    (tmp_path / "spec" / "efficiency" / "tt_iph1_2n" / "run.log").unlink()
+    with pytest.raises(MeasureError, match="does not exist"):
+        read_efficiency(tmp_path)
+
+
+def test_efficiency_run_without_sweep_fails(tmp_path):
+    full_efficiency_run(tmp_path)
+    (tmp_path / "spec" / "efficiency" / "tt").mkdir()
+    with pytest.raises(MeasureError, match="not a run of an iph1 sweep"):
+        read_efficiency(tmp_path)
+
+
+# wake
+
+def test_wake_from_en_rising(tmp_path):
+    curves = read_wake(wake_run(tmp_path))
+    tt = curves["tt"]
+    assert tt["time_us"][0] == pytest.approx(0.0)
+    assert tt["time_us"][-1] == pytest.approx(14.0)
+    assert tt["in_mv"] == pytest.approx(np.full(29, 2.0))
+    assert curves["fast_hot"]["in_mv"][0] == pytest.approx(6.0)
+    # G1 at EN rising, 1 us into the file
+    assert curves["slow_cold"]["g_v"][0] == pytest.approx(0.501)
+
+
+def test_wake_missing_vcom_fails(tmp_path):
+    wake_run(tmp_path, names=("in1", "g1"))
+    with pytest.raises(MeasureError, match="no column named vcom"):
+        read_wake(tmp_path)
+
+
+def test_wake_missing_corner_fails(tmp_path):
+    wake_run(tmp_path, corners=("tt", "fast_hot"))
+    with pytest.raises(MeasureError, match="no run at slow_cold"):
+        read_wake(tmp_path)
+
+
+# settling
+
+def test_settling_window_and_final(tmp_path):
+    curves = read_settling(settling_run(tmp_path))
+    tt = curves["tt"]
+    assert tt["time_ns"][0] == pytest.approx(0.0)
+    assert tt["time_ns"][-1] == pytest.approx(600.0)
+    assert tt["final_v"] == pytest.approx(0.5 - 20.6e-3)
+    assert curves["fast_hot"]["final_v"] == pytest.approx(0.7 - 20.6e-3)
+    assert tt["band_mv"] == pytest.approx(0.15)
+
+
+def test_settling_missing_wrdata_fails(tmp_path):
+    settling_run(tmp_path)
+    (tmp_path / "spec" / "settling" / "fast_hot" / "settle.txt").unlink()
+    with pytest.raises(MeasureError, match="settle.txt does not exist"):
+        read_settling(tmp_path)
+
+
+def test_settling_short_wrdata_fails(tmp_path):
+    settling_run(tmp_path)
+    folder = tmp_path / "spec" / "settling" / "tt"
+    write_wrdata(folder / "settle.txt", ("time", "v(adc)"), (np.linspace(0, 10e-6, 11), np.zeros(11)))
+    with pytest.raises(MeasureError, match="does not cover the read"):
+        read_settling(tmp_path)
+
+
+# whole script
+
+def test_three_pngs(tmp_path, capsys):
+    out = tmp_path / "doc"
+    arguments = ["--efficiency", str(full_efficiency_run(tmp_path / "eff")),
+                 "--wake", str(wake_run(tmp_path / "wake")),
+                 "--settling", str(settling_run(tmp_path / "settling")), "--out", str(out)]
+    assert datasheet_plots.main(arguments) == 0
+    assert sorted(path.name for path in out.iterdir()) == ["efficiency_vs_current.png", "settling.png", "wake.png"]
+    for path in out.iterdir():
+        assert path.read_bytes()[:8] == PNG
+
+
+def test_missing_run_folder_fails_and_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "doc"
+    arguments = ["--efficiency", str(full_efficiency_run(tmp_path / "eff")),
+                 "--wake", str(tmp_path / "nowhere"),
+                 "--settling", str(settling_run(tmp_path / "settling")), "--out", str(out)]
+    assert datasheet_plots.main(arguments) == 1
+    assert "no wake run" in capsys.readouterr().err
+    assert not out.exists()
