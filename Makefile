@@ -56,8 +56,9 @@ layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_png.py
 
 # datasheet curves at the three locked corners, outside CI
-# The sweep's rows miss their limits away from 5 nA by design, so signoff's exit
-# status is not the verdict here. The plot script fails on any missing figure.
+# The efficiency rows miss their limits in this sweep (eta_pct is referred to
+# 5 nA), so signoff's verdict is ignored there; the plot script fails on any
+# missing figure or vector.
 DATASHEET_RUN := build/datasheet
 DATASHEET_CORNERS := tt,slow_cold,fast_hot
 DATASHEET_CURRENTS := 2n,5n,10n,20n,50n

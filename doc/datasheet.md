@@ -87,6 +87,28 @@ One frame at tt (commit ab4d86b, whole readout with the sequencer, `scripts/plot
 
 ![frame at tt](frame_tt.png)
 
+## Typical curves
+
+Injection efficiency after wake against photocurrent. The bench's `eta_pct` divides the CDS output by its settled 5 nA step, so it holds at 5 nA only; away from 5 nA it is plotted times 5 nA / Iph. `eta_int_pct` divides by the frame's own photocurrent and holds at every point. It is 130 to 138 % at 2 nA and 95.4 to 97.3 % from 10 to 50 nA, least 95.39 % at tt and 10 nA, against the 95 % that the specification sets at 5 nA.
+
+![efficiency against photocurrent](efficiency_vs_current.png)
+
+Run: commit fb097e5, `signoff sim signoff/ambientreadout.toml efficiency --corner tt,slow_cold,fast_hot --at iph1=2n,5n,10n,20n,50n --samples 0 -j 2 --out build/datasheet/eff`, extracted core.
+
+Wake of the input node (IN1 against VCOM) and the injection gate G1 at 50 nA, from EN rising.
+
+![wake of IN1 and G1](wake.png)
+
+Run: commit 23f7390, `signoff sim signoff/ambientreadout.toml wake --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/datasheet/wake`, extracted core.
+
+Output settling of a zero read into the 1 pF ADC load after a full-scale frame, from SEL rising, with the 0.1 % band.
+
+![output settling](settling.png)
+
+Run: commit 23f7390, `signoff sim signoff/ambientreadout.toml settling --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/datasheet/settling`, schematic (the bench holds only a CDS stage and an output stage).
+
+The three plots are made by `scripts/datasheet_plots.py` (`make datasheet-plots` reruns the benches and renews them).
+
 ## Application notes
 
 - Connect each photodiode between VCOM and its INk, with the anode on INk, so that the photocurrent flows from VCOM into INk. VCOM is an output of the readout; load it with nothing else.
