@@ -4,16 +4,10 @@ import pytest
 import datasheet_plots
 from datasheet_plots import read_efficiency, read_settling, read_wake, referred_to_current, spice_value
 from measure import MeasureError
+from wrdata import write_wrdata
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 PNG = b"\x89PNG\r\n\x1a\n"
-
-
-def write_wrdata(path, names, columns):
-    lines = [" " + "".join(f"{name:<15} " for name in names)]
-    for row in zip(*columns):
-        lines.append(" " + "".join(f"{value: .8e}  " for value in row))
-    path.write_text("\n".join(lines) + "\n")
 
 
 def efficiency_run(root, points):

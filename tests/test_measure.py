@@ -9,17 +9,11 @@ import numpy as np
 import pytest
 
 import measure
+from wrdata import write_wrdata
 from measure import MeasureError, column, figure, line_fit_error_pct, read_figures, read_wrdata, settle_time
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-
-
-def write_wrdata(path, names, columns):
-    lines = [" " + "".join(f"{name:<15} " for name in names)]
-    for row in zip(*columns):
-        lines.append(" " + "".join(f"{value: .8e}  " for value in row))
-    path.write_text("\n".join(lines) + "\n")
 
 
 def run(folder, command):
