@@ -21,7 +21,7 @@ CROSSING_BENCHES += $(if $(shell grep -s '^name = "overload"' signoff/ambientrea
 CROSSING_SAMPLED := offset
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),crossing-$(bench).$(crossing)))
 
-.PHONY: frame layout layout-png records rtl test crossings datasheet-plots $(CROSSING_RUNS)
+.PHONY: frame layout layout-png model-curves records rtl test crossings datasheet-plots $(CROSSING_RUNS)
 
 # one whole-readout frame at tt, with plots
 frame: rtl layout
@@ -72,6 +72,11 @@ datasheet-plots: layout
 	signoff sim signoff/ambientreadout.toml wake --corner $(DATASHEET_CORNERS) --samples 0 -j 2 --out $(DATASHEET_RUN)/wake
 	signoff sim signoff/ambientreadout.toml settling --corner $(DATASHEET_CORNERS) --samples 0 -j 2 --out $(DATASHEET_RUN)/settling
 	python3 scripts/datasheet_plots.py --efficiency $(DATASHEET_RUN)/eff --wake $(DATASHEET_RUN)/wake --settling $(DATASHEET_RUN)/settling --out doc
+
+# the model's transfer curve and linearity residual at three corners, from the model bench's parameters
+model-curves: rtl layout
+	signoff sim signoff/ambientreadout.toml model --corner $(DATASHEET_CORNERS) -j 3 --out $(DATASHEET_RUN)/model
+	python3 scripts/model_curves.py --run $(DATASHEET_RUN)/model/spec/model --out doc/model_transfer.png
 
 rtl:
 	mkdir -p build && iverilog -g2012 -o build/sequencer.vvp rtl/sequencer.sv

@@ -426,7 +426,7 @@ def transistor_figures(folder, header, netlist, linearity_na):
 TESTBENCH = ROOT / "benches" / "model_tb.sv"
 
 
-def run_model(folder, model, parameter_path):
+def run_model(folder, model, parameter_path, iph_na=AGREEMENT_NA):
     if not Path(model).is_file():
         raise MeasureError(f"the model {model} does not exist")
     image = Path(folder) / "model_tb.vvp"
@@ -434,7 +434,7 @@ def run_model(folder, model, parameter_path):
                             str(model), str(TESTBENCH)], capture_output=True, text=True)
     if build.returncode != 0:
         raise MeasureError(f"iverilog failed: {(build.stderr or build.stdout).strip()}")
-    result = subprocess.run(["vvp", "-n", str(image), f"+params={parameter_path}", f"+iph1={AGREEMENT_NA:g}e-9"],
+    result = subprocess.run(["vvp", "-n", str(image), f"+params={parameter_path}", f"+iph1={iph_na:g}e-9"],
                             capture_output=True, text=True)
     log = Path(folder) / "model.log"
     log.write_text(result.stdout + result.stderr)
