@@ -2,7 +2,7 @@
 
 Four-channel photodiode current readout for the optical front end of a wearable pulse oximeter, IHP SG13G2, 1.2 V. Each channel holds its photodiode near zero bias with share-buffered direct injection (one reference half at VCOM shared by the four channels through common source and gate lines), integrates on a 2 pF cap_cmim for 2.5 us, removes the reset level in a switched-capacitor CDS stage and drives a 1 pF ADC sampling capacitor through a dynamic-discharge source follower. The front end is off between LED pulses and wakes in about 3 us. A SystemVerilog sequencer makes the frame.
 
-Where each figure comes from: every electrical figure below is from a transistor simulation, never from the model. "Extracted" means the SBDI core (`sbdi_core`) was taken from its layout with extracted wiring capacitance (no resistance), and the other blocks (bias, vcom, cds, outstage, phases) from their schematics, which are not drawn. Unless a line says otherwise, the run is the CI run (`bash .ci/run`) of commit 96585a2 in a clean clone. Corners: tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst-case passives), fast_hot (ff, 1.32 V, 70 C, best-case passives).
+Where each figure comes from: every electrical figure below is from a transistor simulation; only the model's transfer curve (Typical curves) comes from the real-number model. "Extracted" means the SBDI core (`sbdi_core`) was taken from its layout with extracted wiring capacitance (no resistance), and the other blocks (bias, vcom, cds, outstage, phases) from their schematics, which are not drawn. Unless a line says otherwise, the run is the CI run (`bash .ci/run`) of commit 96585a2 in a clean clone. Corners: tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst-case passives), fast_hot (ff, 1.32 V, 70 C, best-case passives).
 
 ## Pins
 
@@ -107,7 +107,13 @@ Output settling of a zero read into the 1 pF ADC load after a full-scale frame, 
 
 Run: commit 23f7390, `signoff sim signoff/ambientreadout.toml settling --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/datasheet/settling`, schematic (the bench holds only a CDS stage and an output stage).
 
-The three plots are made by `scripts/datasheet_plots.py` (`make datasheet-plots` reruns the benches and renews them).
+Transfer of the real-number model (channel 1, ADC sample against photocurrent) and its residual from the straight line over 50 to 120 nA, at the three corners. Each corner's parameters come from the model bench's transistor runs on the extracted core; the model agrees with the transistors within 0.021 to 0.037 % FS at 100 nA in the same run. Below 5 nA the residual rises to 1.0 to 1.3 % FS at 0 nA, which is the loop's creep after wake, a term of the model that holds only below 2 nA.
+
+![model transfer and residual](model_transfer.png)
+
+Run: commit 340ae81, `make model-curves` (`signoff sim signoff/ambientreadout.toml model --corner tt,slow_cold,fast_hot -j 3`, then `scripts/model_curves.py`), model with parameters from the extracted core.
+
+The efficiency, wake and settling plots are made by `scripts/datasheet_plots.py` (`make datasheet-plots` reruns the benches and renews them), the model's by `scripts/model_curves.py` (`make model-curves`).
 
 ## Application notes
 
@@ -118,7 +124,7 @@ The three plots are made by `scripts/datasheet_plots.py` (`make datasheet-plots`
 
 ## Not verified
 
-- The real-number model and its agreement with the transistors are not built yet, so no figure here comes from the model, and the model's transfer and linearity curves are not made.
+- The model's agreement is judged at 100 nA, which is one of the transistor points its efficiency slope and linearity line are fitted through (document "Model parameters and agreement"); below 50 nA the model is not compared with the transistors.
 - Only wiring capacitance of the core is extracted; wire resistance is not. Bias, vcom, cds, outstage and phases are not drawn.
 - Noise is a `.noise` estimate; no transient noise run was made.
 - The standby operating point at slow_cold converges only through ngspice's transient fallback in the efficiency and linearity decks (design notes).
