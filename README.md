@@ -22,7 +22,7 @@ One reference half at VCOM serves the four channels through the shared source (C
 
 ## Results
 
-Every figure in the first table is from the CI run (`bash .ci/run`) of commit 96585a2 in a clean clone, as signoff wrote it to `build/signoff/ambientreadout/spec/table.md`; "Worst" is the worst of tt, slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). Every bench that holds the front end instantiates `sbdi_core`, which signoff takes from its layout and extracts (capacitance only); the other blocks (bias, vcom, cds, outstage, phases) are not drawn and run from their schematics. signoff therefore labels every row "met on the schematic", and the Netlist column says what the core was. The settling bench holds only a CDS stage and an output stage. Nothing is from the model yet.
+Every figure in the first table is from the CI run (`bash .ci/run`) of commit 7bf2cf3 in a clean clone, as signoff wrote it to `build/signoff/ambientreadout/spec/table.md`; "Worst" is the worst of tt, slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). Every bench that holds the front end instantiates `sbdi_core`, which signoff takes from its layout and extracts (capacitance only); the other blocks (bias, vcom, cds, outstage, phases) are not drawn and run from their schematics. signoff therefore labels every row "met on the schematic", and the Netlist column says what the core was. The settling bench holds only a CDS stage and an output stage. The model row compares the real-number model with the transistors at each corner; the sequencer rows come from Icarus and from the stock OpenROAD flow, which have no analog corner.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -42,14 +42,23 @@ Every figure in the first table is from the CI run (`bash .ci/run`) of commit 96
 | Injection loop phase margin, worst of 5 nA and 130 nA | at least 45 | 54.1 | deg | fast_hot | extracted core | met |
 | Chain gain from Cint to the ADC samples (own row) | 0.7 to 1.05 | 0.938 to 0.940 | V/V | all three | extracted core | met |
 | ADC sample change at 130 nA (own row) | 128 to 192 | 138.4 | mV | slow_cold | extracted core | met |
-| Real-number model against transistors, CDS output at 100 nA | at most 1 |  | % FS |  |  | not built (pending) |
-| Sequencer self-checking bench failures | at most 0 |  | count |  |  | not built (pending) |
-| Sequencer outputs unknown after reset | at most 0 |  | count |  |  | not built (pending) |
-| Sequencer routed violations | at most 0 |  | count |  |  | not built (pending) |
-| Sequencer worst setup slack, slow and fast | at least 0 |  | ns |  |  | not built (pending) |
-| Sequencer worst hold slack, slow and fast | at least 0 |  | ns |  |  | not built (pending) |
+| Real-number model against transistors, CDS output at 100 nA | at most 1 | 0.037 | % FS | tt | model, parameters from the extracted core | met |
+| Sequencer self-checking bench failures | at most 0 | 0 | count | no corner | RTL and model in Icarus | met |
+| Sequencer outputs unknown after reset | at most 0 | 0 | count | no corner | RTL in Icarus | met |
+| Sequencer routed violations | at most 0 | 0 | count | routed once | stock OpenROAD flow | met |
+| Sequencer worst setup slack, slow and fast | at least 0 | 98.73 | ns | slow Liberty corner | stock OpenROAD flow, 5% derate | met |
+| Sequencer worst hold slack, slow and fast | at least 0 | 0.106 | ns | fast Liberty corner | stock OpenROAD flow, 5% derate | met |
 
-In that run `signoff run signoff/ambientreadout.toml` ended `SIGNOFF OPEN` (every failure is a pending row: the model and the sequencer's rows, not built yet) and `signoff run signoff/core.toml` ended `SIGNOFF PASS`. Only a last line of `SIGNOFF PASS` is signed off.
+In that run both configurations ended `SIGNOFF PASS`: the last lines were `SIGNOFF PASS ambientreadout` and `SIGNOFF PASS core`, and `signoff/pending` was empty. Only a last line of `SIGNOFF PASS` is signed off. The run also caught the four planted faults, each a patch applied to a copy:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/rsta_beside_in1.patch` | RSTA drawn in the input band beside IN1 | `rsta_coupling` (core) |
+| `tests/faults/vcom_miller_small.patch` | the VCOM follower's Miller capacitor 7 um square instead of 32 um | `wake` (the input settles late) |
+| `tests/faults/ccds_decimal_slip.patch` | the CDS series capacitor 5.164 um square instead of 51.64 um, which also moves the model's gain | `transfer` |
+| `tests/faults/dyrst_not_reset.patch` | DYRST left out of the sequencer's reset branch | `sequencer_reset` |
+
+The datasheet is `doc/datasheet.md`; the model, its parameters and its agreement are in the document "Model parameters and agreement".
 
 Efficiency above 100% is the sum of parts that the bench prints apart (document "Efficiency, dark charge and leakage"). At tt on the extracted core the integrator gathers 98.70% of 5 nA times the window (`eta_int_pct`, against the corner's measured Cint of 2.004 pF), the detector offset drives -31.5 pA through the 5 MOhm shunt (0.6 points), INT's wiring and junctions add 4.4 points against Cint alone, and a dark frame after wake still delivers 3.9 fC of loop creep (31% of the 5 nA signal); at slow_cold and fast_hot the integrator reads 100.95% and 100.40%. Leakage with the injection device held off is 23 to 62 pA (`leakage` bench, extracted core).
 
@@ -71,7 +80,7 @@ Its planted fault (`tests/faults/rsta_beside_in1.patch`, an RSTA track drawn bes
 
 `flow/run_flow.sh` takes `rtl/sequencer.sv` through the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` for the ihp-sg13g2 platform, from synthesis (Yosys with `read_slang`) to the routed and filled layout, in a work folder under the bench's run folder (or `build/flow` when run by hand). Its settings are in `flow/config.mk`. The die is 140 um square with a 100 um core, so that the power ring fits. The flow times and repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with 5% early and late derates and a hold margin of 0.1 ns. The port delays in `flow/constraint.sdc` count from the mean clock arrival at the registers, so the constraints are read again once the clock tree is built and timing is repaired after that (`flow/post_cts.tcl`). After the final report the flow writes each corner's worst setup and hold slack, and `scripts/flow_figures.py` prints the worst of the two corners together with the router's DRC and antenna violations.
 
-One run of `signoff sim signoff/ambientreadout.toml flow --out build/signoff/flow.flow` on this machine met the three sequencer rows. The bench has not yet been part of a CI run.
+The flow bench runs in CI; the figures in the results table are from the CI run of commit 7bf2cf3.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
@@ -96,7 +105,7 @@ The sequencer maps to 134 standard cells (2,038 um2). The 125 ns clock leaves a 
 | Frame error | at most 3 % FS | ff, 1.32 V, 70 C, wcs passives | 0.52 % FS |
 | Frame power (limit at typical only) | 10 uW | tt, 1.32 V / ff, 1.32 V, 70 C, wcs | 11.03 / 11.59 uW, above 10 |
 
-The datasheet is not written yet. Rows and parts still open are listed in `signoff/pending`, which CI prints.
+Rows and parts still open would be listed in `signoff/pending`, which CI prints; it is empty.
 
 ## Layout of the repository
 
@@ -125,7 +134,7 @@ The project needs `signoff`, the sign-off command installed on this machine kind
 
 ## Run times
 
-On this 8-core machine the whole of `bash .ci/run` took 20 min 13 s in a clean clone of commit 96585a2 (`make test` 1210 s: pytest 5 s, `signoff run signoff/ambientreadout.toml` 1187 s with 154 CPU minutes, `signoff run signoff/core.toml` about 20 s). Most of it is the efficiency row with mismatch: 20 samples at each of three corners at about 2 CPU minutes each on the extracted core. With 30 samples at each corner the same configuration took 29.6 minutes alone (commit f445080), so the row runs 20.
+On this 8-core machine the whole of `bash .ci/run` took 22 min 31 s in a clean clone of commit 7bf2cf3 (`make test` 1348 s: pytest, then `signoff run signoff/ambientreadout.toml` 1221 s with 161 CPU minutes in all, and `signoff run signoff/core.toml` about 20 s). Most of it is the efficiency row with mismatch: 20 samples at each of three corners at about 2 CPU minutes each on the extracted core. With 30 samples at each corner the configuration took 29.6 minutes alone (commit f445080, before the model, logic and flow benches), so the row runs 20. The model bench takes about 4 CPU minutes a corner, the flow about 75 s on two threads, and the planted faults rerun the wake and frame rows at every corner.
 
 `make frame` leaves `build/plots/frame.png`; `doc/frame_tt.png` is a copy of it from a run at commit ab4d86b (outputs, ADC samples, INT1, H1, EN and SH), generated by `scripts/plots.py`.
 

@@ -73,6 +73,20 @@ Efficiency above 100 % is not a gain: the integrator gathers 98.7 % of the photo
 
 Across the crossings of the ranges (ss 1.08 V 70 C; ff 1.08 V 0 C and 70 C; tt 1.08 V and 1.32 V; passives swapped at the two extreme corners), on the extracted core, the least margins are a loop phase margin of 53.3 deg (ff, 1.08 V, 70 C), an efficiency of 101.24 % (ss, bcs passives), a wake of 3.97 us (ss, 1.08 V, 70 C) and an output settling of 246.2 ns (ff, 1.32 V, 70 C, wcs passives); every locked row is met there (document "Crossing corners", commit 977569a).
 
+## Model and sequencer
+
+From the CI run of commit 7bf2cf3 (clean clone):
+
+| Figure | tt | slow_cold | fast_hot | Limit | Source |
+|---|---|---|---|---|---|
+| Model against transistors, ADC sample at 100 nA | 0.037 % FS | 0.028 % FS | 0.021 % FS | at most 1 % FS | model, parameters from the extracted core |
+| Sequencer self-checking bench failures | 0 | | | 0 | RTL and model in Icarus |
+| Sequencer outputs unknown after reset (reset at every frame step and before any clock) | 0 | | | 0 | RTL in Icarus |
+| Sequencer routed violations | 0 | | | 0 | stock OpenROAD flow |
+| Sequencer worst setup and hold slack, slow and fast Liberty corners, 5 % derate | 98.73 ns, 0.106 ns | | | at least 0 | stock OpenROAD flow |
+
+The sequencer maps to 134 standard cells (2,038 um2 of cells in a 140 um die). Its hold slack is just above the flow's 0.1 ns repair margin.
+
 ## Overload
 
 With one channel at 1.3 uA (ten times full scale) the neighbours move by at most 0.122 % FS (fast_hot) and 0.186 % FS at ff, 1.08 V, 70 C, and the overloaded channel reads within 0.002 % FS of a lone frame in the next frame. An antiblooming comparator holds INT at 0.32 to 0.37 V. At 1.08 V and slow transistors the injection stack cannot carry 1.3 uA, so the overloaded IN rises by up to 344 mV (284 mV at ss with bcs passives) during that frame; the neighbours hold because each channel has its own clamp level.
