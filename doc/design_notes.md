@@ -108,3 +108,5 @@ The efficiency bench now prints these parts apart (integrator-level efficiency, 
 **Operating point at slow_cold.** Since the clamp levels were split and the standby sink switched with EN, the standby operating point of the efficiency and linearity decks at slow_cold converges only through ngspice's transient fallback (signoff notes it), on the schematic and on the extracted core; at commit 34845b0 it converged directly. The decks start in standby and wake at 1 us, so the state the fallback leaves is then driven by the loop. The cause was not found: with the standby sink always on the fallback stayed, and with one shared clamp level it stayed too. In the same change the nonlinearity at slow_cold rose from 0.015% to 0.11% FS (schematic): each channel's clamp level now rises by 40 kOhm times its own photocurrent (4.8 mV at 120 nA), so each channel starts its loop a little further off balance in proportion to its current, and at slow_cold the loop is slowest to remove it. With 10 kOhm a channel (and four times the current, as a diagnosis only) it read 0.069%. The limit is 1%.
 
 **Mismatch samples and CI time.** The efficiency row with mismatch ran 30 samples at each of the three corners on the extracted core in one `signoff run signoff/ambientreadout.toml` (commit f445080): its worst sample read 99.95% (tt), the greatest 110.92%, and the configuration took 29.6 minutes of wall time (229 CPU minutes) on 8 cores, of which the 90 samples took about 180 CPU minutes at about 2 minutes each. CI must finish within 30 minutes, so the row now takes 20 samples at each corner.
+
+**Planted fault that never settled.** The first planted circuit fault drew the VCOM follower's Miller capacitor 3.2 um square (about 15 fF). VCOM then rang through the whole wake window, the wake bench's post found no settling point and stopped with an error, and signoff does not count an error as a catch (clean-clone CI run of commit b86975a). The planted slip is now 7 um square (about 75 fF): the wake row reads a measured 6.9 us at tt, a miss of its 5 us limit (CI run of commit 7bf2cf3).
