@@ -49,7 +49,7 @@ Every figure in the first table is from the CI run (`bash .ci/run`) of commit 7b
 | Sequencer worst setup slack, slow and fast | at least 0 | 98.73 | ns | slow Liberty corner | stock OpenROAD flow, 5% derate | met |
 | Sequencer worst hold slack, slow and fast | at least 0 | 0.106 | ns | fast Liberty corner | stock OpenROAD flow, 5% derate | met |
 
-In that run both configurations ended `SIGNOFF PASS`: the last lines were `SIGNOFF PASS ambientreadout` and `SIGNOFF PASS core`, and `signoff/pending` was empty. Only a last line of `SIGNOFF PASS` is signed off. The run also caught the four planted faults, each a patch applied to a copy:
+In that run both configurations ended `SIGNOFF PASS`: the last lines were `SIGNOFF PASS ambientreadout: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS core: 5 passed; not applicable: lock, lef, rebuilt, goals`, and `signoff/pending` was empty. Only a last line of `SIGNOFF PASS` is signed off. The run also caught the four planted faults, each a patch applied to a copy:
 
 | Fault | Slip | Caught by |
 |---|---|---|

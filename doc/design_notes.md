@@ -110,3 +110,5 @@ The efficiency bench now prints these parts apart (integrator-level efficiency, 
 **Mismatch samples and CI time.** The efficiency row with mismatch ran 30 samples at each of the three corners on the extracted core in one `signoff run signoff/ambientreadout.toml` (commit f445080): its worst sample read 99.95% (tt), the greatest 110.92%, and the configuration took 29.6 minutes of wall time (229 CPU minutes) on 8 cores, of which the 90 samples took about 180 CPU minutes at about 2 minutes each. CI must finish within 30 minutes, so the row now takes 20 samples at each corner.
 
 **Planted fault that never settled.** The first planted circuit fault drew the VCOM follower's Miller capacitor 3.2 um square (about 15 fF). VCOM then rang through the whole wake window, the wake bench's post found no settling point and stopped with an error, and signoff does not count an error as a catch (clean-clone CI run of commit b86975a). The planted slip is now 7 um square (about 75 fF): the wake row reads a measured 6.9 us at tt, a miss of its 5 us limit (CI run of commit 7bf2cf3).
+
+**Supply-ramp record after the split pins.** Once GAk and Gk became separate core pins joined in the top, G1 is a net of the top, not of the core, and the `supply_ramp` record stopped with "no such vector as v(xdut.xcore.g1)" (`make records` on commit 977569a). The deck now reads v(xdut.g1); its other figures were unaffected.
