@@ -55,6 +55,13 @@ tran 5n 9.2u 0 20n
 meas tran vd find v(h1) at=8.7u
 set vd_s = "$&vd"
 
+* 2 nA frame: after wake, shunt
+alterparam iph1=2n
+reset
+tran 5n 9.2u 0 20n
+meas tran v2 find v(h1) at=8.7u
+set v2_s = "$&v2"
+
 * zero-charge frame: 5 nA, RST held
 alterparam iph1=5n
 alterparam rsthold=1
@@ -95,8 +102,10 @@ let ramp10 = end10 - start10
 * The dark charge is the input charge that moves the settled chain as far. The
 * node capacitance is what the settled 5 nA step charges on INT over the window
 * (Cint, wire loads, junctions, and Ccds in series with X and H), and
-* eta_node_pct is the window's charge on INT against it.
+* eta_node_pct is the window's charge on INT against it. eta2_pct is the
+* dark-subtracted 2 nA frame against the settled 5 nA step scaled to 2 nA.
 let eta = 100*($v1_s - $vz_s)/($v10_s - $v5_s)
+let eta2 = 100*($v2_s - $vd_s)/(($v10_s - $v5_s)*2/5)
 let dark = 100*($vd_s - $vz_s)/($v10_s - $v5_s)
 let creep = 1e15*($vd_s - $vz_s)/($v10_s - $v5_s)*$iph_s*$tint_s
 let cnode_pf = 1e12*$iph_s*(t_sh10 - t_cds10)/(ramp10 - $ramp5_s)
@@ -107,6 +116,7 @@ let cint_pf = 1e12*$cint_s
 echo "eta_pct = $&eta"
 echo "eta_int_pct = $eta_int_s"
 echo "eta_node_pct = $&eta_node"
+echo "eta2_pct = $&eta2"
 echo "dark_pct = $&dark"
 echo "creep_fc = $&creep"
 echo "ioffset_pa = $ioffset_s"
@@ -117,6 +127,7 @@ echo "g_dist_mv = $&gdist"
 echo "v1_v = $v1_s"
 echo "vz_v = $vz_s"
 echo "vd_v = $vd_s"
+echo "v2_v = $v2_s"
 echo "v5_v = $v5_s"
 echo "v10_v = $v10_s"
 .endc
