@@ -1,4 +1,4 @@
-* linearity: CDS output at 50, 75, 100 and 120 nA after wake
+* linearity: CDS output at 50, 75, 100, 120 and 130 nA after wake
 .param iph1=50n gsh1=0.2u settled=0 rsthold=0
 .param iph2=5n iph3=5n iph4=5n step2=0 tstep=6u t0=1u
 
@@ -42,5 +42,13 @@ tran 5n 9.2u
 meas tran vh4 find v(h1) at=8.7u
 echo "iph4_na = 120"
 echo "vout4_v = $&vh4"
+
+* 130 nA, full scale
+alterparam iph1=130n
+reset
+tran 5n 9.2u
+meas tran vh5 find v(h1) at=8.7u
+echo "iph5_na = 130"
+echo "vout5_v = $&vh5"
 .endc
 .end

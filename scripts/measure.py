@@ -12,6 +12,11 @@ import numpy as np
 FULL_SCALE_A = 130e-9
 NOISE_SOURCES_LISTED = 3
 
+# the specification's nonlinearity points; inl_fs_pct adds full scale
+NONLINEARITY_NA = (50.0, 75.0, 100.0, 120.0)
+FULL_SCALE_NA = 130.0
+CURRENT_MATCH_NA = 1e-3
+
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 POINT_NAME = re.compile(r"iph(\d+)_na|vout(\d+)_v")
@@ -294,16 +299,33 @@ def measure_linearity(folder):
         if match:
             indices.add(int(match.group(1) or match.group(2)))
     indices = sorted(indices)
-    points = len(indices)
-    if indices != list(range(1, points + 1)):
+    if indices != list(range(1, len(indices) + 1)):
         raise MeasureError(f"linearity points must be numbered from 1 without a gap, found {indices}")
-    if points < 3:
-        raise MeasureError(f"linearity needs iph<k>_na and vout<k>_v for k = 1 to at least 3, found {points}")
 
-    currents = [figure(figures, f"iph{k}_na") * 1e-9 for k in range(1, points + 1)]
-    volts = [figure(figures, f"vout{k}_v") for k in range(1, points + 1)]
-    error, _ = line_fit_error_pct(currents, volts, FULL_SCALE_A)
-    return {"inl_pct": error}
+    points = []
+    for k in indices:
+        current = figure(figures, f"iph{k}_na")
+        if any(abs(current - other) < CURRENT_MATCH_NA for other, _ in points):
+            raise MeasureError(f"two linearity points at {current:g} nA")
+        points.append((current, figure(figures, f"vout{k}_v")))
+
+    wanted = NONLINEARITY_NA + (FULL_SCALE_NA,)
+    extra = [current for current, _ in points if min(abs(current - other) for other in wanted) >= CURRENT_MATCH_NA]
+    if extra:
+        raise MeasureError(f"linearity point at {', '.join(f'{c:g}' for c in extra)} nA is not one of "
+                           f"{', '.join(f'{c:g}' for c in wanted)} nA")
+
+    def error_over(currents_na):
+        volts = []
+        for current in currents_na:
+            found = [volt for other, volt in points if abs(other - current) < CURRENT_MATCH_NA]
+            if not found:
+                raise MeasureError(f"no linearity point at {current:g} nA (iph<k>_na and vout<k>_v)")
+            volts.append(found[0])
+        error, _ = line_fit_error_pct(np.array(currents_na) * 1e-9, volts, FULL_SCALE_A)
+        return error
+
+    return {"inl_pct": error_over(NONLINEARITY_NA), "inl_fs_pct": error_over(wanted)}
 
 
 def measure_settling(folder):
@@ -385,7 +407,8 @@ SUBCOMMANDS = {
     "frame": (measure_frame,
               "reads iph1_na..iph4_na, adc1_v..adc4_v, tint_us, cint_pf; prints error_pct, gain, fs_mv"),
     "linearity": (measure_linearity,
-                  "reads iph<k>_na, vout<k>_v for k = 1..N (N >= 3); prints inl_pct"),
+                  "reads iph<k>_na, vout<k>_v for k = 1..5 at 50, 75, 100, 120 and 130 nA in any order; "
+                  "prints inl_pct (the first four) and inl_fs_pct (all five)"),
     "settling": (measure_settling,
                  "reads read_start_ns, read_end_ns, band_mv and the first signal column of settle.txt; prints t_ns"),
     "crosstalk": (measure_crosstalk,

@@ -325,35 +325,86 @@ def test_missing_run_folder_fails(tmp_path, capsys, monkeypatch):
 
 # linearity
 
-def linearity_log(shape, slope=1e6, deviation=0.1e-3):
-    currents = np.linspace(50, 130, len(shape))
+# residual shapes orthogonal to a constant and to 50, 75, 100 and 120 nA, worst at 100 and at 75 nA
+SPEC_POINT_SHAPES = [np.array([2.0, 0.0, -7.0, 5.0]), np.array([2.0, -4.0, 2.0, 0.0])]
+# A deviation d at 130 nA alone (mean current 95 nA, 4300 nA^2 of spread) tilts the five-point
+# line by d 35/4300 per nA and leaves it d (1 - 1/5 - 35^2/4300) from the point.
+FULL_SCALE_LEVERAGE = 0.8 - 35 ** 2 / 4300
+FULL_SCALE_TILT_PER_A = 35 / 4300 * 1e9
+
+
+def linearity_log(volts, currents=(50, 75, 100, 120, 130), order=None):
+    order = range(len(currents)) if order is None else order
     lines = []
-    for k, (current, residual) in enumerate(zip(currents, shape), start=1):
-        lines.append(f"iph{k}_na = {current}")
-        lines.append(f"vout{k}_v = {0.2 + slope * current * 1e-9 + deviation * residual:.12e}")
+    for k, index in enumerate(order, start=1):
+        lines.append(f"iph{k}_na = {currents[index]}")
+        lines.append(f"vout{k}_v = {volts[index]:.12e}")
     return "\n".join(lines) + "\n"
 
 
-@pytest.mark.parametrize("shape", [FIVE_POINT_SHAPE, FIVE_POINT_SHAPE[::-1]])
+def straight(slope, currents=(50, 75, 100, 120, 130)):
+    return 0.2 + slope * np.array(currents, dtype=float) * 1e-9
+
+
+@pytest.mark.parametrize("shape", SPEC_POINT_SHAPES)
 @pytest.mark.parametrize("slope", [1e6, -5e5])
 def test_linearity_known_answer(tmp_path, capsys, shape, slope):
-    (tmp_path / "run.log").write_text(linearity_log(shape, slope))
+    deviation = 0.1e-3
+    volts = straight(slope)
+    volts[:4] += deviation * shape
+    (tmp_path / "run.log").write_text(linearity_log(volts))
     assert run(tmp_path, "linearity") == 0
-    expected = 5 * 0.1e-3 / abs(slope * 130e-9) * 100
-    assert figures_printed(capsys)["inl_pct"] == pytest.approx(expected, rel=1e-6)
+    printed = figures_printed(capsys)
+    expected = np.max(np.abs(shape)) * deviation / abs(slope * 130e-9) * 100
+    # the 130 nA point lies on the four-point line, so the five-point line is the same
+    assert printed["inl_pct"] == pytest.approx(expected, rel=1e-6)
+    assert printed["inl_fs_pct"] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("deviation", [0.2e-3, -0.2e-3])
+@pytest.mark.parametrize("slope", [1e6, -5e5])
+def test_linearity_full_scale_point_only_in_inl_fs(tmp_path, capsys, deviation, slope):
+    volts = straight(slope)
+    volts[4] += deviation
+    (tmp_path / "run.log").write_text(linearity_log(volts))
+    assert run(tmp_path, "linearity") == 0
+    printed = figures_printed(capsys)
+    assert printed["inl_pct"] == pytest.approx(0, abs=1e-9)
+    fitted = slope + deviation * FULL_SCALE_TILT_PER_A
+    expected = abs(deviation) * FULL_SCALE_LEVERAGE / abs(fitted * 130e-9) * 100
+    assert printed["inl_fs_pct"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_linearity_points_in_any_order(tmp_path, capsys):
+    volts = straight(1e6)
+    volts[:4] += 0.1e-3 * SPEC_POINT_SHAPES[0]
+    volts[4] += 0.3e-3
+    (tmp_path / "run.log").write_text(linearity_log(volts))
+    assert run(tmp_path, "linearity") == 0
+    in_order = figures_printed(capsys)
+    (tmp_path / "run.log").write_text(linearity_log(volts, order=[4, 2, 0, 3, 1]))
+    assert run(tmp_path, "linearity") == 0
+    assert figures_printed(capsys) == pytest.approx(in_order, rel=1e-12)
 
 
 @pytest.mark.parametrize("text, message", [
-    (linearity_log([0, 0]), "at least 3"),
+    (linearity_log(straight(1e6)[:4], currents=(50, 75, 100, 120)), "no linearity point at 130 nA"),
+    (linearity_log(straight(1e6, (50, 75, 120, 130)), currents=(50, 75, 120, 130)), "no linearity point at 100 nA"),
+    (linearity_log(straight(1e6, (50, 75, 100, 110, 120, 130)), currents=(50, 75, 100, 110, 120, 130)),
+     "110 nA is not one of"),
+    (linearity_log(straight(1e6, (50, 75, 75, 100, 120, 130)), currents=(50, 75, 75, 100, 120, 130)),
+     "two linearity points at 75 nA"),
     ("iph1_na = 50\nvout1_v = 0.1\niph2_na = 75\nvout2_v = 0.2\niph4_na = 100\nvout4_v = 0.3\n", "without a gap"),
     ("iph1_na = 50\nvout1_v = 0.1\niph2_na = 75\nvout2_v = 0.2\niph3_na = 100\n", "vout3_v is missing"),
-    (linearity_log([0, 0, 0]).replace("vout2_v = ", "vout2_v = x"), "not a number"),
-    ("Note: nothing here\n", "at least 3"),
+    (linearity_log(straight(1e6)).replace("vout2_v = ", "vout2_v = x"), "not a number"),
+    ("Note: nothing here\n", "no linearity point at 50 nA"),
 ])
 def test_linearity_bad_log_fails(tmp_path, capsys, text, message):
     (tmp_path / "run.log").write_text(text)
     assert run(tmp_path, "linearity") == 1
-    assert message in capsys.readouterr().err
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err
 
 
 # settling
