@@ -17,6 +17,11 @@ NONLINEARITY_NA = (50.0, 75.0, 100.0, 120.0)
 FULL_SCALE_NA = 130.0
 CURRENT_MATCH_NA = 1e-3
 
+# injection current as the slope of INT
+SLOPE_WINDOW_S = 100e-9
+SLOPE_STEP_S = 1e-9
+INT_RANGE_V = 0.19
+
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 POINT_NAME = re.compile(r"iph(\d+)_na|vout(\d+)_v")
@@ -272,6 +277,107 @@ def settle_time(t, v, t_start, t_end, band, final=None):
     return float(crossing - t_start)
 
 
+def check_waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
+        raise MeasureError("time and signal must be equal vectors of at least 2 samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("the waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not rise at every sample of the waveform")
+    return t, v
+
+
+def sliding_slope(t, v, window=SLOPE_WINDOW_S, step=SLOPE_STEP_S):
+    """Least-squares slope of v over a centred window, at every step of a uniform grid.
+
+    v is interpolated linearly onto the grid, which starts at t[0]. Returns the
+    window centres and the slopes there.
+    """
+    t, v = check_waveform(t, v)
+    intervals = int(round(window / step))
+    if intervals < 2 or intervals % 2:
+        raise MeasureError(f"a {window:g} s window is not an even number (at least 2) of {step:g} s steps")
+    count = int(np.floor((t[-1] - t[0]) / step * (1 + 1e-12))) + 1
+    if count <= intervals:
+        raise MeasureError(f"the waveform from {t[0]:g} to {t[-1]:g} is shorter than the {window:g} s window")
+
+    grid = t[0] + step * np.arange(count)
+    samples = np.interp(grid, t, v)
+    offsets = np.arange(intervals + 1) - intervals / 2
+    kernel = offsets / (np.sum(offsets ** 2) * step)
+    slopes = np.correlate(samples, kernel, mode="valid")
+    return grid[intervals // 2:intervals // 2 + slopes.size], slopes
+
+
+def falling_edge(t, v):
+    """First time v falls through the middle of its swing, interpolated between samples."""
+    t, v = check_waveform(t, v)
+    middle = (v.max() + v.min()) / 2
+    if not v.max() - v.min() > 0.1 * max(abs(v.max()), abs(v.min())):
+        raise MeasureError(f"the signal swings only from {v.min():g} to {v.max():g}, so it has no edge")
+    falls = np.flatnonzero((v[:-1] >= middle) & (v[1:] < middle))
+    if falls.size == 0:
+        raise MeasureError("the signal never falls through the middle of its swing")
+    k = falls[0]
+    return float(t[k] + (middle - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k]))
+
+
+def current_settle_time(current, settled, en_time, end_time):
+    """Time from EN until the slope of INT stays within 1% of the settled frame's slope.
+
+    current and settled are (time, INT, RST) waveforms. The two are aligned at RST
+    falling and compared at equal times after it, so what the phases do to INT
+    (switch kicks, the CDS release) is common to both; the band is 1% of the
+    median settled slope over the stretch. The stretch runs from RST falling in
+    the current frame to end_time, and INT must stay within its range there.
+    """
+    time, integrator, reset = (np.asarray(x, dtype=float) for x in current)
+    settled_time, settled_integrator, settled_reset = (np.asarray(x, dtype=float) for x in settled)
+    start = falling_edge(time, reset)
+    settled_start = falling_edge(settled_time, settled_reset)
+    if not en_time <= start < end_time:
+        raise MeasureError(f"RST falls at {start:g}, not between EN ({en_time:g}) and the stretch end ({end_time:g})")
+    settled_end = settled_start + (end_time - start)
+
+    for label, t, v, first, last in (("current", time, integrator, en_time, end_time),
+                                     ("settled", settled_time, settled_integrator, settled_start, settled_end)):
+        inside = (t >= first) & (t <= last)
+        if not inside.any():
+            raise MeasureError(f"the {label} frame holds no sample between {first:g} and {last:g}")
+        if v[inside].max() > INT_RANGE_V:
+            peak = t[inside][np.argmax(v[inside])]
+            raise MeasureError(f"INT leaves its {INT_RANGE_V:g} V range at {peak:g} in the {label} frame")
+
+    centres, slopes = sliding_slope(time, integrator)
+    settled_centres, settled_slopes = sliding_slope(settled_time, settled_integrator)
+    margin = 1e-3 * SLOPE_STEP_S
+    if centres[0] > start - SLOPE_STEP_S + margin or centres[-1] < end_time + SLOPE_STEP_S - margin:
+        raise MeasureError(f"the current frame's slope from {centres[0]:g} to {centres[-1]:g} "
+                           f"does not cover {start:g} to {end_time:g}")
+    if settled_centres[0] > settled_start - SLOPE_STEP_S + margin or \
+            settled_centres[-1] < settled_end + SLOPE_STEP_S - margin:
+        raise MeasureError(f"the settled frame's slope from {settled_centres[0]:g} to {settled_centres[-1]:g} "
+                           f"does not cover {settled_start:g} to {settled_end:g}")
+
+    # one grid step either side, so that settle_time can interpolate at both ends
+    judged = (centres >= start - SLOPE_STEP_S) & (centres <= end_time + SLOPE_STEP_S)
+    reference = np.interp(centres[judged] - start + settled_start, settled_centres, settled_slopes)
+    settled_slope = float(np.median(reference))
+    if not settled_slope > 0:
+        raise MeasureError(f"INT falls or stays flat in the settled frame (median slope {settled_slope:g} V/s)")
+
+    error = slopes[judged] - reference
+    time_settled = settle_time(centres[judged], error, start, end_time, 0.01 * settled_slope, final=0.0)
+    return {
+        "t_current_us": (start - en_time + time_settled) * 1e6,
+        "slope_settled_mv_us": settled_slope * 1e-3,
+        "current_rst_us": (start - en_time) * 1e6,
+        "current_judged_us": (end_time - en_time) * 1e6,
+    }
+
+
 # subcommands
 
 def measure_frame(folder):
@@ -351,11 +457,23 @@ def measure_wake(folder):
             raise MeasureError(f"{final_name} is zero, so 1% of it is no band")
         times[label] = settle_time(data["time"], column(data, *names), start, end, 0.01 * abs(final), final=final)
 
-    return {
+    results = {
         "t_us": max(times.values()) * 1e6,
         "t_in_us": times["in"] * 1e6,
         "t_g_us": times["g"] * 1e6,
     }
+
+    # A failed post would void t_us as well, and a VCOM that rings through the
+    # stretch must still read as a late wake, so an injection current that
+    # cannot be judged is reported and left out, and its own row fails unmeasured.
+    try:
+        current = read_wrdata(Path(folder) / "wake_current.txt")
+        settled = read_wrdata(Path(folder) / "wake_settled.txt")
+        waveforms = [(data["time"], column(data, "int1", "int"), column(data, "rsta")) for data in (current, settled)]
+        results.update(current_settle_time(*waveforms, start, figure(figures, "current_end_us") * 1e-6))
+    except MeasureError as error:
+        print(f"measure.py wake: t_current_us not measured: {error}", file=sys.stderr)
+    return results
 
 
 def measure_crosstalk(folder):
@@ -420,8 +538,9 @@ SUBCOMMANDS = {
               "reads transfer_aa and noise_sources.txt (wrdata of the noise1 plot); "
               "prints source1_fa..source3_fa, the largest devices input-referred, and their paths"),
     "wake": (measure_wake,
-             "reads en_rise_us, wake_end_us, in1_final_v, g1_final_v and columns in1 (or in), g1 (or g) "
-             "of wake.txt; prints t_us, t_in_us, t_g_us"),
+             "reads en_rise_us, wake_end_us, in1_final_v, g1_final_v, current_end_us, columns in1 (or in), "
+             "g1 (or g) of wake.txt and int1 (or int), rsta of wake_current.txt and wake_settled.txt; "
+             "prints t_us, t_in_us, t_g_us, t_current_us, slope_settled_mv_us, current_rst_us, current_judged_us"),
 }
 
 

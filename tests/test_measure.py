@@ -457,6 +457,48 @@ def test_settling_on_ngspice_output(tmp_path, capsys):
 
 # wake
 
+WAKE_LOG = "en_rise_us = 1\nwake_end_us = 21\nin1_final_v = 0.5\ng1_final_v = 0.2\ncurrent_end_us = 8.5\n"
+SETTLED_SLOPE = 24e3
+CURRENT_RST = 2.5e-6
+SETTLED_RST = 16.5e-6
+
+
+def integrator(t, rst, slope, tau=None, share=0.9, bump_at=None):
+    """INT held until rst, then rising at slope (1 - share exp(-t/tau)), with an optional common bump.
+
+    The bump is 5% more slope for 0.2 us from bump_at after RST, and a 1 mV
+    step at 0.125 us after RST stands for the CDS release in both frames.
+    """
+    after = np.clip(t - rst, 0, None)
+    v = slope * after
+    if tau is not None:
+        v -= slope * share * tau * (1 - np.exp(-after / tau))
+    v += 1e-3 * np.clip((after - 0.125e-6) / 5e-9, 0, 1)
+    if bump_at is not None:
+        v += 0.05 * slope * np.clip(after - bump_at, 0, 0.2e-6)
+    return v
+
+
+def reset_phase(t, rst):
+    return 1.2 * np.clip(1 - (t - rst) / 2e-9, 0, 1)
+
+
+def uneven_time(end, step=5e-9, seed=3):
+    steps = step * np.random.default_rng(seed).uniform(0.5, 1.5, int(end / step * 1.1))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < end], end)
+
+
+def current_case(folder, tau_us=0.5, share=0.9, slope=SETTLED_SLOPE, bump_at=None, names=("v(int1)", "v(rsta)")):
+    # both frames on one 5 ns grid, so the 5 ns step is sampled alike in both
+    t = np.arange(0, 8.6e-6 + 1e-12, 5e-9)
+    integrator_current = integrator(t, CURRENT_RST, slope, tau_us * 1e-6, share, bump_at)
+    write_wrdata(folder / "wake_current.txt", ["time", *names], [t, integrator_current, reset_phase(t, CURRENT_RST)])
+    t = np.arange(0, 22.6e-6 + 1e-12, 5e-9)
+    integrator_settled = integrator(t, SETTLED_RST, slope, bump_at=bump_at)
+    write_wrdata(folder / "wake_settled.txt", ["time", *names], [t, integrator_settled, reset_phase(t, SETTLED_RST)])
+
+
 def wake_case(folder, in_time_us, g_time_us, names=("v(in1)", "v(xdut.xcore.xfe1.g)")):
     # IN1 rises from 0.45 V to 0.5 V and G1 falls from 0.3 V to 0.2 V after EN at 1 us
     t = np.linspace(0, 21e-6, 42001)
@@ -466,7 +508,8 @@ def wake_case(folder, in_time_us, g_time_us, names=("v(in1)", "v(xdut.xcore.xfe1
     _, g1 = exponential_step(1e-6, g_tau, 0.3, 0.2, 21e-6, t.size)
     columns = dict(zip(names, (in1, g1)))
     write_wrdata(folder / "wake.txt", ["time", *columns], [t, *columns.values()])
-    (folder / "run.log").write_text("en_rise_us = 1\nwake_end_us = 21\nin1_final_v = 0.5\ng1_final_v = 0.2\n")
+    (folder / "run.log").write_text(WAKE_LOG)
+    current_case(folder)
 
 
 @pytest.mark.parametrize("in_time, g_time", [(1.0, 2.0), (2.0, 1.0)])
@@ -498,16 +541,154 @@ def test_wake_missing_column_fails(tmp_path, capsys):
 
 def test_wake_not_settled_in_window_fails(tmp_path, capsys):
     wake_case(tmp_path, 1.0, 2.0)
-    (tmp_path / "run.log").write_text("en_rise_us = 1\nwake_end_us = 21\nin1_final_v = 0.5\ng1_final_v = 0.25\n")
+    (tmp_path / "run.log").write_text(WAKE_LOG.replace("g1_final_v = 0.2", "g1_final_v = 0.25"))
     assert run(tmp_path, "wake") == 1
     assert "still outside" in capsys.readouterr().err
 
 
 def test_wake_missing_final_fails(tmp_path, capsys):
     wake_case(tmp_path, 1.0, 2.0)
-    (tmp_path / "run.log").write_text("en_rise_us = 1\nwake_end_us = 21\nin1_final_v = 0.5\n")
+    (tmp_path / "run.log").write_text(WAKE_LOG.replace("g1_final_v = 0.2\n", ""))
     assert run(tmp_path, "wake") == 1
     assert "g1_final_v is missing" in capsys.readouterr().err
+
+
+# injection current after wake
+
+def test_sliding_slope_of_a_parabola_is_its_derivative():
+    t = uneven_time(2e-6)
+    centres, slopes = measure.sliding_slope(t, 3e3 * t - 4e9 * t ** 2)
+    assert centres[0] == pytest.approx(50e-9, abs=1e-15)
+    inside = (centres > 0.2e-6) & (centres < 1.8e-6)
+    # linear interpolation of the parabola between samples up to 7.5 ns apart
+    np.testing.assert_allclose(slopes[inside], 3e3 - 8e9 * centres[inside], atol=1.0)
+
+
+def test_sliding_slope_window_is_100_ns():
+    t = np.linspace(0, 2e-6, 2001)
+    v = np.where(t < 1e-6, 1e3 * t, 1e-3 + 3e3 * (t - 1e-6))
+    centres, slopes = measure.sliding_slope(t, v)
+    at = lambda time: slopes[np.argmin(np.abs(centres - time))]
+    assert at(1e-6 - 51e-9) == pytest.approx(1e3, rel=1e-9)
+    assert at(1e-6 + 51e-9) == pytest.approx(3e3, rel=1e-9)
+    # 10 ns of the steeper ramp in the window: 2e3 (50^3 - 40^3 - 3/2 40 (50^2 - 40^2)) / (2 50^3)
+    assert at(1e-6 - 40e-9) == pytest.approx(1e3 + 2e3 * 0.028, rel=1e-2)
+
+
+@pytest.mark.parametrize("t, v, message", [
+    (np.linspace(0, 80e-9, 81), np.zeros(81), "shorter than"),
+    ([0, 1e-6, 1e-6, 2e-6], [0, 1, 2, 3], "does not rise"),
+    ([0, 1e-6, 2e-6], [0, float("nan"), 1], "not finite"),
+    ([0, 1e-6], [0], "equal vectors"),
+])
+def test_sliding_slope_bad_input_fails(t, v, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.sliding_slope(t, v)
+
+
+@pytest.mark.parametrize("tau_us", [0.5, 0.8])
+@pytest.mark.parametrize("share", [0.9, -0.9])
+def test_current_known_answer(tmp_path, capsys, tau_us, share):
+    wake_case(tmp_path, 1.0, 2.0)
+    current_case(tmp_path, tau_us=tau_us, share=share)
+    assert run(tmp_path, "wake") == 0
+    printed = figures_printed(capsys)
+    # 0.9 exp(-t/tau) reaches 1% at tau ln 90 after RST, which falls 1.5 us after EN
+    assert printed["t_current_us"] == pytest.approx(1.5 + tau_us * math.log(90), abs=3e-3)
+    assert printed["slope_settled_mv_us"] == pytest.approx(24, rel=1e-3)
+    assert printed["current_rst_us"] == pytest.approx(1.5, abs=5e-3)
+    assert printed["current_judged_us"] == pytest.approx(7.5, rel=1e-9)
+    assert printed["t_us"] == pytest.approx(2.0, rel=2e-3)
+
+
+def test_current_compares_at_equal_times_after_reset(tmp_path, capsys):
+    # the same 5% bump 4.5 us after RST in both frames is not a wake error
+    wake_case(tmp_path, 1.0, 2.0)
+    current_case(tmp_path, tau_us=0.5, bump_at=4.5e-6)
+    assert run(tmp_path, "wake") == 0
+    assert figures_printed(capsys)["t_current_us"] == pytest.approx(1.5 + 0.5 * math.log(90), abs=3e-3)
+
+
+def test_current_settled_from_reset_is_reset_time(tmp_path, capsys):
+    wake_case(tmp_path, 1.0, 2.0)
+    current_case(tmp_path, tau_us=0.5, share=0.0)
+    assert run(tmp_path, "wake") == 0
+    # the 2 ns RST edge between 5 ns samples reads as falling 2.5 ns after 1.5 us
+    assert figures_printed(capsys)["t_current_us"] == pytest.approx(1.5025, abs=1e-4)
+
+
+def current_left_out(capsys, message):
+    # the input settles, so its figures stand; the current's row fails unmeasured
+    captured = capsys.readouterr()
+    printed = read_figures(captured.out)
+    assert printed["t_us"] == pytest.approx(2.0, rel=2e-3)
+    assert "t_current_us" not in printed and "slope_settled_mv_us" not in printed
+    assert "t_current_us not measured" in captured.err and message in captured.err
+
+
+@pytest.mark.parametrize("case, message", [
+    (dict(tau_us=3.0), "still outside the band"),
+    (dict(slope=40e3), "leaves its 0.19 V range"),
+    (dict(slope=-24e3, share=0.0), "INT falls or stays flat"),
+    (dict(names=("v(int1)", "v(rst)")), "no column named rsta"),
+])
+def test_current_bad_frames_fail(tmp_path, capsys, case, message):
+    wake_case(tmp_path, 1.0, 2.0)
+    current_case(tmp_path, **case)
+    waveforms = [(data["time"], column(data, "int1"), column(data, "rsta", "rst"))
+                 for data in (read_wrdata(tmp_path / name) for name in ("wake_current.txt", "wake_settled.txt"))]
+    if "rsta" not in message:
+        with pytest.raises(MeasureError, match=message):
+            measure.current_settle_time(*waveforms, 1e-6, 8.5e-6)
+    assert run(tmp_path, "wake") == 0
+    current_left_out(capsys, message)
+
+
+def test_current_reset_never_falls_fails(tmp_path, capsys):
+    wake_case(tmp_path, 1.0, 2.0)
+    data = read_wrdata(tmp_path / "wake_settled.txt")
+    write_wrdata(tmp_path / "wake_settled.txt", list(data), [data["time"], data["v(int1)"], np.full(data["time"].size, 1.2)])
+    assert run(tmp_path, "wake") == 0
+    current_left_out(capsys, "has no edge")
+
+
+@pytest.mark.parametrize("missing", ["wake_current.txt", "wake_settled.txt"])
+def test_current_missing_frame_fails(tmp_path, capsys, missing):
+    wake_case(tmp_path, 1.0, 2.0)
+    (tmp_path / missing).unlink()
+    assert run(tmp_path, "wake") == 0
+    current_left_out(capsys, f"{missing} does not exist")
+
+
+def test_current_garbled_frame_fails(tmp_path, capsys):
+    wake_case(tmp_path, 1.0, 2.0)
+    text = (tmp_path / "wake_current.txt").read_text().splitlines()
+    text[40] = text[40].replace("e", "x", 1)
+    (tmp_path / "wake_current.txt").write_text("\n".join(text) + "\n")
+    assert run(tmp_path, "wake") == 0
+    current_left_out(capsys, "not a number")
+
+
+def test_current_stretch_past_data_fails(tmp_path, capsys):
+    wake_case(tmp_path, 1.0, 2.0)
+    (tmp_path / "run.log").write_text(WAKE_LOG.replace("current_end_us = 8.5", "current_end_us = 8.58"))
+    assert run(tmp_path, "wake") == 0
+    current_left_out(capsys, "does not cover")
+
+
+def test_current_missing_stretch_end_fails(tmp_path, capsys):
+    wake_case(tmp_path, 1.0, 2.0)
+    (tmp_path / "run.log").write_text(WAKE_LOG.replace("current_end_us = 8.5\n", ""))
+    assert run(tmp_path, "wake") == 0
+    current_left_out(capsys, "current_end_us is missing")
+
+
+def test_wake_input_failure_still_fails_with_current_in_place(tmp_path, capsys):
+    wake_case(tmp_path, 1.0, 2.0)
+    (tmp_path / "wake.txt").unlink()
+    assert run(tmp_path, "wake") == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "wake.txt does not exist" in captured.err
 
 
 # command line as the post step runs it
