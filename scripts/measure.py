@@ -25,6 +25,7 @@ INT_RANGE_V = 0.19
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 POINT_NAME = re.compile(r"iph(\d+)_na|vout(\d+)_v")
+STEP_NAME = re.compile(r"step(\d+)_(us|mv)|dh\d+_step(\d+)_uv")
 
 
 class MeasureError(Exception):
@@ -490,6 +491,54 @@ def measure_crosstalk(folder):
     }
 
 
+def measure_supply(folder):
+    """Worst change of a CDS output in a frame with an AVDD step, against the steady frame, in % of full scale.
+
+    Full scale is the steady frame's least-squares slope of H against the
+    channels' photocurrents, times 130 nA.
+    """
+    figures = load_figures(folder)
+    channels = range(1, 5)
+    currents = {c: figure(figures, f"iph{c}_na") for c in channels}
+    reference = {c: figure(figures, f"h{c}_ref_v") for c in channels}
+    _, slope = line_fit_error_pct([currents[c] * 1e-9 for c in channels], [reference[c] for c in channels],
+                                  FULL_SCALE_A)
+    full_scale = abs(slope) * FULL_SCALE_A
+
+    frames = sorted({int(next(group for group in match.groups() if group and group.isdigit()))
+                     for match in map(STEP_NAME.fullmatch, figures) if match})
+    if not frames:
+        raise MeasureError("no step frame (step<k>_us, step<k>_mv, dh<c>_step<k>_uv) in the log")
+    if frames != list(range(1, len(frames) + 1)):
+        raise MeasureError(f"step frames must be numbered from 1 without a gap, found {frames}")
+
+    changes = []
+    for k in frames:
+        onset = figure(figures, f"step{k}_us")
+        size = figure(figures, f"step{k}_mv")
+        if not abs(size) > 1:
+            raise MeasureError(f"AVDD moved by {size:g} mV in step frame {k}, so it is no step")
+        for c in channels:
+            change = figure(figures, f"dh{c}_step{k}_uv") * 1e-6
+            changes.append((100 * abs(change) / full_scale, k, c, onset, size))
+
+    worst = max(changes)
+    results = {
+        "step_pct": worst[0],
+        "worst_frame": worst[1],
+        "worst_channel": worst[2],
+        "worst_step_us": worst[3],
+        "worst_step_mv": worst[4],
+        "fs_mv": full_scale * 1e3,
+    }
+    for current in sorted(set(currents.values())):
+        if abs(current - round(current)) >= CURRENT_MATCH_NA or round(current) < 0:
+            raise MeasureError(f"channel current {current:g} nA is not a whole number of nA")
+        group = [change for change in changes if currents[change[2]] == current]
+        results[f"step{round(current)}_pct"] = max(group)[0]
+    return results
+
+
 def measure_loop(folder):
     figures = load_figures(folder)
     margins = {name: figure(figures, f"{name}_deg") for name in ("pm5", "pm130")}
@@ -532,6 +581,10 @@ SUBCOMMANDS = {
     "crosstalk": (measure_crosstalk,
                   "reads step1_v..step4_v (frame with channel 2's step) and quiet1_v..quiet4_v (without it); "
                   "prints xtalk_pct, worst_channel, step_mv"),
+    "supply": (measure_supply,
+               "reads iph1_na..iph4_na, h1_ref_v..h4_ref_v (steady frame) and step<k>_us, step<k>_mv, "
+               "dh1_step<k>_uv..dh4_step<k>_uv (change against it) for k = 1..N; prints step_pct, the worst in % FS, "
+               "step<I>_pct for each channel current I nA, the worst's frame, channel, onset and step, and fs_mv"),
     "loop": (measure_loop,
              "reads pm5_deg and pm130_deg; prints pm_deg, the lower, and pm_worst_na, its current"),
     "noise": (measure_noise,

@@ -754,6 +754,66 @@ def test_crosstalk_bad_log_fails(tmp_path, capsys, text):
     assert capsys.readouterr().out == ""
 
 
+# supply
+
+SUPPLY_REFERENCE = {1: 0.25, 2: 0.40, 3: 0.2502, 4: 0.4002}
+# the reference rises 0.15 V from 5 to 130 nA, so full scale is 0.15 x 130/125 V
+SUPPLY_FULL_SCALE = 0.15 * 130 / 125
+
+
+def supply_log(changes, onsets=(0.375, 1.25, 2.125), sizes=(10, -10, 10), gain=1, skip=None, **replace):
+    """changes maps (frame, channel) to the change of H in V; the rest do not move."""
+    lines = [f"iph{c}_na = {current}" for c, current in zip(range(1, 5), (5, 130, 5, 130))]
+    lines += [f"h{c}_ref_v = {gain * v:.12e}" for c, v in SUPPLY_REFERENCE.items()]
+    for k, (onset, size) in enumerate(zip(onsets, sizes), start=1):
+        lines += [f"step{k}_us = {onset}", f"step{k}_mv = {size}"]
+        lines += [f"dh{c}_step{k}_uv = {1e6 * changes.get((k, c), 0):.6f}" for c in SUPPLY_REFERENCE]
+    lines = [line for line in lines if skip is None or not line.startswith(skip)]
+    lines += [f"{name} = {value}" for name, value in replace.items()]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("dark, bright, worst", [(0.1e-3, -0.2e-3, (3, 4)), (-0.2e-3, 0.1e-3, (2, 3))])
+def test_supply_picks_worst_in_either_order(tmp_path, capsys, dark, bright, worst):
+    (tmp_path / "run.log").write_text(supply_log({(2, 3): dark, (3, 4): bright, (1, 1): 0.01e-3}))
+    assert run(tmp_path, "supply") == 0
+    printed = figures_printed(capsys)
+    assert printed["fs_mv"] == pytest.approx(156, rel=1e-9)
+    assert printed["step_pct"] == pytest.approx(0.2e-3 / SUPPLY_FULL_SCALE * 100, rel=1e-6)
+    assert printed["step5_pct"] == pytest.approx(abs(dark) / SUPPLY_FULL_SCALE * 100, rel=1e-6)
+    assert printed["step130_pct"] == pytest.approx(abs(bright) / SUPPLY_FULL_SCALE * 100, rel=1e-6)
+    assert (printed["worst_frame"], printed["worst_channel"]) == worst
+    assert printed["worst_step_us"] == (2.125 if worst[0] == 3 else 1.25)
+    assert printed["worst_step_mv"] == (10 if worst[0] == 3 else -10)
+
+
+def test_supply_full_scale_of_a_falling_output(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(supply_log({(1, 2): 0.3e-3}, gain=-1))
+    assert run(tmp_path, "supply") == 0
+    printed = figures_printed(capsys)
+    assert printed["fs_mv"] == pytest.approx(156, rel=1e-9)
+    assert printed["step_pct"] == pytest.approx(0.3e-3 / SUPPLY_FULL_SCALE * 100, rel=1e-6)
+
+
+@pytest.mark.parametrize("text, message", [
+    (supply_log({}, skip="dh3_step2_uv"), "dh3_step2_uv is missing"),
+    (supply_log({}, skip="h2_ref_v"), "h2_ref_v is missing"),
+    (supply_log({}, skip="step3_us"), "step3_us is missing"),
+    (supply_log({}, dh4_step1_uv="failed"), "not a number"),
+    (supply_log({}, sizes=(10, 0, 10)), "no step"),
+    (supply_log({}, skip=("step", "dh")), "no step frame"),
+    (supply_log({}, skip=("step2", "dh1_step2", "dh2_step2", "dh3_step2", "dh4_step2")), "without a gap"),
+    (supply_log({}).replace("iph2_na = 130", "iph2_na = 5").replace("iph4_na = 130", "iph4_na = 5"), "same current"),
+    ("", "is empty"),
+])
+def test_supply_bad_log_fails(tmp_path, capsys, text, message):
+    (tmp_path / "run.log").write_text(text)
+    assert run(tmp_path, "supply") == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err
+
+
 # loop
 
 @pytest.mark.parametrize("pm5, pm130, worst, current", [(85.0, 47.0, 47.0, 130), (47.0, 85.0, 47.0, 5)])

@@ -1,12 +1,4 @@
 * biases, front end and CDS of the four channels, loaded as in the readout
 .include $ROOT/cells/sbdi_core.sp
 vdd avdd 0 {vdd}
-ibias avdd ibias 1u
-xbias avdd 0 ibias ena enn pbo vbpt vcn vatb bias
-xvcom avdd 0 ibias pbo ena enn clampn vcom vclp1 vclp2 vclp3 vclp4 gpark vcp vcom
-xcore avdd 0 in1 in2 in3 in4 vcom vclp1 vclp2 vclp3 vclp4 gpark vcn vcp vbpt vatb
-+ g1 g2 g3 g4 g1 g2 g3 g4 int1 int2 int3 int4 clampa clampn rsta enn sbdi_core
-xcds1 avdd 0 int1 cdsa cdsn sha shn pbo enn h1 cds
-xcds2 avdd 0 int2 cdsa cdsn sha shn pbo enn h2 cds
-xcds3 avdd 0 int3 cdsa cdsn sha shn pbo enn h3 cds
-xcds4 avdd 0 int4 cdsa cdsn sha shn pbo enn h4 cds
+.include $ROOT/benches/common/blocks.inc
