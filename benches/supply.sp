@@ -6,7 +6,7 @@
 .include $ROOT/benches/common/phases.inc
 .include $ROOT/benches/common/detectors.inc
 
-* readout on an AVDD that steps by dsupply at tsupply, 10 ns edges
+* readout on an AVDD that steps by dsupply at tsupply with 10 ns edges (1 s, past the run, in the steady frame)
 .include $ROOT/cells/sbdi_core.sp
 vdd avdd 0 pwl(0 {vdd} {tsupply} {vdd} {tsupply+10n} {vdd+dsupply})
 .include $ROOT/benches/common/blocks.inc

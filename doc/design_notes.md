@@ -112,3 +112,9 @@ The efficiency bench now prints these parts apart (integrator-level efficiency, 
 **Planted fault that never settled.** The first planted circuit fault drew the VCOM follower's Miller capacitor 3.2 um square (about 15 fF). VCOM then rang through the whole wake window, the wake bench's post found no settling point and stopped with an error, and signoff does not count an error as a catch (clean-clone CI run of commit b86975a). The planted slip is now 7 um square (about 75 fF): the wake row reads a measured 6.9 us at tt, a miss of its 5 us limit (CI run of commit 7bf2cf3).
 
 **Supply-ramp record after the split pins.** Once GAk and Gk became separate core pins joined in the top, G1 is a net of the top, not of the core, and the `supply_ramp` record stopped with "no such vector as v(xdut.xcore.g1)" (`make records` on commit 977569a). The deck now reads v(xdut.g1); its other figures were unaffected.
+
+**Injection current with the CDS clamp held.** A first version of the wake bench's current frame released RST when CLAMP fell and kept CDS high, so INT carried Ccds to X, clamped to VCL, over the whole stretch. VCL wakes with EN and was still 8 mV below its settled level 1.5 us later, and its rise reached INT through Ccds: at 2.1 us after EN the slope of INT read 46% above the settled frame's, where a frame with X released read 0.6% below it, and the settling time read 4.08 us instead of 3.86 us (scratch copies of the wake deck at tt, extracted core). CDS now falls 125 ns after RST, as in the frame, so X floats and INT carries its window load. The settled frame's slope then varies by 0.09% over the stretch.
+
+**Planted fault against the current figure.** Once the wake post also judged the injection current, the planted VCOM fault stopped it with "the signal is still outside the band at the end of the window", which voided t_us as well, so the fault read as a run with no value instead of a miss (`signoff sim` of the wake bench at tt on a patched copy of this tree). The post now reports a current that it cannot judge on its error output and leaves t_current_us out, so only the `wake_current` row fails unmeasured. With the fault, t_us reads 6.91 us.
+
+**Vectors of a loop over transients.** The supply deck's loop vectors, made after the steady frame's transient, belonged to that transient's plot and were gone after the next `tran`, so the first step frame's measures failed (`supply` at tt). The loop now keeps its vectors in the const plot.
