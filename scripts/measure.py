@@ -285,8 +285,10 @@ def check_waveform(t, v):
         raise MeasureError("time and signal must be equal vectors of at least 2 samples")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise MeasureError("the waveform holds a value that is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time does not rise at every sample of the waveform")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time runs backwards in the waveform")
+    if not t[-1] > t[0]:
+        raise MeasureError("the waveform spans no time")
     return t, v
 
 

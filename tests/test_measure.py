@@ -577,7 +577,8 @@ def test_sliding_slope_window_is_100_ns():
 
 @pytest.mark.parametrize("t, v, message", [
     (np.linspace(0, 80e-9, 81), np.zeros(81), "shorter than"),
-    ([0, 1e-6, 1e-6, 2e-6], [0, 1, 2, 3], "does not rise"),
+    ([0, 2e-6, 1e-6, 3e-6], [0, 1, 2, 3], "backwards"),
+    ([1e-6, 1e-6], [0, 1], "spans no time"),
     ([0, 1e-6, 2e-6], [0, float("nan"), 1], "not finite"),
     ([0, 1e-6], [0], "equal vectors"),
 ])
