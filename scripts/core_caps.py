@@ -66,18 +66,20 @@ def read_core(text):
 
 
 def wiring(ports, capacitors):
-    """Per channel: the capacitance on G to every other node, and from RSTA to IN, in fF."""
-    wanted = [f"G{k}" for k in range(1, CHANNELS + 1)] + [f"IN{k}" for k in range(1, CHANNELS + 1)] + ["RSTA"]
+    """Per channel: the capacitance on the joined node Gk and GAk to every other node, and from RSTA to IN, in fF."""
+    wanted = ([f"G{k}" for k in range(1, CHANNELS + 1)] + [f"GA{k}" for k in range(1, CHANNELS + 1)]
+              + [f"IN{k}" for k in range(1, CHANNELS + 1)] + ["RSTA"])
     missing = [name for name in wanted if name not in ports]
     if missing:
         raise CapsError(f"the core has no port {', '.join(missing)}")
     if not capacitors:
         raise CapsError("the core has no wiring capacitors, so it was not extracted")
 
+    # the top netlist joins GAk to Gk, so a capacitor between the two is not a load
     on_g, rsta_in = [], []
     for k in range(1, CHANNELS + 1):
-        gate, node = f"G{k}", f"IN{k}"
-        on_g.append(sum(value for a, b, value in capacitors if gate in (a, b) and a != b) * 1e15)
+        node, joined = f"IN{k}", {f"G{k}", f"GA{k}"}
+        on_g.append(sum(value for a, b, value in capacitors if (a in joined) != (b in joined)) * 1e15)
         rsta_in.append(sum(value for a, b, value in capacitors if {a, b} == {"RSTA", node}) * 1e15)
     for k, value in enumerate(on_g, 1):
         if value <= 0:

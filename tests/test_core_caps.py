@@ -3,7 +3,7 @@ import pytest
 import core_caps
 from core_caps import CapsError, figures
 
-PORTS = "AVDD AVSS IN1 IN2 IN3 IN4 VCOM G1 G2 G3 G4 INT1 INT2 INT3 INT4 RSTA"
+PORTS = "AVDD AVSS IN1 IN2 IN3 IN4 VCOM GA1 GA2 GA3 GA4 G1 G2 G3 G4 INT1 INT2 INT3 INT4 RSTA"
 
 
 def netlist(*lines, ports=PORTS):
@@ -28,6 +28,17 @@ def test_sums_every_capacitor_on_g():
     assert values["g1_ff"] == pytest.approx(7.5)
     assert values["g2_ff"] == pytest.approx(6.0)
     assert values["g_excess_ff"] == pytest.approx(-4.0)
+
+
+def test_ga_counts_with_g():
+    values = read(figures(netlist(*BALANCED, "Cw8 GA2 AVSS 3f", "Cw9 xch2_nd GA2 1f")))
+    assert values["g2_ff"] == pytest.approx(10.0)
+    assert values["g1_ff"] == pytest.approx(6.0)
+
+
+def test_capacitance_between_g_and_ga_is_not_a_load():
+    values = read(figures(netlist(*BALANCED, "Cw8 G3 GA3 5f", "Cw9 GA3 G3 2f")))
+    assert values["g3_ff"] == pytest.approx(6.0)
 
 
 def test_excess_above_the_schematic_load_is_positive():
@@ -108,6 +119,11 @@ def test_short_capacitor_line_fails():
 def test_missing_port_fails():
     with pytest.raises(CapsError, match="no port RSTA"):
         figures(netlist(*BALANCED, ports=PORTS.replace(" RSTA", "")))
+
+
+def test_missing_ga_port_fails():
+    with pytest.raises(CapsError, match="no port GA4"):
+        figures(netlist(*BALANCED, ports=PORTS.replace(" GA4", "")))
 
 
 def test_schematic_without_wiring_fails():
