@@ -9,11 +9,17 @@ XMld M CG AVSS AVSS sg13_lv_nmos w=10u l=4u ng=2 $ one reference unit
 XMlc GA VCN M AVSS sg13_lv_nmos w=20u l=2u ng=4 $ cascode: the lv NMOS Early voltage is near 2 V, so A needs it
 
 * injection and cascode
-XRdeg IN SI AVSS rhigh w=0.5u l=150u $ 450 kOhm: gm at 130 nA down by 2.5 for loop margin, 59 mV drop leaves G room at slow_cold
-XMbyp SI SI IN IN sg13_lv_pmos w=8u l=0.5u ng=2 $ degeneration bypass: a few nA at the 59 mV of full scale, carries most of 1.3 uA
-XMinj D G SI IN sg13_lv_pmos w=8u l=0.5u ng=2 $ weak inversion 5 to 130 nA, wide for G headroom; well on IN so its capacitance does not bypass the degeneration
+XMinj D G IN VCOM sg13_lv_pmos w=8u l=0.5u ng=2 $ weak inversion 2 to 130 nA; well on VCOM, so its gate-to-well charge does not pass through IN
 XMcas INT AVSS D D sg13_lv_pmos w=4u l=0.5u $ gate at AVSS: most INT headroom, well on its source
-XCc G IN cap_cmim w=11u l=11u $ 0.18 pF: 52 deg at 130 nA at fast_hot and at ff, 1.08 V, 70 C; G within 3.2 mV of its level when CDS falls at 5 nA
+
+* compensation, returned to VCOM
+XCm IN G cap_cmim w=2.58u l=2.58u $ 10 fF: damps the loop at 2 and 5 nA; every mV that G moves in the window costs 10 aC
+XCz G CZ cap_cmim w=9u l=9u $ 0.12 pF: G to VCOM, so G moves on the amplifier's own current
+XRz CZ VCOM AVSS rhigh w=0.5u l=300u $ 900 kOhm: zero near 1.5 MHz, under the 5 nA crossing
+XCza G ZA cap_cmim w=25.8u l=25.8u $ 1 pF: holds the zero of the tracking branch below the 130 nA crossing
+XMza ZA G ZS VCOM sg13_lv_pmos w=8u l=0.5u ng=2 $ injection replica: carries the photocurrent again, so its load on G grows with it
+XRza ZS VCOM AVSS rhigh w=0.5u l=100u $ 300 kOhm: caps the replica near 1 uA in overload
+XMzd ZA ZA AVSS AVSS sg13_lv_nmos w=1u l=2u $ diode: its conductance follows the photocurrent
 
 * antiblooming comparator and sink
 XMat CT VBPT AVDD AVDD sg13_lv_pmos w=0.5u l=4u $ about 30 nA from the tail bias, off with EN

@@ -152,11 +152,11 @@ WIRE = 0.3
 SLOT = 13.0
 ORDER = "R C1 C2 R R C3 C4 R R C4 C3 R R C2 C1 R".split()
 SLOTS = ["dummy"] + ORDER + ["dummy"]
-COLUMN_PITCH = 58.5
+COLUMN_PITCH = 61.0
 CHANNELS = 4
-REF_X = (CHANNELS - 1) * COLUMN_PITCH + 42.0
-BUNDLE = ["AVDD", "VBPT", "VCP", "VCN", "ND", "M", "GA", "CLAMPN", "CLAMPA", "VCLP", "GPARK",
-          "IN", "SI", "G", "D", "CT", "CA", "CB", "VATB", "INT", "AVSS", "RSTA"]
+REF_X = (CHANNELS - 1) * COLUMN_PITCH + 44.4
+BUNDLE = ["AVDD", "VBPT", "VCP", "VCN", "ND", "M", "CLAMPN", "CLAMPA", "VCLP", "GPARK", "IN", "VCOM",
+          "ZS", "CZ", "ZA", "D", "CT", "CA", "CB", "VATB", "INT", "AVSS", "RSTA", "GA", "G"]
 REF_BUNDLE = ["NDR", "MR", "CG", "VCP", "VCN", "CS", "ENN", "VCOM", "AVSS"]
 EAST = REF_X + len(REF_BUNDLE) * PITCH + 1.0
 WEST = -1.5
@@ -262,15 +262,19 @@ for net, y in GLOBAL_TRACKS.items():
 # (name, device, size, terminals); MOS terminals are source, gate, drain, body.
 
 CHANNEL_DEVICES = [
-    ("Mcp", "pmos", (80, 0.5, 8), ("ND", "VCP", "GA", "ND")),
-    ("Mlc", "nmos", (20, 2, 4), ("M", "VCN", "GA", "AVSS")),
     ("Mcln", "nmos", (2, 0.13, 1), ("VCLP", "CLAMPA", "IN", "AVSS")),
     ("Mclp", "pmos", (4, 0.13, 1), ("VCLP", "CLAMPN", "IN", "AVDD")),
-    ("Rdeg", "rhigh", (0.5, 18.75, 8), ("IN", "SI")),
-    ("Mbyp", "pmos", (8, 0.5, 2), ("IN", "SI", "SI", "IN")),
+    ("Mcp", "pmos", (80, 0.5, 8), ("ND", "VCP", "GA", "ND")),
+    ("Mlc", "nmos", (20, 2, 4), ("M", "VCN", "GA", "AVSS")),
     ("Mpg", "nmos", (1, 0.13, 1), ("GPARK", "CLAMPA", "G", "AVSS")),
-    ("Minj", "pmos", (8, 0.5, 2), ("SI", "G", "D", "IN")),
-    ("Cc", "cmim", (11, 11), ("G", "IN")),
+    ("Minj", "pmos", (8, 0.5, 2), ("IN", "G", "D", "VCOM")),
+    ("Mza", "pmos", (8, 0.5, 2), ("ZS", "G", "ZA", "VCOM")),
+    ("Cm", "cmim", (2.58, 2.58), ("IN", "G")),
+    ("Cz", "cmim", (9, 9), ("G", "CZ")),
+    ("Cza", "cmim", (25.8, 25.8), ("G", "ZA")),
+    ("Mzd", "nmos", (1, 2, 1), ("AVSS", "ZA", "ZA", "AVSS")),
+    ("Rza", "rhigh", (0.5, 25, 4), ("ZS", "VCOM")),
+    ("Rz", "rhigh", (0.5, 18.75, 16), ("CZ", "VCOM")),
     ("Mcas", "pmos", (4, 0.5, 1), ("D", "AVSS", "INT", "D")),
     ("Mai", "pmos", (2, 2, 1), ("CT", "INT", "CA", "CT")),
     ("Mar", "pmos", (2, 2, 1), ("CT", "VATB", "CB", "CT")),
@@ -296,7 +300,7 @@ REF_DEVICES = [
 ]
 
 GAP = 1.2
-LOCAL = ("ND", "M", "GA", "G", "IN", "SI", "D", "INT", "CT", "CA", "CB", "VCLP")
+LOCAL = ("ND", "M", "GA", "G", "IN", "ZS", "CZ", "ZA", "D", "INT", "CT", "CA", "CB", "VCLP")
 
 
 def tie(net, tracks, y, layer_name, x_end, half=0.15):
@@ -350,7 +354,8 @@ def column(x0, y0, devices, bundle, rename):
             rect(top, "Metal5", local[lower] - 0.31, y + 1.0, x + 0.6, y + 2.0)
             via(top, local[lower], y + 1.5, "Metal4", "Metal5")
             reach(lower, local[lower], y + 1.5)
-            plate_y = y + l - 3.0
+            # G's plates are tied at their lower edge, so G's track stays short
+            plate_y = y + (3.2 if upper.startswith("G") else max(l - 3.0, l / 2))
             rect(top, "TopMetal1", local[upper] - 0.82, plate_y - 0.82, x + 0.6 + plate[0] + 0.5, plate_y + 0.82)
             via(top, local[upper], plate_y, "Metal4", "TopMetal1")
             reach(upper, local[upper], plate_y)
@@ -370,7 +375,7 @@ for channel in range(1, CHANNELS + 1):
     rename = channel_nets(channel)
     tracks, height = column(x0, COLUMN_Y, CHANNEL_DEVICES, BUNDLE, rename)
     tops.append(height)
-    for net in ("IN", "ND"):
+    for net in ("IN", "ND", "VCOM"):
         reach(rename(net), tracks[net], INPUT_TRACKS[rename(net)])
         band(INPUT_TRACKS[rename(net)], tracks[net], "Metal4")
     reach(rename("M"), tracks["M"], MIRROR_TRACKS[rename("M")])
