@@ -6,7 +6,7 @@ OUT = "build/gds/sbdi_core.gds"
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "NWell": (31, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "EXTBlock": (111, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "EXTBlock": (111, 0), "Cont": (6, 0),
 }
 PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2),
        "Metal5": (67, 2), "TopMetal1": (126, 2)}
@@ -32,8 +32,8 @@ def rect(cell, name, x1, y1, x2, y2):
     cell.shapes(layer(name)).insert(pya.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2))))
 
 
-def place(cell, child, x, y, rotation=0):
-    cell.insert(pya.CellInstArray(child.cell_index(), pya.Trans(rotation, False, dbu(x), dbu(y))))
+def place(cell, child, x, y, rotation=0, mirror=False):
+    cell.insert(pya.CellInstArray(child.cell_index(), pya.Trans(rotation, mirror, dbu(x), dbu(y))))
 
 
 def pcell(name, **params):
@@ -68,6 +68,8 @@ def pin(net, name, x1, y1, x2, y2):
     top.shapes(layer(name, TEXT)).insert(pya.Text(net, pya.Trans(dbu((x1 + x2) / 2), dbu((y1 + y2) / 2))))
 
 
+STRIPE_KEEP = 1.0
+
 # MOS unit: sources on an M1 bus below, gates on a poly bar and M1 strap
 # above, drains on M2 straps up to an M2 bus above the gate strap. The body
 # tap sits under the source bus, tied to it when the body is the source.
@@ -76,8 +78,32 @@ class Unit:
     pass
 
 
-def mos(kind, w, l, ng, body_is_source=True, dummy=False, tap=True):
-    name = f"{kind}_{w}_{l}_{ng}_{'s' if body_is_source else 'b'}{'d' if dummy else ''}{'t' if tap else ''}"
+def trimmed(device, sources, drains, keep):
+    """A flat copy of a MOS PCell whose source stripes keep only their lower end and drain stripes their upper end."""
+    flat = layout.create_cell(device.name + "_trimmed")
+    flat.copy_tree(device)
+    flat.flatten(True)
+    flat.shapes(layer("Metal1", PIN)).clear()
+    low = min(box[1] for box in shapes(flat, "Metal1"))
+    high = max(box[3] for box in shapes(flat, "Metal1"))
+    kept = [(stripe, low, low + keep) for stripe in sources] + [(stripe, high - keep, high) for stripe in drains]
+    for name in ("Metal1", "Cont"):
+        for shape in list(flat.shapes(layer(name)).each()):
+            box = shape.bbox()
+            centre = (box.left + box.right) * 0.0005
+            for (x1, x2), y1, y2 in kept:
+                if x1 <= centre <= x2:
+                    # contacts keep the 0.05 um endcap of Metal1 at the cut
+                    if name == "Metal1" or box.bottom * 0.001 < y1 + 0.05 or box.top * 0.001 > y2 - 0.05:
+                        flat.shapes(layer(name)).erase(shape)
+                    break
+    for (x1, x2), y1, y2 in kept:
+        rect(flat, "Metal1", x1, y1, x2, y2)
+    return flat
+
+
+def mos(kind, w, l, ng, body_is_source=True, dummy=False, tap=True, trim=False):
+    name = f"{kind}_{w}_{l}_{ng}_{'s' if body_is_source else 'b'}{'d' if dummy else ''}{'t' if tap else ''}{'x' if trim else ''}"
     name = name.replace(".", "p")
     found = layout.cell(name)
     cell = found or layout.create_cell(name)
@@ -98,11 +124,19 @@ def mos(kind, w, l, ng, body_is_source=True, dummy=False, tap=True):
     unit.width = active[2] - active[0]
     unit.gate_y = base + 0.18
     unit.drain_y = base + 0.85
+    unit.height = max(unit.top + 1.2, base + 1.0)
     unit.tap_y = -1.4
     if drains:
         unit.drain_x = tuple((x1 + x2) / 2 for x1, x2 in (drains[0], drains[-1]))
     if found:
         return cell, unit
+
+    # On a loop node the source and drain stripes overlap only at the ends
+    # where they meet their buses, since the stripes beside each other along
+    # the fingers are most of the node's capacitance. The silicided diffusion
+    # carries the few uA along the finger.
+    if trim:
+        device = trimmed(device, sources, drains, STRIPE_KEEP)
     place(cell, device, 0, 0)
 
     # gates
@@ -117,7 +151,7 @@ def mos(kind, w, l, ng, body_is_source=True, dummy=False, tap=True):
     # sources
     rect(cell, "Metal1", -0.9, -0.6, active[2] + 0.2, -0.3)
     for x1, x2 in (stripes if dummy else sources):
-        rect(cell, "Metal1", x1, -0.6, x2, stripe_high)
+        rect(cell, "Metal1", x1, -0.6, x2, stripe_low + STRIPE_KEEP if trim else stripe_high)
 
     # drains
     if dummy:
@@ -156,7 +190,7 @@ COLUMN_PITCH = 61.0
 CHANNELS = 4
 REF_X = (CHANNELS - 1) * COLUMN_PITCH + 44.4
 BUNDLE = ["AVDD", "VBPT", "VCP", "VCN", "ND", "M", "CLAMPN", "CLAMPA", "VCLP", "GPARK", "IN", "VCOM",
-          "ZS", "CZ", "ZA", "D", "CT", "CA", "CB", "VATB", "INT", "AVSS", "RSTA", "GA", "G"]
+          "ZS", "CZ", "ZA", "D", "CT", "CA", "CB", "VATB", "INT", "AVSS", "RSTA", "G"]
 REF_BUNDLE = ["NDR", "MR", "CG", "VCP", "VCN", "CS", "ENN", "VCOM", "AVSS"]
 EAST = REF_X + len(REF_BUNDLE) * PITCH + 1.0
 WEST = -1.5
@@ -270,8 +304,8 @@ CHANNEL_DEVICES = [
     ("Minj", "pmos", (8, 0.5, 2), ("IN", "G", "D", "VCOM")),
     ("Mza", "pmos", (8, 0.5, 2), ("ZS", "G", "ZA", "VCOM")),
     ("Cm", "cmim", (2.58, 2.58), ("IN", "G")),
-    ("Cz", "cmim", (9, 9), ("G", "CZ")),
     ("Cza", "cmim", (25.8, 25.8), ("G", "ZA")),
+    ("Cz", "cmim", (9, 9), ("G", "CZ")),
     ("Mzd", "nmos", (1, 2, 1), ("AVSS", "ZA", "ZA", "AVSS")),
     ("Rza", "rhigh", (0.5, 25, 4), ("ZS", "VCOM")),
     ("Rz", "rhigh", (0.5, 18.75, 16), ("CZ", "VCOM")),
@@ -300,6 +334,7 @@ REF_DEVICES = [
 ]
 
 GAP = 1.2
+FLIPPED = {"Mlc", "Mza"}
 LOCAL = ("ND", "M", "GA", "G", "IN", "ZS", "CZ", "ZA", "D", "INT", "CT", "CA", "CB", "VCLP")
 
 
@@ -314,6 +349,8 @@ def column(x0, y0, devices, bundle, rename):
     tracks = {net: x0 + 1.0 + PITCH * index for index, net in enumerate(bundle)}
     x = tracks[bundle[-1]] + 2.4
     y = y0
+    loop = {rename("G"), rename("GA")}
+    below = None
     for name, kind, size, nets in devices:
         bottoms[name] = y
         nets = [rename(net) for net in nets]
@@ -321,17 +358,28 @@ def column(x0, y0, devices, bundle, rename):
         if kind in ("pmos", "nmos"):
             w, l, ng = size
             source, gate, drain, body = nets
-            cell, unit = mos(kind, w, l, ng, body_is_source=body == source)
-            y += 2.14
-            place(top, cell, x, y)
-            tie(source, local, y - 0.45, "Metal1", x)
-            tie(gate, local, y + unit.gate_y, "Metal1", x)
-            rect(top, "Metal2", local[drain] - 0.15, y + unit.drain_y - 0.15, x + unit.drain_x[0], y + unit.drain_y + 0.15)
-            via(top, local[drain], y + unit.drain_y, "Metal2", "Metal4")
-            reach(drain, local[drain], y + unit.drain_y)
+            trim = bool(loop & set(nets)) and w / ng > 3 * STRIPE_KEEP
+            cell, unit = mos(kind, w, l, ng, body_is_source=body == source, trim=trim)
+            flip = name in FLIPPED
+            origin = y + unit.height if flip else y + 2.14
+            at = (lambda v: origin - v) if flip else (lambda v: origin + v)
+            place(top, cell, x, origin, mirror=flip)
+            tie(source, local, at(-0.45), "Metal1", x)
+            tie(gate, local, at(unit.gate_y), "Metal1", x)
+            bus = (drain, x + unit.drain_x[0], x + unit.drain_x[1], at(unit.drain_y))
+            if flip and below and below[:2] == ("bus", drain):
+                # drain buses face each other, joined without a track
+                join = max(bus[1], below[2])
+                joins[drain] = (join - 0.15, below[4], join + 0.15, bus[3])
+                rect(top, "Metal2", *joins[drain])
+            elif drain in local:
+                rect(top, "Metal2", local[drain] - 0.15, bus[3] - 0.15, bus[1], bus[3] + 0.15)
+                via(top, local[drain], bus[3], "Metal2", "Metal4")
+                reach(drain, local[drain], bus[3])
             if body != source:
-                tie(body, local, y + unit.tap_y, "Metal1", x + 0.5)
-            y += unit.top + 1.2
+                tie(body, local, at(unit.tap_y), "Metal1", x + 0.5)
+            y += unit.height + 2.14
+            below = None if flip else ("bus",) + bus
         elif kind == "rhigh":
             w, l, segments = size
             cell = pcell("rhigh", w=f"{w}u", l=f"{l}u", b=0, NumberOfSegments=segments,
@@ -344,6 +392,7 @@ def column(x0, y0, devices, bundle, rename):
             for (x1, y1, x2, y2), net in zip((min(pads), max(pads)), nets):
                 tie(net, local, y - (x1 + x2) / 2, "Metal1", x + 0.7 + (y1 + y2) / 2, 0.13)
             y += -left
+            below = None
         else:
             w, l = size
             upper, lower = nets
@@ -351,14 +400,26 @@ def column(x0, y0, devices, bundle, rename):
             plate = shapes(cell, "TopMetal1")[0]
             y += 0.6
             place(top, cell, x + 0.6, y)
-            rect(top, "Metal5", local[lower] - 0.31, y + 1.0, x + 0.6, y + 2.0)
-            via(top, local[lower], y + 1.5, "Metal4", "Metal5")
-            reach(lower, local[lower], y + 1.5)
-            # G's plates are tied at their lower edge, so G's track stays short
-            plate_y = y + (3.2 if upper.startswith("G") else max(l - 3.0, l / 2))
-            rect(top, "TopMetal1", local[upper] - 0.82, plate_y - 0.82, x + 0.6 + plate[0] + 0.5, plate_y + 0.82)
-            via(top, local[upper], plate_y, "Metal4", "TopMetal1")
-            reach(upper, local[upper], plate_y)
+
+            # G's plate is tied at the edge nearest G's devices below, the other plate at the far edge
+            if upper in loop:
+                lower_y, upper_y = y + l - 1.5, y + plate[1] + 0.82
+            elif lower in loop:
+                lower_y, upper_y = y - 0.1, y + plate[3] - 0.82
+            else:
+                lower_y, upper_y = y + 1.5, y + max(l - 3.0, l / 2)
+            rect(top, "Metal5", local[lower] - 0.31, lower_y - 0.5, x + 0.6, lower_y + 0.5)
+            via(top, local[lower], lower_y, "Metal4", "Metal5")
+            reach(lower, local[lower], lower_y)
+            if below and below[:2] == ("plate", upper):
+                # a plate on the plate below is bridged to it in TopMetal1
+                left = x + 0.6 + max(plate[0], below[2])
+                rect(top, "TopMetal1", left, below[3], left + 1.64, y + plate[1] + 0.5)
+            else:
+                rect(top, "TopMetal1", local[upper] - 0.82, upper_y - 0.82, x + 0.6 + plate[0] + 0.5, upper_y + 0.82)
+                via(top, local[upper], upper_y, "Metal4", "TopMetal1")
+                reach(upper, local[upper], upper_y)
+            below = ("plate", upper, plate[0], y + plate[3] - 0.5)
             y += l + 0.6
         y += GAP
     return tracks, y
@@ -370,6 +431,7 @@ def channel_nets(channel):
 
 tops = []
 bottoms = {}
+joins = {}
 for channel in range(1, CHANNELS + 1):
     x0 = (channel - 1) * COLUMN_PITCH
     rename = channel_nets(channel)
@@ -389,10 +451,11 @@ for channel in range(1, CHANNELS + 1):
     via(top, tracks["AVDD"], TAIL_Y - 0.45, "Metal1", "Metal4")
     reach("AVSS", tracks["AVSS"], MIRROR_Y - 0.45)
     via(top, tracks["AVSS"], MIRROR_Y - 0.45, "Metal1", "Metal4")
-    for net in ("GA", "G", "INT", "VCLP"):
+    for net in ("G", "INT", "VCLP"):
         x = tracks[net]
         low, high = spans[(rename(net), x)]
         pin(rename(net), "Metal4", x - 0.15, (low + high) / 2 - 0.5, x + 0.15, (low + high) / 2 + 0.5)
+    pin(rename("GA"), "Metal2", *joins[rename("GA")])
 
 # reference column, in the last channel column beside its device stack and under its Cint
 ref_tracks, ref_height = column(REF_X, COLUMN_Y, REF_DEVICES, REF_BUNDLE, lambda net: net)
