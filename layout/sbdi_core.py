@@ -143,10 +143,13 @@ def mos(kind, w, l, ng, body_is_source=True, dummy=False, tap=True, trim=False):
     for gate in gates:
         rect(cell, "GatPoly", gate[0], poly_top - 0.01, gate[2], base)
     rect(cell, "GatPoly", gates[0][0], base, max(gates[-1][2], gates[0][0] + 0.36), base + 0.36)
-    for gate in gates:
-        centre = (gate[0] + gate[2]) / 2
-        via(cell, max(centre, gates[0][0] + 0.18), unit.gate_y, "GatPoly", "Metal1")
-    rect(cell, "Metal1", -0.9, base + 0.06, max(active[2], gates[0][0] + 0.36), base + 0.30)
+    # a loop device's bar is contacted at its first finger only, so its drain
+    # straps cross bare poly rather than a Metal1 strap
+    contacts = [max((gate[0] + gate[2]) / 2, gates[0][0] + 0.18) for gate in (gates[:1] if trim else gates)]
+    for centre in contacts:
+        via(cell, centre, unit.gate_y, "GatPoly", "Metal1")
+    strap_end = contacts[0] + 0.18 if trim else max(active[2], gates[0][0] + 0.36)
+    rect(cell, "Metal1", -0.9, base + 0.06, strap_end, base + 0.30)
 
     # sources
     rect(cell, "Metal1", -0.9, -0.6, active[2] + 0.2, -0.3)
