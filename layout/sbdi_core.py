@@ -303,9 +303,9 @@ CHANNEL_DEVICES = [
     ("Mclp", "pmos", (4, 0.13, 1), ("VCLP", "CLAMPN", "IN", "AVDD")),
     ("Mcp", "pmos", (80, 0.5, 8), ("ND", "VCP", "GA", "ND")),
     ("Mlc", "nmos", (20, 2, 4), ("M", "VCN", "GA", "AVSS")),
-    ("Mpg", "nmos", (1, 0.13, 1), ("GPARK", "CLAMPA", "G", "AVSS")),
     ("Minj", "pmos", (8, 0.5, 2), ("IN", "G", "D", "VCOM")),
     ("Mza", "pmos", (8, 0.5, 2), ("ZS", "G", "ZA", "VCOM")),
+    ("Mpg", "nmos", (1, 0.13, 1), ("GPARK", "CLAMPA", "G", "AVSS")),
     ("Cm", "cmim", (2.58, 2.58), ("IN", "G")),
     ("Cza", "cmim", (25.8, 25.8), ("G", "ZA")),
     ("Cz", "cmim", (9, 9), ("G", "CZ")),
@@ -353,7 +353,7 @@ def column(x0, y0, devices, bundle, rename):
     x = tracks[bundle[-1]] + 2.4
     y = y0
     loop = {rename("G"), rename("GA")}
-    below = None
+    below = {}
     for name, kind, size, nets in devices:
         bottoms[name] = y
         nets = [rename(net) for net in nets]
@@ -370,10 +370,10 @@ def column(x0, y0, devices, bundle, rename):
             tie(source, local, at(-0.45), "Metal1", x)
             tie(gate, local, at(unit.gate_y), "Metal1", x)
             bus = (drain, x + unit.drain_x[0], x + unit.drain_x[1], at(unit.drain_y))
-            if flip and below and below[:2] == ("bus", drain):
+            if flip and below.get("bus") == drain:
                 # drain buses face each other, joined without a track
-                join = max(bus[1], below[2])
-                joins[drain] = (join - 0.15, below[4], join + 0.15, bus[3])
+                join = max(bus[1], below["x"])
+                joins[drain] = (join - 0.15, below["y"], join + 0.15, bus[3])
                 rect(top, "Metal2", *joins[drain])
             elif drain in local:
                 rect(top, "Metal2", local[drain] - 0.15, bus[3] - 0.15, bus[1], bus[3] + 0.15)
@@ -382,7 +382,7 @@ def column(x0, y0, devices, bundle, rename):
             if body != source:
                 tie(body, local, at(unit.tap_y), "Metal1", x + 0.5)
             y += unit.height + 2.14
-            below = None if flip else ("bus",) + bus
+            below = {} if flip else {"bus": drain, "x": bus[1], "y": bus[3]}
         elif kind == "rhigh":
             w, l, segments = size
             cell = pcell("rhigh", w=f"{w}u", l=f"{l}u", b=0, NumberOfSegments=segments,
@@ -395,7 +395,7 @@ def column(x0, y0, devices, bundle, rename):
             for (x1, y1, x2, y2), net in zip((min(pads), max(pads)), nets):
                 tie(net, local, y - (x1 + x2) / 2, "Metal1", x + 0.7 + (y1 + y2) / 2, 0.13)
             y += -left
-            below = None
+            below = {}
         else:
             w, l = size
             upper, lower = nets
@@ -414,15 +414,25 @@ def column(x0, y0, devices, bundle, rename):
             rect(top, "Metal5", local[lower] - 0.31, lower_y - 0.5, x + 0.6, lower_y + 0.5)
             via(top, local[lower], lower_y, "Metal4", "Metal5")
             reach(lower, local[lower], lower_y)
-            if below and below[:2] == ("plate", upper):
-                # a plate on the plate below is bridged to it in TopMetal1
-                left = x + 0.6 + max(plate[0], below[2])
-                rect(top, "TopMetal1", left, below[3], left + 1.64, y + plate[1] + 0.5)
+            if below.get("upper") == upper:
+                # a top plate on the top plate below is bridged to it in TopMetal1
+                left = max(x + 0.6 + plate[0], below["plate"][0])
+                rect(top, "TopMetal1", left, below["plate"][3] - 0.5, left + 1.64, y + plate[1] + 0.5)
+            elif below.get("lower") == upper:
+                # The bottom plate below rises to this top plate on its right,
+                # clear of the top plate below, so this plate needs no strap.
+                riser_x = below["plate"][2] + 1.64 + 0.82 + 0.1
+                riser_y = below["bottom"][3] - 0.31
+                rect(top, "Metal5", below["bottom"][2] - 0.1, riser_y - 0.31, riser_x + 0.31, riser_y + 0.31)
+                via(top, riser_x, riser_y, "Metal5", "TopMetal1")
+                rect(top, "TopMetal1", riser_x - 0.82, riser_y - 0.82, riser_x + 0.82, y + plate[1] + 0.5)
             else:
                 rect(top, "TopMetal1", local[upper] - 0.82, upper_y - 0.82, x + 0.6 + plate[0] + 0.5, upper_y + 0.82)
                 via(top, local[upper], upper_y, "Metal4", "TopMetal1")
                 reach(upper, local[upper], upper_y)
-            below = ("plate", upper, plate[0], y + plate[3] - 0.5)
+            below = {"upper": upper, "lower": lower,
+                     "plate": (x + 0.6 + plate[0], y + plate[1], x + 0.6 + plate[2], y + plate[3]),
+                     "bottom": tuple(value + offset for value, offset in zip(shapes(cell, "Metal5")[0], (x + 0.6, y) * 2))}
             y += l + 0.6
         y += GAP
     return tracks, y
