@@ -295,7 +295,10 @@ for net, y in GLOBAL_TRACKS.items():
 
 
 # Channel column: one device a row above the arrays, each terminal taken
-# left to its net's vertical M4 track in the column's bundle.
+# left to its net's vertical M4 track in the column's bundle. The loop node
+# is kept short: GA has no track, since its two cascodes face each other
+# drain bus to drain bus, and G's track ends at Cm, whose bottom plate rises
+# to Cza's top plate, which is bridged to Cz's.
 # (name, device, size, terminals); MOS terminals are source, gate, drain, body.
 
 CHANNEL_DEVICES = [
@@ -337,6 +340,8 @@ REF_DEVICES = [
 ]
 
 GAP = 1.2
+
+# drawn upside down, so that a drain bus or gate faces the same net below
 FLIPPED = {"Mlc", "Mza"}
 LOCAL = ("ND", "M", "GA", "G", "IN", "ZS", "CZ", "ZA", "D", "INT", "CT", "CA", "CB", "VCLP")
 
@@ -369,20 +374,21 @@ def column(x0, y0, devices, bundle, rename):
             place(top, cell, x, origin, mirror=flip)
             tie(source, local, at(-0.45), "Metal1", x)
             tie(gate, local, at(unit.gate_y), "Metal1", x)
-            bus = (drain, x + unit.drain_x[0], x + unit.drain_x[1], at(unit.drain_y))
+            bus = {"bus": drain, "x": x + unit.drain_x[0], "x2": x + unit.drain_x[1], "y": at(unit.drain_y)}
             if flip and below.get("bus") == drain:
                 # drain buses face each other, joined without a track
-                join = max(bus[1], below["x"])
-                joins[drain] = (join - 0.15, below["y"], join + 0.15, bus[3])
+                join = max(bus["x"], below["x"])
+                assert join <= min(bus["x2"], below["x2"]), f"the drain buses of {name} and the device below do not overlap"
+                joins[drain] = (join - 0.15, below["y"], join + 0.15, bus["y"])
                 rect(top, "Metal2", *joins[drain])
             elif drain in local:
-                rect(top, "Metal2", local[drain] - 0.15, bus[3] - 0.15, bus[1], bus[3] + 0.15)
-                via(top, local[drain], bus[3], "Metal2", "Metal4")
-                reach(drain, local[drain], bus[3])
+                rect(top, "Metal2", local[drain] - 0.15, bus["y"] - 0.15, bus["x"], bus["y"] + 0.15)
+                via(top, local[drain], bus["y"], "Metal2", "Metal4")
+                reach(drain, local[drain], bus["y"])
             if body != source:
                 tie(body, local, at(unit.tap_y), "Metal1", x + 0.5)
             y += unit.height + 2.14
-            below = {} if flip else {"bus": drain, "x": bus[1], "y": bus[3]}
+            below = {} if flip else bus
         elif kind == "rhigh":
             w, l, segments = size
             cell = pcell("rhigh", w=f"{w}u", l=f"{l}u", b=0, NumberOfSegments=segments,
@@ -404,7 +410,7 @@ def column(x0, y0, devices, bundle, rename):
             y += 0.6
             place(top, cell, x + 0.6, y)
 
-            # G's plate is tied at the edge nearest G's devices below, the other plate at the far edge
+            # a loop plate is tied at the edge nearest the loop devices below, the other plate at the far edge
             if upper in loop:
                 lower_y, upper_y = y + l - 1.5, y + plate[1] + 0.82
             elif lower in loop:
@@ -423,6 +429,7 @@ def column(x0, y0, devices, bundle, rename):
                 # clear of the top plate below, so this plate needs no strap.
                 riser_x = below["plate"][2] + 1.64 + 0.82 + 0.1
                 riser_y = below["bottom"][3] - 0.31
+                assert riser_x + 0.82 < x + 0.6 + plate[2], f"the riser under {name} misses its top plate"
                 rect(top, "Metal5", below["bottom"][2] - 0.1, riser_y - 0.31, riser_x + 0.31, riser_y + 0.31)
                 via(top, riser_x, riser_y, "Metal5", "TopMetal1")
                 rect(top, "TopMetal1", riser_x - 0.82, riser_y - 0.82, riser_x + 0.82, y + plate[1] + 0.5)
