@@ -133,8 +133,8 @@ def mos(kind, w, l, ng, body_is_source=True, dummy=False, tap=True, trim=False):
 
     # On a loop node the source and drain stripes overlap only at the ends
     # where they meet their buses, since the stripes beside each other along
-    # the fingers are most of the node's capacitance. The silicided diffusion
-    # carries the few uA along the finger.
+    # the fingers are most of the node's capacitance. The diffusion carries
+    # the finger's current (a few uA at most) to the contacts that remain.
     if trim:
         device = trimmed(device, sources, drains, STRIPE_KEEP)
     place(cell, device, 0, 0)
