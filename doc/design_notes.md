@@ -69,6 +69,10 @@ The efficiency bench now prints these parts apart (integrator-level efficiency, 
 
 **Loop margin on the first drawing.** With Cc at 0.14 pF the extracted core gave 45.7 deg at fast_hot and 45.3 deg at ff, 1.08 V, 70 C (`loop`, 130 nA), against 48.2 deg on the schematic without wire loads at fast_hot. G carried 8.3 fF of wiring, but GA, which the top joins to G, carried another 13 to 15 fF, mostly the input cascode's drain stripes beside its source stripes and the gate strap. One drain via for each finger (instead of M2 along the whole finger) took GA from 14.9 to 12.8 fF. With Cc at 0.18 pF (commit 8af8495) the extracted core gives 52.2 deg at fast_hot and 51.6 deg at ff, 1.08 V, 70 C.
 
+**Wiring on the joined G and GA.** With the compensation returned to VCOM the drawing put 26.21 fF of wiring on each joined node Gk with GAk (26.35 fF in channel 4, beside the reference column), against the schematic's 10 fF (`signoff run signoff/core.toml`, figure `wiring.g_excess_ff`). Most of GA's 10.1 fF came from inside the two cascodes' PCells: the source and drain stripes lie beside each other along all 80 um of Mcp's fingers (4.4 fF to ND) and the drain straps crossed the gate strap (2.0 fF to VCP). On G, the top plates of Cza and Cz carry about 7 fF of fringe to the substrate and to their own bottom plates, which no wiring change removes. The G track (39 um), its six via stacks and the TopMetal1 straps carried about 5 fF more.
+
+The loop devices (Mcp, Mlc, Minj, Mza) now keep their source stripes only over the lowest 1 um and their drain stripes only over the highest 1 um of the finger, and their gate bars are contacted at the first finger only. Mlc is drawn upside down, so its drain bus faces Mcp's and GA needs no track (its pin is on that Metal2 join). Mza is drawn upside down too, so its gate faces Minj's. Cz sits on Cza with the two top plates bridged in TopMetal1, and Cm's bottom plate rises to Cza's top plate beside Cm, so G's track (19 um) ends at Cm. The joined node now carries 15.37 fF in channels 1 to 3 and 15.53 fF in channel 4 (excess 5.53 fF). IN to G is 0.74 fF (from 1.08 fF), RSTA to IN stays 0 fF, and no node of another channel couples more than 0.37 fF into an IN or a G. The park switch stays under Minj: placed between Mza and Cm it saved 0.14 fF on G but lengthened GPARK's track beside IN, which took IN to GPARK from 4.4 to 6.1 fF. D to ZA rose from 5.2 to 6.2 fF, because the drain buses of Minj and Mza now face each other.
+
 **Noise breakdown on the extracted core.** `noise` at tt fails once the core is extracted: its list of the three largest sources names devices as in the schematic (n.xcore.xch1.xmin...), and Magic's netlist numbers its devices, so ngspice stops on every `onoise_` vector of that list. Not fixed yet. The same holds for `supply_ramp` in the records, which `make records` therefore runs on the schematic.
 
 ## Benches
