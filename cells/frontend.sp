@@ -13,13 +13,11 @@ XMinj D G IN VCOM sg13_lv_pmos w=8u l=0.5u ng=2 $ weak inversion 2 to 130 nA; we
 XMcas INT AVSS D D sg13_lv_pmos w=4u l=0.5u $ gate at AVSS: most INT headroom, well on its source
 
 * compensation, returned to VCOM
-XCm IN G cap_cmim w=2.58u l=2.58u $ 10 fF: damps the loop at 2 and 5 nA; every mV that G moves in the window costs 10 aC
+XCm IN G cap_cmim w=3.16u l=3.16u $ 15 fF: damps the loop at 2 and 5 nA; every mV that G moves in the window costs 15 aC
 XCz G CZ cap_cmim w=9u l=9u $ 0.12 pF: G to VCOM, so G moves on the amplifier's own current
 XRz CZ VCOM AVSS rhigh w=0.5u l=300u $ 900 kOhm: zero near 1.5 MHz, under the 5 nA crossing
-XCza G ZA cap_cmim w=25.8u l=25.8u $ 1 pF: holds the zero of the tracking branch below the 130 nA crossing
-XMza ZA G ZS VCOM sg13_lv_pmos w=8u l=0.5u ng=2 $ injection replica: carries the photocurrent again, so its load on G grows with it
-XRza ZS VCOM AVSS rhigh w=0.5u l=100u $ 300 kOhm: caps the replica near 1 uA in overload
-XMzd ZA ZA AVSS AVSS sg13_lv_nmos w=1u l=2u $ diode: its conductance follows the photocurrent
+XCza G ZA cap_cmim w=25.8u l=25.8u $ 1 pF: puts the tracking branch's zero below the 130 nA crossing
+XMt ZA G VCOM VCOM sg13_lv_pmos w=8u l=0.5u ng=2 $ injection replica at zero Vds: conductance Iph/Ut, so G's load grows with the photocurrent; no DC current
 
 * antiblooming comparator and sink
 XMat CT VBPT AVDD AVDD sg13_lv_pmos w=0.5u l=4u $ about 30 nA from the tail bias, off with EN

@@ -193,7 +193,7 @@ COLUMN_PITCH = 61.0
 CHANNELS = 4
 REF_X = (CHANNELS - 1) * COLUMN_PITCH + 44.4
 BUNDLE = ["AVDD", "VBPT", "VCP", "VCN", "ND", "M", "CLAMPN", "CLAMPA", "VCLP", "GPARK", "IN", "VCOM",
-          "ZS", "CZ", "ZA", "D", "CT", "CA", "CB", "VATB", "INT", "AVSS", "RSTA", "G"]
+          "CZ", "ZA", "D", "CT", "CA", "CB", "VATB", "INT", "AVSS", "RSTA", "G"]
 REF_BUNDLE = ["NDR", "MR", "CG", "VCP", "VCN", "CS", "ENN", "VCOM", "AVSS"]
 EAST = REF_X + len(REF_BUNDLE) * PITCH + 1.0
 WEST = -1.5
@@ -308,12 +308,10 @@ CHANNEL_DEVICES = [
     ("Mlc", "nmos", (20, 2, 4), ("M", "VCN", "GA", "AVSS")),
     ("Mpg", "nmos", (1, 0.13, 1), ("GPARK", "CLAMPA", "G", "AVSS")),
     ("Minj", "pmos", (8, 0.5, 2), ("IN", "G", "D", "VCOM")),
-    ("Mza", "pmos", (8, 0.5, 2), ("ZS", "G", "ZA", "VCOM")),
-    ("Cm", "cmim", (2.58, 2.58), ("IN", "G")),
+    ("Mt", "pmos", (8, 0.5, 2), ("VCOM", "G", "ZA", "VCOM")),
+    ("Cm", "cmim", (3.16, 3.16), ("IN", "G")),
     ("Cza", "cmim", (25.8, 25.8), ("G", "ZA")),
     ("Cz", "cmim", (9, 9), ("G", "CZ")),
-    ("Mzd", "nmos", (1, 2, 1), ("AVSS", "ZA", "ZA", "AVSS")),
-    ("Rza", "rhigh", (0.5, 25, 4), ("ZS", "VCOM")),
     ("Rz", "rhigh", (0.5, 18.75, 16), ("CZ", "VCOM")),
     ("Mcas", "pmos", (4, 0.5, 1), ("D", "AVSS", "INT", "D")),
     ("Mai", "pmos", (2, 2, 1), ("CT", "INT", "CA", "CT")),
@@ -342,8 +340,8 @@ REF_DEVICES = [
 GAP = 1.2
 
 # drawn upside down, so that a drain bus or gate faces the same net below
-FLIPPED = {"Mlc", "Mza"}
-LOCAL = ("ND", "M", "GA", "G", "IN", "ZS", "CZ", "ZA", "D", "INT", "CT", "CA", "CB", "VCLP")
+FLIPPED = {"Mlc", "Mt"}
+LOCAL = ("ND", "M", "GA", "G", "IN", "CZ", "ZA", "D", "INT", "CT", "CA", "CB", "VCLP")
 
 
 def tie(net, tracks, y, layer_name, x_end, half=0.15):
