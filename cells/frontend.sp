@@ -9,15 +9,11 @@ XMld M CG AVSS AVSS sg13_lv_nmos w=10u l=4u ng=2 $ one reference unit
 XMlc GA VCN M AVSS sg13_lv_nmos w=20u l=2u ng=4 $ cascode: the lv NMOS Early voltage is near 2 V, so A needs it
 
 * injection and cascode
-XMinj D G IN VCOM sg13_lv_pmos w=8u l=0.5u ng=2 $ weak inversion 2 to 130 nA; well on VCOM, so its gate-to-well charge does not pass through IN
+XRdeg IN SI AVSS rhigh w=0.5u l=150u $ 450 kOhm: gm at 130 nA down by 2.5 for loop margin, 59 mV drop leaves G room at slow_cold
+XMbyp SI SI IN IN sg13_lv_pmos w=8u l=0.5u ng=2 $ degeneration bypass: a few nA at the 59 mV of full scale, carries most of 1.3 uA
+XMinj D G SI IN sg13_lv_pmos w=8u l=0.5u ng=2 $ weak inversion 5 to 130 nA, wide for G headroom; well on IN so its capacitance does not bypass the degeneration
 XMcas INT AVSS D D sg13_lv_pmos w=4u l=0.5u $ gate at AVSS: most INT headroom, well on its source
-
-* compensation, returned to VCOM
-XCm IN G cap_cmim w=3.16u l=3.16u $ 15 fF: damps the loop at 2 and 5 nA; every mV that G moves in the window costs 15 aC
-XCz G CZ cap_cmim w=9u l=9u $ 0.12 pF: G to VCOM, so G moves on the amplifier's own current
-XRz CZ VCOM AVSS rhigh w=0.5u l=300u $ 900 kOhm: zero near 1.5 MHz, under the 5 nA crossing
-XCza G ZA cap_cmim w=25.8u l=25.8u $ 1 pF: puts the tracking branch's zero below the 130 nA crossing
-XMt ZA G VCOM VCOM sg13_lv_pmos w=8u l=0.5u ng=2 $ injection replica at zero Vds: conductance Iph/Ut, so G's load grows with the photocurrent; no DC current
+XCc G IN cap_cmim w=11u l=11u $ 0.18 pF: 52 deg at 130 nA at fast_hot and at ff, 1.08 V, 70 C; G within 3.2 mV of its level when CDS falls at 5 nA
 
 * antiblooming comparator and sink
 XMat CT VBPT AVDD AVDD sg13_lv_pmos w=0.5u l=4u $ about 30 nA from the tail bias, off with EN

@@ -30,29 +30,24 @@ XRcp VCOM VCP AVSS rhigh w=0.5u l=47u $ 140 kOhm at 1 uA
 XMcps VCPS IBIAS AVSS AVSS sg13_lv_nmos w=2u l=4u $ 1 uA
 XMcpen VCP ENA VCPS AVSS sg13_lv_nmos w=1u l=0.13u $ EN switch
 
-* clamp levels just above VCOM, one a channel: a shared level moved with
+* clamp levels a few mV above VCOM, one a channel: a shared level moved with
 * one channel's photocurrent and started every neighbour's loop off balance
 XMpc1 VCLP1 PBO AVDD AVDD sg13_lv_pmos w=0.5u l=10u $ 50 nA: a quarter of the old shared source (2u/10u) at its length
-XRc1 VCLP1 VCOM AVSS rppd w=0.5u l=11.4u $ 6 kOhm: 0.3 mV above VCOM, near the amplifier's balance point, so the kick through the compensation when CLAMP falls stays small
+XRc1 VCLP1 VCOM AVSS rppd w=0.5u l=76u $ 40 kOhm: 2 mV above VCOM, plus 40 kOhm times this channel's photocurrent in its clamps
 XMpc2 VCLP2 PBO AVDD AVDD sg13_lv_pmos w=0.5u l=10u $ 50 nA: a quarter of the old shared source (2u/10u) at its length
-XRc2 VCLP2 VCOM AVSS rppd w=0.5u l=11.4u $ 6 kOhm: 0.3 mV above VCOM, near the amplifier's balance point, so the kick through the compensation when CLAMP falls stays small
+XRc2 VCLP2 VCOM AVSS rppd w=0.5u l=76u $ 40 kOhm: 2 mV above VCOM, plus 40 kOhm times this channel's photocurrent in its clamps
 XMpc3 VCLP3 PBO AVDD AVDD sg13_lv_pmos w=0.5u l=10u $ 50 nA: a quarter of the old shared source (2u/10u) at its length
-XRc3 VCLP3 VCOM AVSS rppd w=0.5u l=11.4u $ 6 kOhm: 0.3 mV above VCOM, near the amplifier's balance point, so the kick through the compensation when CLAMP falls stays small
+XRc3 VCLP3 VCOM AVSS rppd w=0.5u l=76u $ 40 kOhm: 2 mV above VCOM, plus 40 kOhm times this channel's photocurrent in its clamps
 XMpc4 VCLP4 PBO AVDD AVDD sg13_lv_pmos w=0.5u l=10u $ 50 nA: a quarter of the old shared source (2u/10u) at its length
-XRc4 VCLP4 VCOM AVSS rppd w=0.5u l=11.4u $ 6 kOhm: 0.3 mV above VCOM, near the amplifier's balance point, so the kick through the compensation when CLAMP falls stays small
+XRc4 VCLP4 VCOM AVSS rppd w=0.5u l=76u $ 40 kOhm: 2 mV above VCOM, plus 40 kOhm times this channel's photocurrent in its clamps
 
 * G park level: injection device at 5 nA
-XMgr GREF GREF VCOM VCOM sg13_lv_pmos w=200u l=0.5u ng=25 $ 25 injection devices at 50 nA: G parked at its 2 nA level, between a dark and a lit frame
-XMgs1 GREF IBIAS GS1 AVSS sg13_lv_nmos w=2u l=8u $ 50 nA sink, ten in series, with the finger width of the IBIAS diode so the ratio holds at every corner
-XMgs2 GS1 IBIAS GS2 AVSS sg13_lv_nmos w=2u l=8u $ series
-XMgs3 GS2 IBIAS GS3 AVSS sg13_lv_nmos w=2u l=8u $ series
-XMgs4 GS3 IBIAS GS4 AVSS sg13_lv_nmos w=2u l=8u $ series
-XMgs5 GS4 IBIAS GS5 AVSS sg13_lv_nmos w=2u l=8u $ series
-XMgs6 GS5 IBIAS GS6 AVSS sg13_lv_nmos w=2u l=8u $ series
-XMgs7 GS6 IBIAS GS7 AVSS sg13_lv_nmos w=2u l=8u $ series
-XMgs8 GS7 IBIAS GS8 AVSS sg13_lv_nmos w=2u l=8u $ series
-XMgs9 GS8 IBIAS GS9 AVSS sg13_lv_nmos w=2u l=8u $ series
-XMgs10 GS9 IBIAS AVSS AVSS sg13_lv_nmos w=2u l=8u $ series
+XMgr GREF GREF VCOM VCOM sg13_lv_pmos w=40u l=0.5u ng=5 $ five injection devices at 25 nA
+XMgs1 GREF IBIAS GS1 AVSS sg13_lv_nmos w=0.5u l=8u $ 25 nA sink, five in series
+XMgs2 GS1 IBIAS GS2 AVSS sg13_lv_nmos w=0.5u l=8u $ series
+XMgs3 GS2 IBIAS GS3 AVSS sg13_lv_nmos w=0.5u l=8u $ series
+XMgs4 GS3 IBIAS GS4 AVSS sg13_lv_nmos w=0.5u l=8u $ series
+XMgs5 GS4 IBIAS AVSS AVSS sg13_lv_nmos w=0.5u l=8u $ series
 XMgsw GPARK ENN GREF AVSS sg13_lv_nmos w=0.5u l=0.13u $ standby: G held by the replica alone
 
 * park buffer, on while EN and CLAMP are both high
@@ -61,7 +56,7 @@ XMbt2 BT2 ENN BT1 AVDD sg13_lv_pmos w=4u l=0.13u $ EN switch
 XMbt3 BTAIL CLAMPN BT2 AVDD sg13_lv_pmos w=4u l=0.13u $ CLAMP switch
 XMbi1 BD GREF BTAIL BTAIL sg13_lv_pmos w=20u l=1u ng=2 $ non-inverting input
 XMbi2 GPARK GPARK BTAIL BTAIL sg13_lv_pmos w=20u l=1u ng=2 $ inverting input, unity feedback
-XMbl1 BD BD AVSS AVSS sg13_lv_nmos w=10u l=8u $ mirror diode, long: GPARK sits up to 0.6 V above BD
-XMbl2 GPARK BD AVSS AVSS sg13_lv_nmos w=10u l=8u $ mirror output, long for the same reason
+XMbl1 BD BD AVSS AVSS sg13_lv_nmos w=10u l=2u $ mirror diode
+XMbl2 GPARK BD AVSS AVSS sg13_lv_nmos w=10u l=2u $ mirror output
 XCvcom VCOM AVSS cparasitic c=50f
 .ends vcom

@@ -192,8 +192,8 @@ SLOTS = ["dummy"] + ORDER + ["dummy"]
 COLUMN_PITCH = 61.0
 CHANNELS = 4
 REF_X = (CHANNELS - 1) * COLUMN_PITCH + 44.4
-BUNDLE = ["AVDD", "VBPT", "VCP", "VCN", "ND", "M", "CLAMPN", "CLAMPA", "VCLP", "GPARK", "IN", "VCOM",
-          "CZ", "ZA", "D", "CT", "CA", "CB", "VATB", "INT", "AVSS", "RSTA", "G"]
+BUNDLE = ["AVDD", "VBPT", "VCP", "VCN", "ND", "M", "CLAMPN", "CLAMPA", "VCLP", "GPARK", "IN",
+          "SI", "D", "CT", "CA", "CB", "VATB", "INT", "AVSS", "RSTA", "G"]
 REF_BUNDLE = ["NDR", "MR", "CG", "VCP", "VCN", "CS", "ENN", "VCOM", "AVSS"]
 EAST = REF_X + len(REF_BUNDLE) * PITCH + 1.0
 WEST = -1.5
@@ -307,12 +307,10 @@ CHANNEL_DEVICES = [
     ("Mcp", "pmos", (80, 0.5, 8), ("ND", "VCP", "GA", "ND")),
     ("Mlc", "nmos", (20, 2, 4), ("M", "VCN", "GA", "AVSS")),
     ("Mpg", "nmos", (1, 0.13, 1), ("GPARK", "CLAMPA", "G", "AVSS")),
-    ("Minj", "pmos", (8, 0.5, 2), ("IN", "G", "D", "VCOM")),
-    ("Mt", "pmos", (8, 0.5, 2), ("VCOM", "G", "ZA", "VCOM")),
-    ("Cm", "cmim", (3.16, 3.16), ("IN", "G")),
-    ("Cza", "cmim", (25.8, 25.8), ("G", "ZA")),
-    ("Cz", "cmim", (9, 9), ("G", "CZ")),
-    ("Rz", "rhigh", (0.5, 18.75, 16), ("CZ", "VCOM")),
+    ("Minj", "pmos", (8, 0.5, 2), ("SI", "G", "D", "IN")),
+    ("Cc", "cmim", (11, 11), ("G", "IN")),
+    ("Mbyp", "pmos", (8, 0.5, 2), ("IN", "SI", "SI", "IN")),
+    ("Rdeg", "rhigh", (0.5, 18.75, 8), ("IN", "SI")),
     ("Mcas", "pmos", (4, 0.5, 1), ("D", "AVSS", "INT", "D")),
     ("Mai", "pmos", (2, 2, 1), ("CT", "INT", "CA", "CT")),
     ("Mar", "pmos", (2, 2, 1), ("CT", "VATB", "CB", "CT")),
@@ -340,8 +338,8 @@ REF_DEVICES = [
 GAP = 1.2
 
 # drawn upside down, so that a drain bus or gate faces the same net below
-FLIPPED = {"Mlc", "Mt"}
-LOCAL = ("ND", "M", "GA", "G", "IN", "CZ", "ZA", "D", "INT", "CT", "CA", "CB", "VCLP")
+FLIPPED = {"Mlc"}
+LOCAL = ("ND", "M", "GA", "G", "IN", "SI", "D", "INT", "CT", "CA", "CB", "VCLP")
 
 
 def tie(net, tracks, y, layer_name, x_end, half=0.15):
@@ -455,7 +453,7 @@ for channel in range(1, CHANNELS + 1):
     rename = channel_nets(channel)
     tracks, height = column(x0, COLUMN_Y, CHANNEL_DEVICES, BUNDLE, rename)
     tops.append(height)
-    for net in ("IN", "ND", "VCOM"):
+    for net in ("IN", "ND"):
         reach(rename(net), tracks[net], INPUT_TRACKS[rename(net)])
         band(INPUT_TRACKS[rename(net)], tracks[net], "Metal4")
     reach(rename("M"), tracks["M"], MIRROR_TRACKS[rename("M")])
