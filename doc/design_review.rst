@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each row below is a fault they showed with a failing case, the fix the design carries, and the test or run that covers it. Rows R21 to R23 come from a second review of the plan, and rows S1 to S9 from the review of the first cut and the plan for the drawn core. "Not yet run" means no bench or recorded run covers the row today; it stays open until one does.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each row below is a fault they showed with a failing case, the fix the design carries, and the test or run that covers it. Rows R21 to R23 come from a second review of the plan, rows S1 to S9 from the review of the first cut and the plan for the drawn core, rows T1 to T9 from the review of the signed-off readout, and rows U1 to U5 from an independent reading of a proposed compensation off the detector node, which was not kept. "Not yet run" means no bench or recorded run covers the row today; it stays open until one does.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,73 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - costs margin
      - The row runs at every corner, with 20 samples at each: with 30 at each, this configuration alone took 29.6 minutes on 8 cores on the extracted core, which leaves CI no room within its 30 minutes.
      - ``injection_efficiency_mismatch`` row.
+   * - T1
+     - The loop is not settled when the window opens at low light. Cc from G to IN draws Cc dG through IN, so a dark frame after wake delivers 3.9 to 4.2 fC, and the dark-subtracted transfer at 2 nA reads 57 to 59%.
+     - wrong in use
+     - Open. Three attempts to move the compensation off IN are recorded in the design notes. The best met the dark charge but missed the locked model agreement (1.70% FS at tt), so none was kept.
+     - Own rows ``dark_charge`` and ``efficiency_2na`` (pending, ``efficiency`` bench, every corner, extracted).
+   * - T2
+     - The first read slots are not settled in the whole readout (PBO recovers while slot 1 is read).
+     - wrong in use
+     - Open; belongs to the read path's work.
+     - Not yet run.
+   * - T3
+     - VCOM rings after CLAMP falls, and the VCOM follower and the G park buffer have no stability row.
+     - costs margin
+     - Open; locked rows ``vcom_follower_phase_margin`` and ``park_buffer_phase_margin`` are pending until their benches exist.
+     - Not yet run.
+   * - T4
+     - ``g_wiring`` counted Gk alone, while the top joins GAk to it (22.4 fF on the joined node).
+     - row measures less than it claims
+     - The row counts the joined node. GA's cascode drains face each other with no track, and the loop devices' stripes meet only at their bus ends: 7.3 fF.
+     - ``g_wiring`` row of ``signoff/core.toml``.
+   * - T5
+     - The wake band is 1% of the input node's voltage, 7 to 22% of the injection current.
+     - row looser than a designer reads it
+     - The wake bench also judges the slope of INT1 against a settled frame.
+     - Own row ``wake_current`` (3.67 to 3.85 us, extracted).
+   * - T6
+     - A 10 mV AVDD step in the window moves a 130 nA channel by 1.8% FS at slow_cold.
+     - wrong in use
+     - Open; it follows the 17 dB of loop gain at full scale at slow_cold (T7).
+     - Own row ``supply_step`` (pending, ``supply`` bench).
+   * - T7
+     - Full scale is not judged at slow_cold: 17.4 dB of loop gain at 130 nA, and linearity stops at 120 nA.
+     - costs margin
+     - Linearity is judged through 130 nA (0.15% FS at slow_cold). The loop gain stays open: removing the degeneration gave 41 dB only with the compensation that was not kept.
+     - Own rows ``nonlinearity_fs`` (met) and ``loop_gain_fs`` (pending).
+   * - T8
+     - No sizing script.
+     - part missing
+     - Open; belongs to the read path's work.
+     - Not yet run.
+   * - T9
+     - Efficiency, linearity and crosstalk read H with no output stage on it.
+     - minor
+     - Open; belongs to the read path's work.
+     - Not yet run.
+   * - U1
+     - Proposed tracking branch (replica into a diode to AVSS, 1 pF from G): at wake the diode node is dragged to 13 mV and recovers on the replica's current, so the 50 nA current is still 1% off at 7.5 us after EN at tt (5.4 us at ff, 1.08 V, 70 C).
+     - blocks row
+     - The branch became a replica at zero drain-source voltage to VCOM. That fixed the wake but still needed about 1 us to recharge its capacitor, which put 2% into the 50 and 75 nA frames and missed the model agreement. Not kept.
+     - Schematic runs of ``wake`` and ``model``, recorded in the design notes.
+   * - U2
+     - The same branch ties G to AVSS through 1 pF, so supply_step rose to 0.28 to 0.47% FS.
+     - blocks row
+     - Without the branch, 0.03 to 0.04% FS. Not kept.
+     - Schematic runs of ``supply``.
+   * - U3
+     - The replicas added 60 to 230 nA each to what VCOM must source; VCOM's resistance for a 1.3 uA overload rose from 1.63 to 6.72 kOhm at fast_hot.
+     - costs margin
+     - The zero-Vds replica draws no DC current. Not kept.
+     - ``vcom_rout`` record on the schematic.
+   * - U4
+     - efficiency_2na still missed with the proposal (92.4% at slow_cold, 82.4% at fast_hot).
+     - blocks row
+     - Open (T1).
+     - ``efficiency`` bench.
+   * - U5
+     - The 50 nA frame after a 1.3 uA frame read -0.17% FS at fast_hot against 0.00% before, with standby shortened to 4.5 us.
+     - minor
+     - Not kept; the record with the real standby was not run.
+     - Not yet run.

@@ -122,3 +122,17 @@ The loop devices (Mcp, Mlc, Minj, Mza) now keep their source stripes only over t
 **Planted fault against the current figure.** Once the wake post also judged the injection current, the planted VCOM fault stopped it with "the signal is still outside the band at the end of the window", which voided t_us as well, so the fault read as a run with no value instead of a miss (`signoff sim` of the wake bench at tt on a patched copy of this tree). The post now reports a current that it cannot judge on its error output and leaves t_current_us out, so only the `wake_current` row fails unmeasured. With the fault, t_us reads 6.91 us.
 
 **Vectors of a loop over transients.** The supply deck's loop vectors, made after the steady frame's transient, belonged to that transient's plot and were gone after the next `tran`, so the first step frame's measures failed (`supply` at tt). The loop now keeps its vectors in the const plot.
+
+## Compensation off the detector node
+
+The dark frame after wake delivers 3.9 to 4.2 fC because Cc runs from G to IN: every mV that G moves in the window draws Cc dG through IN into INT. Three ways of taking the compensation off IN were built on the schematic and simulated (`signoff sim` of scratch copies, tt, slow_cold and fast_hot), and none was kept. The cells stay on their signed-off compensation.
+
+**Cc from G to ND.** Worked by hand before any run. The current that Cc takes from G enters ND and returns to G through the input cascode, so a capacitor from a cascode's drain to its own source bypasses the cascode and leaves the loop as it was. It was not built.
+
+**Attempt 1: G to AVSS, then to VCOM, through 0.12 to 2 pF and 0.6 to 0.9 MOhm.** Referred to AVSS, G no longer followed VCOM's wake swing (up to 150 mV at tt) while IN did, and efficiency at fast_hot fell to 79%. Referred to VCOM it recovered, and the dark frame read 0.3 to 1.2 fC. The loop's crossing with a fixed zero scales with the injection device's gm, which grows 65 times from 2 to 130 nA, and the pole at G (about 77 fF) caps the crossing near 1e7 rad/s. So 2 nA settled too slowly, and the dark-subtracted transfer at 2 nA read 47 to 75%. Smaller zero capacitors that settled 2 nA left 24 to 35 deg of margin. Two side findings carry over to any later attempt. First, the well of the injection device on IN couples about 16 fF of gate-to-well charge from G into IN. Second, the park replica's 0.5 um sink ran at 23 to 38 nA over the corners instead of 25 nA, and the park buffer sat 1 to 26 mV below its replica because of the unequal drain voltages of its mirror.
+
+**Attempt 2: a 15 fF Cm from G to IN, 0.12 pF and 900 kOhm to VCOM, and a tracking branch.** The tracking branch was an injection replica into an NMOS diode at node ZA, with 1 pF from G to ZA. The degeneration was removed and VCN lowered (loop gain at 130 nA at slow_cold rose to 41 dB). On the schematic the margin was 52.8 deg or more, the dark frame 0.45 to 0.68 fC, and eta2 100 / 92 / 82%. An independent reading of the change found two faults (review rows U1 and U2). When G falls at wake, the diode node is dragged to 13 mV and climbs back on the replica's current only, so wake_current missed (6.9 us at slow_cold). And the diode ties G to AVSS through 1 pF, so supply_step rose to 0.28 to 0.47% FS.
+
+**Attempt 3: the tracking branch as an injection replica at zero drain-source voltage from ZA to VCOM.** This replica carries no DC current, and its conductance of Iph/Ut follows the photocurrent. Without the branch, supply_step read 0.03 to 0.04% FS (tt, fast_hot). With it, on the extracted core (commit 75bbee0): margin 47.9 deg at fast_hot (46.7 deg at ff, 1.08 V, 0 C), dark frame 0.76 / 0.76 / 0.82 fC (met), eta2 89.6 / 86.2 / 92.0%, wake_current 4.2 to 4.5 us (met), loop gain at 130 nA 41.0 dB (met) and supply_step 0.07 / 0.31 / 0.13% FS. The locked model_agreement row missed, at 1.70% FS at tt. The 50 and 75 nA frames after wake delivered 2% more than before, because the 1 pF from G to ZA must be recharged by about the 110 mV that G moves at wake, through a replica that carries only about one photocurrent. We estimate that recharge at no less than about 1 us for any size that keeps the 130 nA zero under the crossing. So the branch cannot settle within the 3.6 us between CLAMP and CDS.
+
+**What was kept.** The drawn core's shorter joined G and GA node (GA's cascode drains face each other with no track, and the loop devices' stripes meet only at their bus ends) holds the signed-off circuit at 7.3 fF against the schematic's 10 fF (signoff run signoff/core.toml on commit f233156). The loop margin on that layout is 54.6 deg at fast_hot.
