@@ -72,6 +72,8 @@ Efficiency above 100% is the sum of parts that the bench prints apart (document 
 | Wiring capacitance from RSTA to each IN, worst channel | at most 0.1 fF | 0 fF | extracted |
 | Core area | | 56,064 um2 | layout |
 
+Since that run the `g_wiring` row counts the joined node Gk with GAk, which the top netlist joins. On the redrawn core (GA's cascode drains face each other with no track) `signoff run signoff/core.toml` on commit f233156 read 7.29 fF against the schematic's 10 fF (excess -2.71 fF, extracted), rsta_coupling 0 fF and a core area of 58,487 um2. That run was not part of a CI run. The table above still gives the older run's figures.
+
 Its planted fault (`tests/faults/rsta_beside_in1.patch`, an RSTA track drawn beside IN1) was caught by the RSTA row. `doc/sbdi_core.png` is the drawn core, made by `scripts/layout_png.py` (`make layout-png`):
 
 ![sbdi_core layout](doc/sbdi_core.png)
