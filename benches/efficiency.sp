@@ -76,7 +76,7 @@ alterparam settled=1
 alterparam t0=15u
 alterparam gsh1=0
 reset
-tran 5n 23.2u 0 20n
+tran 5n 23.2u 0 10n
 meas tran v5 find v(h1) at=22.7u
 set v5_s = "$&v5"
 let half = vecmax(v(cdsa))/2
@@ -88,7 +88,7 @@ let ramp5 = end5 - start5
 set ramp5_s = "$&ramp5"
 alterparam iph1=10n
 reset
-tran 5n 23.2u 0 20n
+tran 5n 23.2u 0 10n
 meas tran v10 find v(h1) at=22.7u
 set v10_s = "$&v10"
 let half = vecmax(v(cdsa))/2

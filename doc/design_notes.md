@@ -136,3 +136,5 @@ The dark frame after wake delivers 3.9 to 4.2 fC because Cc runs from G to IN: e
 **Attempt 3: the tracking branch as an injection replica at zero drain-source voltage from ZA to VCOM.** This replica carries no DC current, and its conductance of Iph/Ut follows the photocurrent. Without the branch, supply_step read 0.03 to 0.04% FS (tt, fast_hot). With it, on the extracted core (commit 75bbee0): margin 47.9 deg at fast_hot (46.7 deg at ff, 1.08 V, 0 C), dark frame 0.76 / 0.76 / 0.82 fC (met), eta2 89.6 / 86.2 / 92.0%, wake_current 4.2 to 4.5 us (met), loop gain at 130 nA 41.0 dB (met) and supply_step 0.07 / 0.31 / 0.13% FS. The locked model_agreement row missed, at 1.70% FS at tt. The 50 and 75 nA frames after wake delivered 2% more than before, because the 1 pF from G to ZA must be recharged by about the 110 mV that G moves at wake, through a replica that carries only about one photocurrent. We estimate that recharge at no less than about 1 us for any size that keeps the 130 nA zero under the crossing. So the branch cannot settle within the 3.6 us between CLAMP and CDS.
 
 **What was kept.** The drawn core's shorter joined G and GA node (GA's cascode drains face each other with no track, and the loop devices' stripes meet only at their bus ends) holds the signed-off circuit at 7.3 fF against the schematic's 10 fF (signoff run signoff/core.toml on commit f233156). The loop margin on that layout is 54.6 deg at fast_hot.
+
+**Settled frame that stopped at RST.** On the redrawn core, the clean-clone CI run of commit c1062e0 stopped one of the 60 mismatch runs of the efficiency bench (slow_cold, sample 4). The first settled frame hit "Timestep too small" at RST falling (20.002 us), so the row read no value and the configuration ended SIGNOFF FAIL. The same sample ran on the older core. The settled frames now run with a maximum step of 10 ns instead of 20 ns. Run with 5 samples at slow_cold, every sample gave a value (worst 103.11%), and the nominal figure stayed at 105.317% (`signoff sim ... efficiency --corner slow_cold --samples 5`).
