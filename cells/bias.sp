@@ -15,7 +15,7 @@ XMpoff VBPT ENA AVDD AVDD sg13_lv_pmos w=1u l=0.13u $ tails off in standby
 * mirror cascode bias
 XMpcn VCNP PBO AVDD AVDD sg13_lv_pmos w=8u l=4u ng=4 $ 2 uA in 2 um fingers: VCN settles within 0.3 us of EN
 XMpcnen VCN ENN VCNP AVDD sg13_lv_pmos w=2u l=0.13u $ EN switch
-XMncn VCN VCN AVSS AVSS sg13_lv_nmos w=1.5u l=8u $ narrow: load drains at 0.20 to 0.26 V, where the loads stay saturated
+XMncn VCN VCN AVSS AVSS sg13_lv_nmos w=2.5u l=8u $ load drains at 0.13 V (slow_cold) to 0.19 V (fast_hot): room for G at 130 nA, loads still saturated
 XMncnoff VCN ENN AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u $ cascodes off in standby
 
 * antiblooming level, active only with EN

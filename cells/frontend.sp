@@ -5,15 +5,15 @@
 XMin ND IN CS CS sg13_lv_pmos w=160u l=1u ng=16 $ weak inversion at 6 uA, 160 um2 for offset and flicker
 XMcp GA VCP ND ND sg13_lv_pmos w=80u l=0.5u ng=8 $ cascode: drain of the input device at the same level as in the reference
 XMtl CS VBPT AVDD AVDD sg13_lv_pmos w=24u l=1u ng=4 $ 6 uA unit, same as the reference tails
-XMld M CG AVSS AVSS sg13_lv_nmos w=10u l=4u ng=2 $ one reference unit
+XMld M CG AVSS AVSS sg13_lv_nmos w=20u l=4u ng=4 $ one reference unit, wide so that it stays saturated at a 0.13 V drain
 XMlc GA VCN M AVSS sg13_lv_nmos w=20u l=2u ng=4 $ cascode: the lv NMOS Early voltage is near 2 V, so A needs it
 
 * injection and cascode
-XRdeg IN SI AVSS rhigh w=0.5u l=150u $ 450 kOhm: gm at 130 nA down by 2.5 for loop margin, 59 mV drop leaves G room at slow_cold
-XMbyp SI SI IN IN sg13_lv_pmos w=8u l=0.5u ng=2 $ degeneration bypass: a few nA at the 59 mV of full scale, carries most of 1.3 uA
-XMinj D G SI IN sg13_lv_pmos w=8u l=0.5u ng=2 $ weak inversion 5 to 130 nA, wide for G headroom; well on IN so its capacitance does not bypass the degeneration
+XRdeg IN SI AVSS rppd w=0.5u l=487u $ 250 kOhm: gm at 130 nA down by about 2 for loop margin; rppd holds its value over temperature, so full scale drops 32 to 35 mV (rhigh dropped 84 mV at slow_cold)
+XMbyp SI SI IN IN sg13_lv_pmos w=8u l=0.5u ng=2 $ degeneration bypass: a few nA at the 35 mV of full scale, carries most of 1.3 uA
+XMinj D G SI IN sg13_lv_pmos w=32u l=0.5u ng=8 $ weak inversion 5 to 130 nA, wide for G room: 0.20 V at 130 nA and slow_cold; wider leaks more into INT at 70 C; well on IN so its capacitance does not bypass the degeneration
 XMcas INT AVSS D D sg13_lv_pmos w=4u l=0.5u $ gate at AVSS: most INT headroom, well on its source
-XCc G IN cap_cmim w=11u l=11u $ 0.18 pF: 52 deg at 130 nA at fast_hot and at ff, 1.08 V, 70 C; G within 3.2 mV of its level when CDS falls at 5 nA
+XCc G IN cap_cmim w=11u l=11u $ 0.18 pF: loop margin at 130 nA, least at ff, 1.08 V, 70 C
 
 * antiblooming comparator and sink
 XMat CT VBPT AVDD AVDD sg13_lv_pmos w=0.5u l=4u $ about 30 nA from the tail bias, off with EN

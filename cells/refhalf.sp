@@ -20,10 +20,10 @@ XMtl3 CS VBPT AVDD AVDD sg13_lv_pmos w=24u l=1u ng=4 $ unit
 XMtl4 CS VBPT AVDD AVDD sg13_lv_pmos w=24u l=1u ng=4 $ unit
 
 * wide-swing mirror diode, four channel units
-XMd1 MR CG AVSS AVSS sg13_lv_nmos w=10u l=4u ng=2 $ unit: Vgs 0.33 V at 6 uA (tt), 0.28 V at fast_hot, above the cascode drain
-XMd2 MR CG AVSS AVSS sg13_lv_nmos w=10u l=4u ng=2 $ unit
-XMd3 MR CG AVSS AVSS sg13_lv_nmos w=10u l=4u ng=2 $ unit
-XMd4 MR CG AVSS AVSS sg13_lv_nmos w=10u l=4u ng=2 $ unit
+XMd1 MR CG AVSS AVSS sg13_lv_nmos w=20u l=4u ng=4 $ unit: Vgs 0.27 V at 6 uA (tt), 0.21 V at fast_hot, above the cascode drain
+XMd2 MR CG AVSS AVSS sg13_lv_nmos w=20u l=4u ng=4 $ unit
+XMd3 MR CG AVSS AVSS sg13_lv_nmos w=20u l=4u ng=4 $ unit
+XMd4 MR CG AVSS AVSS sg13_lv_nmos w=20u l=4u ng=4 $ unit
 XMc1 CG VCN MR AVSS sg13_lv_nmos w=20u l=2u ng=4 $ unit: holds MR at the level of the channel load drains
 XMc2 CG VCN MR AVSS sg13_lv_nmos w=20u l=2u ng=4 $ unit
 XMc3 CG VCN MR AVSS sg13_lv_nmos w=20u l=2u ng=4 $ unit

@@ -42,7 +42,7 @@ XMpc4 VCLP4 PBO AVDD AVDD sg13_lv_pmos w=0.5u l=10u $ 50 nA: a quarter of the ol
 XRc4 VCLP4 VCOM AVSS rppd w=0.5u l=76u $ 40 kOhm: 2 mV above VCOM, plus 40 kOhm times this channel's photocurrent in its clamps
 
 * G park level: injection device at 5 nA
-XMgr GREF GREF VCOM VCOM sg13_lv_pmos w=40u l=0.5u ng=5 $ five injection devices at 25 nA
+XMgr GREF GREF VCOM VCOM sg13_lv_pmos w=160u l=0.5u ng=40 $ five injection devices (32 um) at 25 nA: G parks at its 5 nA level
 XMgs1 GREF IBIAS GS1 AVSS sg13_lv_nmos w=0.5u l=8u $ 25 nA sink, five in series
 XMgs2 GS1 IBIAS GS2 AVSS sg13_lv_nmos w=0.5u l=8u $ series
 XMgs3 GS2 IBIAS GS3 AVSS sg13_lv_nmos w=0.5u l=8u $ series
