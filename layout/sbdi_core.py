@@ -240,9 +240,9 @@ def unit_of(slot, channel_net, reference_net):
 
 
 MIRROR_Y = 0.0
-CG_Y = 7.2
-MIRROR_TRACKS = {"CG": CG_Y} | {net: 8.3 + 0.7 * index for index, net in enumerate(["MR", "M1", "M2", "M3", "M4"])}
-TAIL_Y = 13.5
+CG_Y = 12.2
+MIRROR_TRACKS = {"CG": CG_Y} | {net: 13.3 + 0.7 * index for index, net in enumerate(["MR", "M1", "M2", "M3", "M4"])}
+TAIL_Y = 18.5
 VBPT_Y = TAIL_Y + 7.8
 INPUT_Y = TAIL_Y + 10.5
 INPUT_ORDER = ["NDR", "VCOM", "CS", "IN1", "ND1", "CS", "ND2", "IN2", "CS", "IN3", "ND3", "CS", "ND4", "IN4", "CS"]
@@ -277,7 +277,7 @@ def array_row(kind, w, l, ng, y, gate_net, drain_net, tracks):
 
 
 # mirror row: diodes and loads, source AVSS, gates on a 1 um CG strap
-array_row("nmos", 5, 4, 1, MIRROR_Y, lambda slot: "CG",
+array_row("nmos", 10, 4, 1, MIRROR_Y, lambda slot: "CG",
           lambda slot: unit_of(slot, "M{}", "MR"), MIRROR_TRACKS)
 rect(top, "Metal3", WEST, CG_Y - 0.5, EAST, CG_Y + 0.5)
 
@@ -307,10 +307,10 @@ CHANNEL_DEVICES = [
     ("Mcp", "pmos", (80, 0.5, 8), ("ND", "VCP", "GA", "ND")),
     ("Mlc", "nmos", (20, 2, 4), ("M", "VCN", "GA", "AVSS")),
     ("Mpg", "nmos", (1, 0.13, 1), ("GPARK", "CLAMPA", "G", "AVSS")),
-    ("Minj", "pmos", (8, 0.5, 2), ("SI", "G", "D", "IN")),
+    ("Minj", "pmos", (32, 0.5, 8), ("SI", "G", "D", "IN")),
     ("Cc", "cmim", (11, 11), ("G", "IN")),
     ("Mbyp", "pmos", (8, 0.5, 2), ("IN", "SI", "SI", "IN")),
-    ("Rdeg", "rhigh", (0.5, 18.75, 8), ("IN", "SI")),
+    ("Rdeg", "rppd", (0.5, 22.14, 22), ("IN", "SI")),
     ("Mcas", "pmos", (4, 0.5, 1), ("D", "AVSS", "INT", "D")),
     ("Mai", "pmos", (2, 2, 1), ("CT", "INT", "CA", "CT")),
     ("Mar", "pmos", (2, 2, 1), ("CT", "VATB", "CB", "CT")),
@@ -385,9 +385,9 @@ def column(x0, y0, devices, bundle, rename):
                 tie(body, local, at(unit.tap_y), "Metal1", x + 0.5)
             y += unit.height + 2.14
             below = {} if flip else bus
-        elif kind == "rhigh":
+        elif kind == "rppd":
             w, l, segments = size
-            cell = pcell("rhigh", w=f"{w}u", l=f"{l}u", b=0, NumberOfSegments=segments,
+            cell = pcell("rppd", w=f"{w}u", l=f"{l}u", b=0, NumberOfSegments=segments,
                          SegmentConnection="Serial", SegmentSpacing="0.85u")
             pads = [box for box in shapes(cell, "Metal1") if box[1] < 0 and box[2] - box[0] < 0.5]
             left = min(box[0] for box in shapes(cell, "EXTBlock"))
