@@ -46,7 +46,6 @@ set tint_s = "$&tint"
 set cint_s = "$&cint"
 set eta_int_s = "$&eta_int"
 set ioffset_s = "$&ioffset"
-set iph_s = "$&iph_avg"
 
 * dark frame: after wake, 0 nA, shunt
 alterparam iph1=0
@@ -107,8 +106,10 @@ let ramp10 = end10 - start10
 let eta = 100*($v1_s - $vz_s)/($v10_s - $v5_s)
 let eta2 = 100*($v2_s - $vd_s)/(($v10_s - $v5_s)*2/5)
 let dark = 100*($vd_s - $vz_s)/($v10_s - $v5_s)
-let creep = 1e15*($vd_s - $vz_s)/($v10_s - $v5_s)*$iph_s*$tint_s
-let cnode_pf = 1e12*$iph_s*(t_sh10 - t_cds10)/(ramp10 - $ramp5_s)
+* the settled frames step by 5 nA, whatever iph1 the spec frame ran at
+let step = 5e-9
+let creep = 1e15*($vd_s - $vz_s)/($v10_s - $v5_s)*step*$tint_s
+let cnode_pf = 1e12*step*(t_sh10 - t_cds10)/(ramp10 - $ramp5_s)
 let eta_node = $eta_int_s*cnode_pf/(1e12*$cint_s)
 let gdist = 1000*($g1wake_s - $g1end_s)
 let tint_us = 1e6*$tint_s

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each row below is a fault they showed with a failing case, the fix the design carries, and the test or run that covers it. Rows R21 to R23 come from a second review of the plan, rows S1 to S9 from the review of the first cut and the plan for the drawn core, rows T1 to T9 from the review of the signed-off readout, and rows U1 to U5 from an independent reading of a proposed compensation off the detector node, which was not kept. "Not yet run" means no bench or recorded run covers the row today; it stays open until one does.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each row below is a fault they showed with a failing case, the fix the design carries, and the test or run that covers it. Rows R21 to R23 come from a second review of the plan, rows S1 to S9 from the review of the first cut and the plan for the drawn core, rows T1 to T9 from the review of the signed-off readout, rows U1 to U5 from an independent reading of a proposed compensation off the detector node, which was not kept, and rows V1 to V11 from an independent reading of the proposed room for G at full scale, before it was drawn. "Not yet run" means no bench or recorded run covers the row today; it stays open until one does.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +242,58 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - minor
      - Not kept; the record with the real standby was not run.
      - Not yet run.
+   * - V1
+     - Proposed room for G at full scale (injection device 40/0.5, 250 kOhm rppd, loads 30/4): the park replica still held five 8 um injection devices, so CLAMP parked G 73 mV below its 5 nA level at fast_hot and 47 mV below it at slow_cold.
+     - blocks row
+     - The park replica is five of the new injection devices (160/0.5 at 25 nA).
+     - ``wake`` and ``efficiency``, every corner.
+   * - V2
+     - The wider injection device raised the dark charge (4.44 to 5.96 fC) and INT leakage (82 to 326 pA) at fast_hot, and eta2 fell from 61.4 to 54.8%.
+     - costs margin
+     - The device is 32/0.5 instead of 40/0.5. The dark charge and eta2 stay pending (T1).
+     - ``efficiency`` and ``leakage``.
+   * - V3
+     - Loads of 30/4 raised the systematic offset at 5 nA from -0.78 to -1.34 mV at fast_hot.
+     - costs margin
+     - Loads of 20/4 with the VCN diode at 2.5/8: -1.01 mV. The offset stays above the -0.78 mV of the signed-off cells.
+     - ``oppoint`` at 5 nA, ``efficiency`` (ioffset_pa).
+   * - V4
+     - supply_step reads 0.112% FS at fast_hot and still 0.101% FS at slow_cold; 40 dB of loop gain alone does not give 0.1% FS.
+     - row missed
+     - Open; the design notes ("Supply step inside the window") record three attempts.
+     - ``supply`` (pending row).
+   * - V5
+     - The layout did not match the proposal, so every loop figure had no wiring on G.
+     - blocks row
+     - The core is redrawn (32/0.5 ng=8, 22 rppd segments of 22.14 um, mirror row of 10/4 slots); G and GA carry 9.8 fF against the schematic's 10 fF.
+     - ``signoff run signoff/core.toml``; ``loop`` on the extracted core.
+   * - V6
+     - wake_current rose from 3.61 to 4.15 us at fast_hot.
+     - costs margin
+     - Followed V1.
+     - ``wake``, every corner.
+   * - V7
+     - At 40 um and fast_hot the injection device carried about 4.5 nA with G at IN, so dark and 1 to 2 nA frames need G above IN, near the top of GA's swing.
+     - costs margin
+     - 32 um. Runs at 0 and 1 nA at fast_hot were not made.
+     - Not yet run.
+   * - V8
+     - The load cascode keeps about 70 to 90 mV at 130 nA and slow_cold, near the edge of saturation.
+     - minor
+     - None; loop_gain_fs holds with its margin.
+     - ``loop`` (dc130_db).
+   * - V9
+     - Overload neighbours at fast_hot rose from 0.027 to 0.156% FS (limit 0.5%).
+     - minor
+     - None; the cause was not traced.
+     - ``overload``.
+   * - V10
+     - rppd adds little noise (input noise 20.5 against 20.9 fA/rtHz at tt).
+     - minor
+     - None.
+     - ``noise``.
+   * - V11
+     - Device comments were stale.
+     - minor
+     - Rewritten with the new operating points.
+     - Read.

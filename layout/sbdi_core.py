@@ -310,7 +310,7 @@ CHANNEL_DEVICES = [
     ("Minj", "pmos", (32, 0.5, 8), ("SI", "G", "D", "IN")),
     ("Cc", "cmim", (11, 11), ("G", "IN")),
     ("Mbyp", "pmos", (8, 0.5, 2), ("IN", "SI", "SI", "IN")),
-    ("Rdeg", "rppd", (0.5, 22.14, 22), ("IN", "SI")),
+    ("Rdeg", "rppd", (0.5, 21.44, 21), ("IN", "SI")),
     ("Mcas", "pmos", (4, 0.5, 1), ("D", "AVSS", "INT", "D")),
     ("Mai", "pmos", (2, 2, 1), ("CT", "INT", "CA", "CT")),
     ("Mar", "pmos", (2, 2, 1), ("CT", "VATB", "CB", "CT")),
@@ -386,9 +386,10 @@ def column(x0, y0, devices, bundle, rename):
             y += unit.height + 2.14
             below = {} if flip else bus
         elif kind == "rppd":
-            w, l, segments = size
-            cell = pcell("rppd", w=f"{w}u", l=f"{l}u", b=0, NumberOfSegments=segments,
-                         SegmentConnection="Serial", SegmentSpacing="0.85u")
+            # one device bent into legs: the kit's model of many short segments in
+            # series lost its operating point at slow_cold
+            w, l, bends = size
+            cell = pcell("rppd", w=f"{w}u", l=f"{l}u", b=bends)
             pads = [box for box in shapes(cell, "Metal1") if box[1] < 0 and box[2] - box[0] < 0.5]
             left = min(box[0] for box in shapes(cell, "EXTBlock"))
             wide = max(box[2] for box in shapes(cell, "EXTBlock"))

@@ -56,7 +56,11 @@ def corner_folders(run_folder, bench):
 
 
 def read_efficiency(run_folder):
-    """eta_pct and eta_int_pct of each corner against iph1, from an --at iph1 sweep."""
+    """eta_pct, eta_int_pct and the frame's charge beyond Iph t of each corner against iph1, from an --at iph1 sweep.
+
+    Every run also holds a dark frame after wake (creep_fc); the runs of one corner must agree on it, and it
+    gives the curve its point at 0 nA.
+    """
     folder = bench_folder(run_folder, "efficiency")
     points = {corner: [] for corner in CORNERS}
     for run in sorted(path for path in folder.iterdir() if path.is_dir()):
@@ -67,8 +71,9 @@ def read_efficiency(run_folder):
         if corner not in points:
             continue
         figures = load_figures(run)
-        points[corner].append((spice_value(match.group("value")),
-                               figure(figures, "eta_pct"), figure(figures, "eta_int_pct")))
+        points[corner].append((spice_value(match.group("value")), figure(figures, "eta_pct"),
+                               figure(figures, "eta_int_pct"), figure(figures, "tint_us"),
+                               figure(figures, "creep_fc")))
 
     curves = {}
     for corner, rows in points.items():
@@ -77,8 +82,23 @@ def read_efficiency(run_folder):
         table = np.array(sorted(rows))
         if np.any(np.diff(table[:, 0]) == 0):
             raise MeasureError(f"{folder}: one iph1 value twice at {corner}")
-        curves[corner] = {"iph": table[:, 0], "eta_pct": table[:, 1], "eta_int_pct": table[:, 2]}
+        dark = table[:, 4]
+        if np.ptp(dark) > max(0.01, 0.01 * np.max(np.abs(dark))):
+            raise MeasureError(f"{folder}: the dark frames at {corner} disagree ({np.min(dark):g} to {np.max(dark):g} fC)")
+        curves[corner] = {"iph": table[:, 0], "eta_pct": table[:, 1], "eta_int_pct": table[:, 2],
+                          "excess_fc": excess_charge(table[:, 1], table[:, 0], table[:, 3] * 1e-6),
+                          "dark_fc": float(np.mean(dark))}
     return curves
+
+
+def excess_charge(eta_pct, iph, tint):
+    """Input charge of the frame after wake beyond Iph times the window, in fC.
+
+    eta_pct is the frame's change of the output against the settled chain's 5 nA step, so the frame
+    carries eta_pct/100 times 5 nA times the window; the dark frame's creep_fc is the same measure at 0 nA.
+    """
+    eta_pct, iph, tint = (np.asarray(value, dtype=float) for value in (eta_pct, iph, tint))
+    return 1e15 * (eta_pct / 100 * REFERENCE_CURRENT - iph) * tint
 
 
 def referred_to_current(eta_pct, iph):
@@ -146,13 +166,15 @@ def finish(figure_, title, source, target, bottom=0.03):
 
 
 def plot_efficiency(curves, target, source="the efficiency bench, extracted core"):
-    figure_, (axis,) = new_figure()
+    figure_, (axis, charge) = plt.subplots(2, 1, squeeze=True, figsize=(SIZE_INCHES[0], SIZE_INCHES[1] * 1.5))
     for corner, curve in curves.items():
         iph_na = curve["iph"] * 1e9
         axis.plot(iph_na, curve["eta_int_pct"], "o-", color=COLORS[corner], linewidth=1, markersize=3,
                   label=f"{corner} eta_int_pct")
         axis.plot(iph_na, referred_to_current(curve["eta_pct"], curve["iph"]), "s--", color=COLORS[corner],
                   linewidth=1, markersize=3, label=f"{corner} eta_pct x 5 nA / Iph")
+        charge.plot(np.concatenate(([0.0], iph_na)), np.concatenate(([curve["dark_fc"]], curve["excess_fc"])),
+                    "o-", color=COLORS[corner], linewidth=1, markersize=3, label=corner)
     axis.axhline(95, color="0.3", linewidth=0.8, linestyle=":")
     axis.set_xscale("log")
     currents_na = sorted({value for curve in curves.values() for value in np.round(curve["iph"] * 1e9, 6)})
@@ -162,11 +184,21 @@ def plot_efficiency(curves, target, source="the efficiency bench, extracted core
     axis.set_ylabel("efficiency (%)")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=6, ncol=2)
+    # 0 nA has no efficiency, but it has a charge: the dark frame's
+    charge.set_xscale("symlog", linthresh=1)
+    charge.set_xticks([0.0] + currents_na, ["0"] + [f"{value:g}" for value in currents_na])
+    charge.minorticks_off()
+    charge.axhline(1, color="0.3", linewidth=0.8, linestyle=":")
+    charge.set_xlabel("photocurrent Iph (nA)")
+    charge.set_ylabel("charge beyond Iph t (fC)")
+    charge.grid(True, linewidth=0.3)
+    charge.legend(fontsize=6)
     # eta_pct divides by the bench's settled 5 nA step, whatever the frame's current
-    figure_.text(0.01, 0.045, "eta_pct holds at 5 nA only (its reference is the bench's settled 5 nA step), so it is "
-                 "shown times 5 nA / Iph.\neta_int_pct uses the frame's own Iph. Dotted: 95 %.",
-                 fontsize=6)
-    finish(figure_, "Injection efficiency against photocurrent, after wake", source, target, bottom=0.1)
+    figure_.text(0.01, 0.035, "eta_pct holds at 5 nA only (its reference is the bench's settled 5 nA step), so it is "
+                 "shown times 5 nA / Iph; eta_int_pct uses the frame's own Iph. Dotted: 95 %.\n"
+                 "Below: the frame's input charge (eta_pct times 5 nA t) less Iph t; at 0 nA the dark frame after wake. "
+                 "Dotted: the 1 fC dark-charge limit.", fontsize=6)
+    finish(figure_, "Injection efficiency and charge against photocurrent, after wake", source, target, bottom=0.07)
 
 
 def plot_wake(curves, target, source="the wake bench, extracted core, 50 nA"):

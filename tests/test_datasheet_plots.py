@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import datasheet_plots
-from datasheet_plots import read_efficiency, read_settling, read_wake, referred_to_current, spice_value
+from datasheet_plots import excess_charge, read_efficiency, read_settling, read_wake, referred_to_current, spice_value
 from measure import MeasureError
 from wrdata import write_wrdata
 
@@ -10,11 +10,12 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 PNG = b"\x89PNG\r\n\x1a\n"
 
 
-def efficiency_run(root, points):
+def efficiency_run(root, points, dark=None):
     for (corner, value), (eta, eta_int) in points.items():
         folder = root / "spec" / "efficiency" / f"{corner}_iph1_{value}"
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text(f"eta_pct = {eta}\neta_int_pct = {eta_int}\n")
+        creep = (dark or {}).get((corner, value), 4.0)
+        (folder / "run.log").write_text(f"eta_pct = {eta}\neta_int_pct = {eta_int}\ntint_us = 2.5\ncreep_fc = {creep}\n")
     return root
 
 
@@ -77,6 +78,30 @@ def test_efficiency_sorted_by_current(tmp_path):
     assert curves["tt"]["iph"] == pytest.approx([2e-9, 5e-9, 10e-9])
     assert curves["tt"]["eta_pct"] == pytest.approx([41.0, 103.0, 206.0])
     assert curves["fast_hot"]["eta_int_pct"] == pytest.approx([99.0, 100.0, 101.0])
+    # 41% of 5 nA for 2.5 us is 5.125 fC against 5 fC; 103% is 12.875 against 12.5; 206% is 25.75 against 25
+    assert curves["tt"]["excess_fc"] == pytest.approx([0.125, 0.375, 0.75])
+    assert curves["tt"]["dark_fc"] == pytest.approx(4.0)
+
+
+def test_excess_charge_known_answer():
+    # a frame that reads exactly its current carries no excess; one that reads half of it lacks half
+    assert excess_charge([100.0, 50.0], [5e-9, 5e-9], [2.5e-6, 2.5e-6]) == pytest.approx([0.0, -6.25])
+    assert excess_charge([40.0], [2e-9], [2.5e-6]) == pytest.approx([0.0], abs=1e-12)
+
+
+def test_efficiency_dark_frames_disagree_fails(tmp_path):
+    points = {(corner, value): (103.0, 98.0) for corner in CORNERS for value in ("2n", "5n")}
+    efficiency_run(tmp_path, points, dark={("slow_cold", "5n"): 4.5})
+    with pytest.raises(MeasureError, match="dark frames at slow_cold disagree"):
+        read_efficiency(tmp_path)
+
+
+def test_efficiency_missing_dark_charge_fails(tmp_path):
+    full_efficiency_run(tmp_path)
+    (tmp_path / "spec" / "efficiency" / "tt_iph1_5n" / "run.log").write_text(
+        "eta_pct = 103\neta_int_pct = 98\ntint_us = 2.5\n")
+    with pytest.raises(MeasureError, match="creep_fc is missing"):
+        read_efficiency(tmp_path)
 
 
 def test_efficiency_missing_corner_fails(tmp_path):
@@ -88,7 +113,8 @@ def test_efficiency_missing_corner_fails(tmp_path):
 
 def test_efficiency_missing_figure_fails(tmp_path):
     full_efficiency_run(tmp_path)
-    (tmp_path / "spec" / "efficiency" / "slow_cold_iph1_5n" / "run.log").write_text("eta_pct = 103\n")
+    (tmp_path / "spec" / "efficiency" / "slow_cold_iph1_5n" / "run.log").write_text(
+        "eta_pct = 103\ntint_us = 2.5\ncreep_fc = 4\n")
     with pytest.raises(MeasureError, match="eta_int_pct is missing"):
         read_efficiency(tmp_path)
 

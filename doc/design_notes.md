@@ -138,3 +138,29 @@ The dark frame after wake delivers 3.9 to 4.2 fC because Cc runs from G to IN: e
 **What was kept.** The drawn core's shorter joined G and GA node (GA's cascode drains face each other with no track, and the loop devices' stripes meet only at their bus ends) holds the signed-off circuit at 7.3 fF against the schematic's 10 fF (signoff run signoff/core.toml on commit f233156). The loop margin on that layout is 54.6 deg at fast_hot.
 
 **Settled frame that stopped at RST.** On the redrawn core, the clean-clone CI run of commit c1062e0 stopped one of the 60 mismatch runs of the efficiency bench (slow_cold, sample 4). The first settled frame hit "Timestep too small" at RST falling (20.002 us), so the row read no value and the configuration ended SIGNOFF FAIL. The same sample ran on the older core. The settled frames now run with a maximum step of 10 ns instead of 20 ns. Run with 5 samples at slow_cold, every sample gave a value (worst 103.11%), and the nominal figure stayed at 105.317% (`signoff sim ... efficiency --corner slow_cold --samples 5`).
+
+## Room for G at full scale
+
+**Mirror crushed at slow_cold, again.** At 130 nA and slow_cold (ss, 1.08 V, 0 C) the loop gain was 17.4 dB (`loop` bench, extracted core, commit e0d257f). VCOM sits at 0.551 V there (1.08 V less 0.14 V of tail room and 0.39 V of input Vsg), the 450 kOhm rhigh read about 646 kOhm at that corner and dropped 84 mV, and the injection device needed 0.365 V, so G fell to 0.106 V with the load drain at 0.096 V: the load cascode had 10 mV across it (`oppoint` with `--at iph1=130n`). G needed about 0.2 V more. Every run below is `signoff sim signoff/ambientreadout.toml loop` on the schematic, at tt, slow_cold and fast_hot and at the crossings ss 1.08 V 70 C and ff 1.08 V at 0 and 70 C; "margin" is the worst of them.
+
+| Attempt | dc130 at slow_cold | Margin | Why not kept |
+|---|---|---|---|
+| Signed-off cells | 17.5 dB | 55.6 deg | |
+| Degeneration removed | 39.3 dB | 38.0 deg | the zero gm/Cc rose to the crossing |
+| Mirror loads 30/4 and VCN diode 3/8 alone | 20.5 dB | 55.5 deg | G stays where VCOM, the degeneration and Vsg put it |
+| VCN diode 3/8 alone | 17.0 dB | 57.0 deg | the loads leave saturation instead |
+| Injection 16/0.5, 200 kOhm rhigh, loads 30/4 | 41.7 dB | 48.1 deg | thin at slow_cold, and the margin fell |
+| The same with the loads back at 10/4 and tail room 0.10 V instead of 0.14 V (VCOM resistor 80 kOhm) | 35.2 dB | 58.5 deg | the loop gain fell with the tails' room at slow_cold |
+| No degeneration, Cc 0.29 pF, injection 16/0.5, loads 30/4 | 54.4 dB | 47.3 deg | Cc 60% larger, and the dark charge grows with it |
+| 100 kOhm rhigh, Cc 0.25 pF, loads 30/4 | 42.5 dB | 50.3 deg | Cc 40% larger |
+| Injection 40/0.5, 300 kOhm rhigh, loads 30/4 | 42.7 dB | 53.8 deg | rhigh reads 1.43 times its value at slow_cold |
+| Injection 40/0.5, 250 kOhm rppd, loads 30/4, VCN diode 3/8 | 50.0 dB | 53.1 deg | review rows V1 to V3 and V7 |
+| Injection 32/0.5, 250 kOhm rppd, loads 20/4, VCN diode 2.5/8 (kept) | 45.8 dB | 50.2 deg | |
+
+The margin at 130 nA is set by the zero gm/Cc against a crossing that cannot pass gm_a/(2 pi Cd), about 2.8 MHz with 6 uA in the input device and the 10 pF detector: the degeneration lowers gm, a larger Cc lowers the zero, and the dark charge grows with Cc. Degeneration in rppd keeps its value over temperature, so it costs 32 to 35 mV at full scale at every corner, where rhigh cost 84 mV at slow_cold and gave least at fast_hot. A wider injection device gives about 18 mV of Vsg for each doubling at 0 C, but at 40 um it carried about 4.5 nA with G at IN at fast_hot (review row V7) and leaked 326 pA into INT with G held off (82 pA at 8 um; `leakage` at fast_hot), so it is 32 um (266 pA at fast_hot in the `model` bench on the schematic). Mirror loads of 30/4 raised the systematic offset at fast_hot to -1.34 mV; at 20/4 with the VCN diode at 2.5/8 it is -1.01 mV (`oppoint` at 5 nA, against -0.78 mV before). The park replica is five of the new injection devices, so CLAMP still parks G at its 5 nA level (review row V1).
+
+**Supply step inside the window.** A 10 mV AVDD step moves VCOM by 10 mV, because VCOM is set a fixed drop below AVDD for the input devices' tails. VCOM follows over about 0.5 us and overshoots by 26% (scratch copy of the `supply` deck at tt, VCOM, IN2 and G2 saved). IN follows VCOM, G must follow IN, and the output moves through IN's capacitance to the substrate and through G's lag at 130 nA. Three attempts, each a `supply` run at tt, slow_cold and fast_hot on the schematic:
+1. The loop gain at full scale above: slow_cold from 2.40% to 0.127% FS; tt and fast_hot 0.095% and 0.103% FS. Steps late in the window now set the figure.
+2. A 30 kOhm rppd in series with the 8 pF VCOM decoupling, which damps the follower: 0.085 to 0.095% FS, with wake at 2.5 us. Not kept in this change: with it the follower no longer needs its 1.5 pF Miller capacitor, so the planted fault that shrinks that capacitor (`tests/faults/vcom_miller_small.patch`) read 2.40 us on `wake` and would go uncaught, and the follower's damping belongs with its own return-ratio bench (`vcom_loop`).
+3. The injection device's well on VCOM instead of IN, to take its well capacitance off IN: 0.079 to 0.140% FS, and the margin fell to 45.8 deg at ff, 1.08 V, 70 C. Not kept.
+On the drawn core IN1 has 16.5 fF to AVSS (substrate), which turns the 10 mV on VCOM into about 0.17 fC in the integrator: 5.9 fF from IN1's track across the input row, 3.0 fF from Cc's bottom plate, 2.5 fF from the column track and the rest from the clamp, bypass and injection devices' junctions and wells (a scratch Magic extraction of the core with IN1's vias cut).
