@@ -9,7 +9,7 @@ XMld M CG AVSS AVSS sg13_lv_nmos w=20u l=4u ng=4 $ one reference unit, wide so t
 XMlc GA VCN M AVSS sg13_lv_nmos w=20u l=2u ng=4 $ cascode: the lv NMOS Early voltage is near 2 V, so A needs it
 
 * injection and cascode
-XRdeg IN SI AVSS rppd w=0.5u l=21.44u b=21 $ 250 kOhm: gm at 130 nA down by about 2 for loop margin; rppd holds its value over temperature, so full scale drops 32 to 35 mV (rhigh dropped 84 mV at slow_cold)
+XRdeg IN SI AVSS rppd w=0.5u l=21.44u b=21 $ 250 kOhm in one device of 22 legs (segments in series lost the operating point): gm at 130 nA down by about 2 for loop margin; rppd holds its value over temperature, so full scale drops 32 to 35 mV (rhigh dropped 84 mV at slow_cold)
 XMbyp SI SI IN IN sg13_lv_pmos w=8u l=0.5u ng=2 $ degeneration bypass: a few nA at the 35 mV of full scale, carries most of 1.3 uA
 XMinj D G SI IN sg13_lv_pmos w=32u l=0.5u ng=8 $ weak inversion 5 to 130 nA, wide for G room: 0.20 V at 130 nA and slow_cold; wider leaks more into INT at 70 C; well on IN so its capacitance does not bypass the degeneration
 XMcas INT AVSS D D sg13_lv_pmos w=4u l=0.5u $ gate at AVSS: most INT headroom, well on its source

@@ -175,7 +175,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - T1
      - The loop is not settled when the window opens at low light. Cc from G to IN draws Cc dG through IN, so a dark frame after wake delivers 3.9 to 4.2 fC, and the dark-subtracted transfer at 2 nA reads 57 to 59%.
      - wrong in use
-     - Open. Three attempts to move the compensation off IN are recorded in the design notes. The best met the dark charge but missed the locked model agreement (1.70% FS at tt), so none was kept.
+     - Open. Three attempts to move the compensation off IN are recorded in the design notes. The best met the dark charge but missed the locked model agreement (1.70% FS at tt), so none was kept. With the room for G at full scale (T7) the dark frame reads 4.41 to 4.95 fC and eta2 53.4 to 54.2% (run of commit 2241725, extracted).
      - Own rows ``dark_charge`` and ``efficiency_2na`` (pending, ``efficiency`` bench, every corner, extracted).
    * - T2
      - The first read slots are not settled in the whole readout (PBO recovers while slot 1 is read).
@@ -200,13 +200,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - T6
      - A 10 mV AVDD step in the window moves a 130 nA channel by 1.8% FS at slow_cold.
      - wrong in use
-     - Open; it follows the 17 dB of loop gain at full scale at slow_cold (T7).
-     - Own row ``supply_step`` (pending, ``supply`` bench).
+     - Partly: with the loop gain at full scale (T7) slow_cold reads 0.099% FS, but VCOM follows AVDD over about 0.5 us with a 26% overshoot and IN has 16.5 fF to the substrate, so tt and fast_hot read 0.170 and 0.184% FS. Three recorded attempts in the design notes ("Supply step inside the window").
+     - Own row ``supply_step`` (pending, ``supply`` bench; run of commit 2241725, extracted).
    * - T7
      - Full scale is not judged at slow_cold: 17.4 dB of loop gain at 130 nA, and linearity stops at 120 nA.
      - costs margin
-     - Linearity is judged through 130 nA (0.15% FS at slow_cold). The loop gain stays open: removing the degeneration gave 41 dB only with the compensation that was not kept.
-     - Own rows ``nonlinearity_fs`` (met) and ``loop_gain_fs`` (pending).
+     - Linearity is judged through 130 nA. G has room at full scale: a 32/0.5 injection device, 250 kOhm of rppd instead of 450 kOhm of rhigh, and mirror loads of 20/4 at a lower drain (review rows V1 to V11): 45.9 dB at slow_cold, margin 52.0 deg at fast_hot.
+     - Own rows ``nonlinearity_fs`` and ``loop_gain_fs`` (both met, run of commit 2241725, extracted).
    * - T8
      - No sizing script.
      - part missing

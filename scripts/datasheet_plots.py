@@ -195,10 +195,10 @@ def plot_efficiency(curves, target, source="the efficiency bench, extracted core
     charge.legend(fontsize=6)
     # eta_pct divides by the bench's settled 5 nA step, whatever the frame's current
     figure_.text(0.01, 0.035, "eta_pct holds at 5 nA only (its reference is the bench's settled 5 nA step), so it is "
-                 "shown times 5 nA / Iph; eta_int_pct uses the frame's own Iph. Dotted: 95 %.\n"
+                 "shown times 5 nA / Iph;\neta_int_pct uses the frame's own Iph. Dotted: 95 %.\n"
                  "Below: the frame's input charge (eta_pct times 5 nA t) less Iph t; at 0 nA the dark frame after wake. "
                  "Dotted: the 1 fC dark-charge limit.", fontsize=6)
-    finish(figure_, "Injection efficiency and charge against photocurrent, after wake", source, target, bottom=0.07)
+    finish(figure_, "Injection efficiency and charge against photocurrent, after wake", source, target, bottom=0.09)
 
 
 def plot_wake(curves, target, source="the wake bench, extracted core, 50 nA"):

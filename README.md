@@ -11,7 +11,7 @@ ambientreadout is a four-channel photodiode current readout for the optical fron
   │ refhalf: 4 reference units at VCOM ══ CS, CG shared by the four channels                │
   │ frontend x4:                                                                            │
   │   IN ─► input PMOS + cascode, cascoded NMOS mirror load ─► GA ══ G (joined in the top)  │
-  │   G ─► PMOS injection (450 kOhm degeneration, diode bypass, Cc 0.18 pF to IN)           │
+  │   G ─► PMOS injection 32/0.5 (250 kOhm rppd degeneration, bypass, Cc 0.18 pF to IN)     │
   │     ─► cascode ─► INT (2 pF Cint, reset; antiblooming comparator and sink)              │
   └─────────────────────────────────────────────────────────────────────────────────────────┘
   INT ─► cds x4 (4 pF Ccds, sample switch) ─► H ─► outstage x4 (PMOS shifter, NMOS follower,
@@ -22,34 +22,42 @@ One reference half at VCOM serves the four channels through the shared source (C
 
 ## Results
 
-Every figure in the first table is from the CI run (`bash .ci/run`) of commit 7bf2cf3 in a clean clone, as signoff wrote it to `build/signoff/ambientreadout/spec/table.md`; "Worst" is the worst of tt, slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). Every bench that holds the front end instantiates `sbdi_core`, which signoff takes from its layout and extracts (capacitance only); the other blocks (bias, vcom, cds, outstage, phases) are not drawn and run from their schematics. signoff therefore labels every row "met on the schematic", and the Netlist column says what the core was. The settling bench holds only a CDS stage and an output stage. The model row compares the real-number model with the transistors at each corner; the sequencer rows come from Icarus and from the stock OpenROAD flow, which have no analog corner.
+Every figure in the first table is from `signoff run signoff/ambientreadout.toml` of commit 2241725 (the configuration that CI runs, in a work tree with the lock beside it), as signoff wrote it to `build/signoff/ambientreadout/spec/table.md`; "Worst" is the worst of tt, slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). Every bench that holds the front end instantiates `sbdi_core`, which signoff takes from its layout and extracts (capacitance only); the other blocks (bias, vcom, cds, outstage, phases) are not drawn and run from their schematics. signoff therefore labels every row "met on the schematic", and the Netlist column says what the core was. The settling bench holds only a CDS stage and an output stage. The model row compares the real-number model with the transistors at each corner; the sequencer rows come from Icarus and from the stock OpenROAD flow, which have no analog corner.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Injection efficiency at 5 nA, after wake | at least 95 | 103.02 | % | tt | extracted core | met |
-| Injection efficiency at 5 nA (stretch) | at least 98 | 103.02 | % | tt | extracted core | met (stretch) |
-| Injection efficiency at 5 nA after wake, with mismatch (own row) | at least 95 | 99.95 | % | tt, sample 16 of 20 at each corner | extracted core | met |
-| CDS output nonlinearity at 50, 75, 100 and 120 nA | at most 1 | 0.108 | % FS | slow_cold | extracted core | met |
-| Crosstalk into a quiet neighbour from a 130 nA step | at most 0.5 | 0.078 | % FS | slow_cold | extracted core | met |
-| Neighbours with one channel at ten times full scale (own row) | at most 0.5 | 0.122 | % FS | fast_hot | extracted core | met |
-| Detector bias offset, sigma over mismatch | at most 3 | 0.447 | mV | tt, sigma of 30 samples | extracted core | met |
-| Enable to input node within 1% of settled, 50 nA | at most 5 | 3.32 | us | slow_cold | extracted core | met |
-| Readout-added input noise current at 10 kHz (.noise estimate) | at most 40 | 24.7 | fA/rtHz | fast_hot | `.noise` on the extracted core's netlist | met |
-| Average power over a 100 us frame | at most 10 | 9.76 | uW | tt | extracted core | met |
-| Output settling to 0.1% into the 1 pF ADC load (stretch) | at most 250 | 237.1 | ns | fast_hot | schematic (CDS and output stage, no core) | met (stretch) |
-| Whole readout, one frame: worst channel error, typical | at most 3 | 0.451 | % FS | tt | extracted core | met |
-| Whole readout, one frame: worst channel error | at most 3 | 0.546 | % FS | fast_hot | extracted core | met |
-| Injection loop phase margin, worst of 5 nA and 130 nA | at least 45 | 54.1 | deg | fast_hot | extracted core | met |
-| Chain gain from Cint to the ADC samples (own row) | 0.7 to 1.05 | 0.938 to 0.940 | V/V | all three | extracted core | met |
-| ADC sample change at 130 nA (own row) | 128 to 192 | 138.4 | mV | slow_cold | extracted core | met |
-| Real-number model against transistors, CDS output at 100 nA | at most 1 | 0.037 | % FS | tt | model, parameters from the extracted core | met |
+| Injection efficiency at 5 nA, after wake | at least 95 | 104.4 | % | slow_cold | extracted core | met |
+| Injection efficiency at 5 nA (stretch) | at least 98 | 104.4 | % | slow_cold | extracted core | met (stretch) |
+| CDS output nonlinearity at 50, 75, 100 and 120 nA | at most 1 | 0.0101 | % FS | fast_hot | extracted core | met |
+| Crosstalk into a quiet neighbour from a 130 nA step | at most 0.5 | 0.008349 | % FS | fast_hot | extracted core | met |
+| Detector bias offset, sigma over mismatch | at most 3 | 0.4727 | mV | tt, sigma of 30 samples | extracted core | met |
+| Enable to input node within 1% of settled, 50 nA | at most 5 | 3.563 | us | slow_cold | extracted core | met |
+| Readout-added input noise current at 10 kHz (.noise estimate) | at most 40 | 24.73 | fA/rtHz | fast_hot | extracted core | met |
+| Average power over a 100 us frame | at most 10 | 9.794 | uW | tt | extracted core | met |
+| Output settling to 0.1% into the 1 pF ADC load (2 MHz readout, stretch) | at most 250 | 237.1 | ns | fast_hot | schematic (CDS and output stage, no core) | met (stretch) |
+| Whole readout, one frame: worst channel error of the ADC samples, typical | at most 3 | 0.459 | % FS | tt | extracted core | met |
+| Whole readout, one frame: worst channel error of the ADC samples | at most 3 | 0.5496 | % FS | fast_hot | extracted core | met |
+| Injection loop phase margin, worst of 5 nA and 130 nA | at least 45 | 52.04 | deg | fast_hot | extracted core | met |
+| VCOM follower loop phase margin, loaded by the four detectors and its decoupling | at least 45 |  | deg |  | | pending: bench not built |
+| G park buffer loop phase margin, loaded by the four G nodes | at least 45 |  | deg |  | | pending: bench not built |
+| Real-number model against transistors, CDS output at 100 nA | at most 1 | 0.05727 | % FS | fast_hot | model, parameters from the extracted core | met |
 | Sequencer self-checking bench failures | at most 0 | 0 | count | no corner | RTL and model in Icarus | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 | count | no corner | RTL in Icarus | met |
 | Sequencer routed violations | at most 0 | 0 | count | routed once | stock OpenROAD flow | met |
 | Sequencer worst setup slack, slow and fast | at least 0 | 98.73 | ns | slow Liberty corner | stock OpenROAD flow, 5% derate | met |
-| Sequencer worst hold slack, slow and fast | at least 0 | 0.106 | ns | fast Liberty corner | stock OpenROAD flow, 5% derate | met |
+| Sequencer worst hold slack, slow and fast | at least 0 | 0.1062 | ns | fast Liberty corner | stock OpenROAD flow, 5% derate | met |
+| Chain gain from Cint to the ADC samples, with its sign (slope x Cint / Tint) (own row) | at least 0.7, at most 1.05 | 0.9393 | V/V | fast_hot | extracted core | met |
+| ADC sample change at 130 nA (own row) | at least 128, at most 192 | 138.4 | mV | slow_cold | extracted core | met |
+| Injection efficiency at 5 nA after wake, with mismatch (own row) | at least 95 | 102.8 | % | slow_cold sample 13 of 20 at each corner | extracted core | met |
+| Charge of a dark frame after wake against the zero-charge frame, referred to the input through the settled chain (own row) | at most 1 | 4.949 | fC | fast_hot | extracted core | missed (pending) |
+| Dark-subtracted transfer at 2 nA after wake (2 nA frame less the dark frame) against the settled chain's response to 2 nA (own row) | at least 95, at most 105 | 53.43 | % | tt | extracted core | missed (pending) |
+| Injection loop gain at low frequency at 130 nA (full scale) (own row) | at least 40 | 45.89 | dB | slow_cold | extracted core | met |
+| CDS output nonlinearity at 50, 75, 100, 120 and 130 nA, through full scale (own row) | at most 1 | 0.01771 | % FS | fast_hot | extracted core | met |
+| Worst CDS output change from a 10 mV AVDD step inside the integration window, channels at 5 and 130 nA (own row) | at most 0.1 | 0.1836 | % FS | fast_hot | extracted core | missed (pending) |
+| Enable to injection current (slope of INT) within 1% of settled, 50 nA (own row) | at most 5 | 4.365 | us | tt | extracted core | met |
+| Worst neighbour change with one channel at ten times full scale, against the same frame without the overload (own row) | at most 0.5 | 0.25 | % FS | fast_hot | extracted core | met |
 
-In that run both configurations ended `SIGNOFF PASS`: the last lines were `SIGNOFF PASS ambientreadout: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS core: 5 passed; not applicable: lock, lef, rebuilt, goals`, and `signoff/pending` was empty. Only a last line of `SIGNOFF PASS` is signed off. The run also caught the four planted faults, each a patch applied to a copy:
+That run ended `SIGNOFF FAIL` for one reason only: the pending row for `loop_gain_fs`, which the run met, was still listed (signoff fails a pending row that nothing fails under); the row was then taken off `signoff/pending`, and every other failure in the run is a pending row (`dark_charge`, `efficiency_2na`, `supply_step` and the two stability rows whose benches are not built). Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is pending. The run also caught the planted faults, each a patch applied to a copy:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -60,19 +68,17 @@ In that run both configurations ended `SIGNOFF PASS`: the last lines were `SIGNO
 
 The datasheet is `doc/datasheet.md`; the model, its parameters and its agreement are in the document "Model parameters and agreement".
 
-Efficiency above 100% is the sum of parts that the bench prints apart (document "Efficiency, dark charge and leakage"). At tt on the extracted core the integrator gathers 98.70% of 5 nA times the window (`eta_int_pct`, against the corner's measured Cint of 2.004 pF), the detector offset drives -31.5 pA through the 5 MOhm shunt (0.6 points), INT's wiring and junctions add 4.4 points against Cint alone, and a dark frame after wake still delivers 3.9 fC of loop creep (31% of the 5 nA signal); at slow_cold and fast_hot the integrator reads 100.95% and 100.40%. Leakage with the injection device held off is 23 to 62 pA (`leakage` bench, extracted core).
+Efficiency above 100% is the sum of parts that the bench prints apart (document "Efficiency, dark charge and leakage"). In the same run at tt the integrator gathers 100.33% of 5 nA times the window (`eta_int_pct`, against the corner's measured Cint), the detector offset drives -56.0 pA through the 5 MOhm shunt, and a dark frame after wake still delivers 4.58 fC of loop creep (37% of the 5 nA signal); at slow_cold and fast_hot the integrator reads 100.27% and 103.33%, with -5.8 and -242.6 pA through the shunt. The model bench reads 39, 26 and 194 pA of leakage into INT (tt, slow_cold, fast_hot).
 
 ### The drawn core
 
-`layout/sbdi_core.py` draws `sbdi_core` (the reference half and four channels) with the kit's PCells: input PMOS, tail PMOS and mirror NMOS units in one common-centroid row each with dummies at the ends, each channel's cascodes, injection device, antiblooming comparator and Cint in its own column, and RSTA at the INT end behind an AVSS shield. In the same CI run `signoff run signoff/core.toml` passed DRC (kit deck), LVS, extraction and its two rows:
+`layout/sbdi_core.py` draws `sbdi_core` (the reference half and four channels) with the kit's PCells: input PMOS, tail PMOS and mirror NMOS units in one common-centroid row each with dummies at the ends, each channel's cascodes, injection device (32/0.5 in 8 fingers), degeneration (one rppd bent into 22 legs), antiblooming comparator and Cint in its own column, and RSTA at the INT end behind an AVSS shield. GA's cascode drains face each other with no track, and the loop devices' stripes meet only at their bus ends. `signoff run signoff/core.toml` on commit 2241725 passed DRC (kit deck), LVS, extraction and its two rows:
 
 | Row (own, `signoff/core.toml`) | Limit | Figure | Netlist |
 |---|---|---|---|
-| Wiring capacitance on each G against the schematic's 10 fF, worst channel | within 10 fF | -0.81 fF | extracted |
+| Wiring capacitance on the joined node Gk with GAk against the schematic's 10 fF, worst channel | within 10 fF | -0.21 fF (9.79 fF) | extracted |
 | Wiring capacitance from RSTA to each IN, worst channel | at most 0.1 fF | 0 fF | extracted |
-| Core area | | 56,064 um2 | layout |
-
-Since that run the `g_wiring` row counts the joined node Gk with GAk, which the top netlist joins. On the redrawn core (GA's cascode drains face each other with no track) `signoff run signoff/core.toml` on commit f233156 read 7.29 fF against the schematic's 10 fF (excess -2.71 fF, extracted), rsta_coupling 0 fF and a core area of 58,487 um2. That run was not part of a CI run. The table above still gives the older run's figures.
+| Core area | | 61,802 um2 | layout |
 
 Its planted fault (`tests/faults/rsta_beside_in1.patch`, an RSTA track drawn beside IN1) was caught by the RSTA row. `doc/sbdi_core.png` is the drawn core, made by `scripts/layout_png.py` (`make layout-png`):
 
@@ -82,7 +88,7 @@ Its planted fault (`tests/faults/rsta_beside_in1.patch`, an RSTA track drawn bes
 
 `flow/run_flow.sh` takes `rtl/sequencer.sv` through the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` for the ihp-sg13g2 platform, from synthesis (Yosys with `read_slang`) to the routed and filled layout, in a work folder under the bench's run folder (or `build/flow` when run by hand). Its settings are in `flow/config.mk`. The die is 140 um square with a 100 um core, so that the power ring fits. The flow times and repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with 5% early and late derates and a hold margin of 0.1 ns. The port delays in `flow/constraint.sdc` count from the mean clock arrival at the registers, so the constraints are read again once the clock tree is built and timing is repaired after that (`flow/post_cts.tcl`). After the final report the flow writes each corner's worst setup and hold slack, and `scripts/flow_figures.py` prints the worst of the two corners together with the router's DRC and antenna violations.
 
-The flow bench runs in CI; the figures in the results table are from the CI run of commit 7bf2cf3.
+The flow bench runs in CI; the figures in the results table are from the run of commit 2241725 named above.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
@@ -94,18 +100,22 @@ The sequencer maps to 134 standard cells (2,038 um2). The 125 ns clock leaves a 
 
 ### Crossings
 
-`make -j8 crossings` ran every block's shortest bench at the seven crossings of the specification's ranges on the extracted core (commit 977569a; document "Crossing corners"). Every locked row that applies there is met; the least margins are:
+`make -j8 crossings` ran every block's shortest bench at the seven crossings of the specification's ranges on the extracted core (commit 2241725; document "Crossing corners"). Every locked row that applies there is met; the least margins are:
 
 | Figure | Limit | Worst crossing | Value |
 |---|---|---|---|
-| Loop phase margin | at least 45 deg | ff, 1.08 V, 70 C | 53.3 deg |
-| Injection efficiency | at least 95 % | ss, 1.08 V, 0 C, bcs passives | 101.24 % |
-| Wake | at most 5 us | ss, 1.08 V, 70 C | 3.97 us |
-| Crosstalk | at most 0.5 % FS | ss, 1.08 V, 0 C, bcs passives | 0.040 % FS |
-| Overload, neighbours | at most 0.5 % FS | ff, 1.08 V, 70 C | 0.186 % FS |
+| Loop phase margin | at least 45 deg | ff, 1.08 V, 70 C | 51.3 deg |
+| Loop gain at 130 nA (own row) | at least 40 dB | ss, 1.08 V, 0 C, bcs passives | 54.3 dB |
+| Injection efficiency | at least 95 % | ss, 1.08 V, 0 C, bcs passives | 101.36 % |
+| Wake | at most 5 us | ss, 1.08 V, 70 C | 3.82 us |
+| Wake of the injection current (own row) | at most 5 us | tt, 1.32 V | 4.62 us |
+| Crosstalk | at most 0.5 % FS | ss, 1.08 V, 70 C | 0.014 % FS |
+| Overload, neighbours (own row) | at most 0.5 % FS | ff, 1.08 V, 70 C | 0.378 % FS |
 | Output settling (stretch) | at most 250 ns | ff, 1.32 V, 70 C, wcs passives | 246.2 ns |
-| Frame error | at most 3 % FS | ff, 1.32 V, 70 C, wcs passives | 0.52 % FS |
-| Frame power (limit at typical only) | 10 uW | tt, 1.32 V / ff, 1.32 V, 70 C, wcs | 11.03 / 11.59 uW, above 10 |
+| Frame error | at most 3 % FS | ff, 1.08 V, 70 C / ff, 1.32 V, 70 C, wcs | 0.51 % FS |
+| Frame power (limit at typical only) | 10 uW | tt, 1.32 V / ff, 1.32 V, 70 C, wcs | 11.06 / 11.77 uW, above 10 |
+
+The dark charge (3.61 to 6.10 fC) and eta2 (50.8 to 55.7%) are missed at every crossing, as at the locked corners.
 
 Rows and parts still open are listed in `signoff/pending`, which CI prints.
 
@@ -136,10 +146,10 @@ The project needs `signoff`, the sign-off command installed on this machine kind
 
 ## Run times
 
-On this 8-core machine the whole of `bash .ci/run` took 22 min 31 s in a clean clone of commit 7bf2cf3 (`make test` 1348 s: pytest, then `signoff run signoff/ambientreadout.toml` 1221 s with 161 CPU minutes in all, and `signoff run signoff/core.toml` about 20 s). Most of it is the efficiency row with mismatch: 20 samples at each of three corners at about 2 CPU minutes each on the extracted core. With 30 samples at each corner the configuration took 29.6 minutes alone (commit f445080, before the model, logic and flow benches), so the row runs 20. The model bench takes about 4 CPU minutes a corner, the supply bench about 2.4 (seven 9.2 us frames at tt), the flow about 75 s on two threads, and the planted faults rerun the wake and frame rows at every corner.
+On this 8-core machine `signoff run signoff/ambientreadout.toml` took 1974 s for commit 2241725 (its rows 1855 s, its planted faults 119 s), in a work tree; the clean-clone CI run of commit e0d257f took 1597 s for the whole of `make test`. Most of it is the efficiency row with mismatch: 20 samples at each of three corners, 63 efficiency runs with 11,084 s of CPU time in all (8,928 s at commit e0d257f; with the wider injection device and the rppd degeneration every bench runs 15 to 45% longer). The model bench takes about 3 CPU minutes a corner, the supply bench 3.6 (seven 9.2 us frames), the offset row 30 samples of about 17 s, the flow about 75 s on two threads, and the planted faults rerun the wake and frame rows at every corner.
 
 `make frame` leaves `build/plots/frame.png`; `doc/frame_tt.png` is a copy of it from a run at commit ab4d86b (outputs, ADC samples, INT1, H1, EN and SH), generated by `scripts/plots.py`.
 
 The sequencer's flow bench adds about 75 s on two threads to the configuration's run.
 
-Records outside CI: `make records` runs the design review's overload, VCOM output resistance, two-frame and supply-ramp cases (`doc/records.md`, about 8 minutes), and `make -j8 crossings` (12.6 minutes) runs every block's shortest bench at the crossings of the specification's ranges, from the locked corners with `--at` (`doc/crossings.md`).
+Records outside CI: `make records` runs the design review's overload, VCOM output resistance, two-frame and supply-ramp cases (`doc/records.md`, about 8 minutes), and `make -j8 crossings` (18.6 minutes at commit 2241725) runs every block's shortest bench at the crossings of the specification's ranges, from the locked corners with `--at` (`doc/crossings.md`).

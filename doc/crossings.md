@@ -22,35 +22,39 @@ Each run has its own folder under `build/crossings/runs`, so two crossings of on
 
 ## Results
 
-All figures are from the extracted core (`sbdi_core` from its layout, capacitance only) with the schematics of the other blocks, made by `make -j8 crossings` on commit 977569a (12.6 minutes of wall time on 8 cores). The efficiency bench printed the same eta_pct to the last digit at tt with halved tolerances (see the design notes). The frame gain and full-scale rows are the project's own rows, as is overload. The power limit holds at the typical corner only, and it is judged here because `--corner` replaces each row's own corners. signoff labels each row "on the schematic" because bias, vcom, cds, outstage and phases have no layout; the core in every run is the extracted one.
+All figures are from the extracted core (`sbdi_core` from its layout, capacitance only) with the schematics of the other blocks, made by `make -j8 crossings` on commit 2241725 (18.6 minutes of wall time on 8 cores), read from each run's printed figures in `build/crossings/runs`. The frame gain and full-scale rows are the project's own rows, as are overload, dark charge, eta2, the wake of the injection current, the loop gain at 130 nA and the nonlinearity through 130 nA. The power limit holds at the typical corner only, and it is judged here because `--corner` replaces each row's own corners. signoff labels each row "on the schematic" because bias, vcom, cds, outstage and phases have no layout; the core in every run is the extracted one. The efficiency bench exits 1 at every crossing because its dark_charge and efficiency_2na rows are missed there, as at the locked corners; every figure was printed.
 
 | Bench (figure) | Limit | slow_hot | fast_cold_low | fast_hot_low | tt_low | tt_high | slow_cold_bcs | fast_hot_wcs |
 |---|---|---|---|---|---|---|---|---|
-| efficiency (eta_pct, %) | at least 95 (98 stretch) | 106.38 | 101.62 | 107.25 | 102.75 | 102.88 | 101.24 | 110.18 |
-| efficiency (eta_int_pct, %) | | 101.83 | 97.19 | 102.10 | 98.49 | 98.53 | 96.72 | 105.31 |
-| efficiency (creep_fc, fC) | | 4.89 | 3.21 | 4.16 | 3.87 | 3.84 | 3.20 | 5.10 |
-| offset (vos_mv sigma of 30 samples, mV) | at most 3 | 0.442 | 0.456 | 0.467 | 0.450 | 0.445 | 0.449 | 0.445 |
-| wake (t_us, us) | at most 5 | 3.97 | 2.81 | 3.05 | 3.50 | 3.55 | 3.39 | 3.17 |
-| loop (pm_deg, deg) | at least 45 | 79.9 | 57.9 | 53.3 | 66.2 | 63.4 | 77.8 | 65.0 |
-| noise (in_fa, fA/rtHz) | at most 40 | 23.4 | 19.8 | 24.9 | 21.0 | 20.8 | 20.2 | 24.3 |
-| linearity (inl_pct, % FS) | at most 1 | 0.0069 | 0.0054 | 0.0089 | 0.0040 | 0.0015 | 0.0197 | 0.0009 |
-| crosstalk (xtalk_pct, % FS) | at most 0.5 | 0.018 | 0.002 | 0.014 | 0.003 | 0.005 | 0.040 | 0.009 |
-| overload (xtalk_pct, % FS) | at most 0.5 | 0.019 | 0.004 | 0.186 | 0.015 | 0.149 | 0.023 | 0.180 |
-| overload (in_dist_mv, mV) | | 199.9 | 41.5 | 2.86 | 138.8 | 6.12 | 284.2 | 0.38 |
-| overload (next_err_pct, % FS) | | -0.0004 | 0.0012 | -0.0002 | -0.0003 | 0.0002 | -0.0003 | 0.0004 |
+| efficiency (eta_pct, %) | at least 95 (98 stretch) | 108.16 | 102.96 | 110.04 | 104.08 | 104.32 | 101.36 | 113.03 |
+| efficiency (eta_int_pct, %) |  | 103.51 | 98.41 | 104.71 | 99.71 | 99.89 | 97.12 | 107.96 |
+| efficiency (creep_fc, fC) | at most 1 (project row) | 5.59 | 3.82 | 5.15 | 4.47 | 4.44 | 3.61 | 6.10 |
+| efficiency (eta2_pct, %) | 95 to 105 (project row) | 50.8 | 55.7 | 54.2 | 53.2 | 53.8 | 55.1 | 51.5 |
+| offset (vos_mv sigma of 30 samples, mV) | at most 3 | 0.470 | 0.481 | 0.496 | 0.475 | 0.471 | 0.478 | 0.470 |
+| wake (t_us, us) | at most 5 | 3.82 | 2.75 | 3.00 | 3.01 | 3.50 | 3.64 | 3.22 |
+| wake (t_current_us, us) | at most 5 (project row) | 4.04 | 3.71 | 4.27 | 4.09 | 4.62 | 4.18 | 4.22 |
+| loop (pm_deg, deg) | at least 45 | 57.7 | 52.4 | 51.3 | 55.3 | 56.2 | 52.5 | 59.0 |
+| loop (dc130_db, dB) | at least 40 (project row) | 58.2 | 62.6 | 59.7 | 60.9 | 63.5 | 54.3 | 63.8 |
+| noise (in_fa, fA/rtHz) | at most 40 | 23.2 | 19.6 | 24.9 | 20.7 | 20.6 | 19.9 | 24.5 |
+| linearity (inl_pct, % FS) | at most 1 | 0.0042 | 0.0058 | 0.0114 | 0.0029 | 0.0009 | 0.0222 | 0.0016 |
+| linearity (inl_fs_pct, % FS) | at most 1 (project row) | 0.0066 | 0.0101 | 0.0198 | 0.0051 | 0.0016 | 0.0335 | 0.0029 |
+| crosstalk (xtalk_pct, % FS) | at most 0.5 | 0.014 | 0.005 | 0.007 | 0.001 | 0.001 | 0.008 | 0.006 |
+| overload (xtalk_pct, % FS) | at most 0.5 | 0.016 | 0.120 | 0.378 | 0.005 | 0.364 | 0.023 | 0.337 |
 | settling (t_ns, ns) | at most 250 (stretch) | 242.5 | 200.7 | 236.6 | 218.4 | 220.2 | 196.5 | 246.2 |
-| frame (error_pct, % FS) | at most 3 | 0.471 | 0.412 | 0.508 | 0.440 | 0.457 | 0.460 | 0.523 |
-| frame (gain, V/V) | 0.7 to 1.05 | 0.940 | 0.932 | 0.932 | 0.936 | 0.941 | 0.928 | 0.947 |
-| frame (fs_mv, mV) | 128 to 192 | 138.6 | 167.8 | 167.9 | 151.7 | 152.6 | 167.1 | 139.7 |
-| power (avg_uw, uW) | at most 10 (typical only) | 8.38 | 8.76 | 9.01 | 8.52 | **11.03, missed** | 8.19 | **11.59, missed** |
-| power (standby_ua, uA) | | 1.45 | 1.65 | 1.89 | 1.52 | 1.58 | 1.45 | 1.94 |
+| frame (error_pct, % FS) | at most 3 | 0.456 | 0.411 | 0.513 | 0.439 | 0.471 | 0.456 | 0.513 |
+| frame (gain, V/V) | 0.7 to 1.05 | 0.940 | 0.931 | 0.932 | 0.936 | 0.941 | 0.929 | 0.947 |
+| frame (fs_mv, mV) | 128 to 192 | 138.6 | 167.8 | 167.8 | 151.7 | 152.6 | 167.4 | 139.6 |
+| power (avg_uw, uW) | at most 10 (typical only) | 8.42 | 8.79 | 9.11 | 8.55 | 11.06 | 8.22 | 11.77 |
+| power (standby_ua, uA) |  | 1.47 | 1.67 | 2.02 | 1.53 | 1.59 | 1.45 | 2.08 |
 
-The loop's worst margin is at 130 nA at every crossing. The schematic record before the core was drawn (commit 012ed16) gave 46.3 deg at fast_hot_low and 50.0 deg at fast_cold_low; the larger Cc, the 8 pF on VCOM and the core's own layout now give 53.3 and 57.9 deg.
+The loop's worst margin is at 130 nA at every crossing; it is least at fast_hot_low (51.3 deg). The loop gain at 130 nA is least at slow_cold_bcs (54.3 dB); the locked slow_cold corner is lower still (45.9 dB).
 
 ## Misses
 
-Frame-average power is over 10 uW at both crossings with a 1.32 V supply: 11.03 uW at tt_high and 11.59 uW at fast_hot_wcs. The specification states this limit at the typical corner only, where the same cells give 9.76 uW, so no locked row fails. It does mean the readout cannot hold 10 uW over its whole supply range: 10 uW at 1.32 V allows a frame average of 7.58 uA.
+Frame-average power is over 10 uW at both crossings with a 1.32 V supply: 11.06 uW at tt_high and 11.77 uW at fast_hot_wcs. The specification states this limit at the typical corner only, where the same cells give 9.79 uW, so no locked row fails. It does mean the readout cannot hold 10 uW over its whole supply range: 10 uW at 1.32 V allows a frame average of 7.58 uA.
+
+The project rows dark_charge (3.61 to 6.10 fC) and efficiency_2na (50.8 to 55.7%) are missed at every crossing, as at the locked corners; both are pending.
 
 ## Pattern
 
-No block stops working at a crossing, and every locked row that applies there is met on the extracted core. The loop's margin is least with fast transistors at a low supply (53.3 deg at ff, 1.08 V, 70 C). Overload reaches its largest values where the transistors are fast or the supply is high (0.15 to 0.19% FS), where the overloaded channel's own loop holds IN near VCOM and so moves most charge at release. Read settling is within 4 ns of its stretch target at fast_hot_wcs and within 8 ns at slow_hot. Efficiency is highest at fast_hot_wcs (110.18%), where the offset current and the loop's late charge add most; at the integrator it is 96.7 to 105.3%.
+No block stops working at a crossing, and every locked row that applies there is met on the extracted core. The loop's margin is least with fast transistors at a low supply (51.3 deg at ff, 1.08 V, 70 C). Overload reaches its largest values where the transistors are fast or the supply is high (0.34 to 0.38% FS at fast_hot_low, tt_high and fast_hot_wcs, against 0.15 to 0.19% in the record of commit 977569a; the cause of the rise was not traced), where the overloaded channel's own loop holds IN near VCOM and so moves most charge at release. Read settling is within 4 ns of its stretch target at fast_hot_wcs and within 8 ns at slow_hot. Efficiency is highest at fast_hot_wcs (113.03%), where the offset current, the leakage and the loop's late charge add most; at the integrator it is 97.1 to 108.0%. The dark charge is largest where it is hot (5.6 fC at slow_hot, 6.1 fC at fast_hot_wcs), where the injection device's leakage adds to the creep.

@@ -2,7 +2,7 @@
 
 Four-channel photodiode current readout for the optical front end of a wearable pulse oximeter, IHP SG13G2, 1.2 V. Each channel holds its photodiode near zero bias with share-buffered direct injection (one reference half at VCOM shared by the four channels through common source and gate lines), integrates on a 2 pF cap_cmim for 2.5 us, removes the reset level in a switched-capacitor CDS stage and drives a 1 pF ADC sampling capacitor through a dynamic-discharge source follower. The front end is off between LED pulses and wakes in about 3 us. A SystemVerilog sequencer makes the frame.
 
-Where each figure comes from: every electrical figure below is from a transistor simulation; only the model's transfer curve (Typical curves) comes from the real-number model. "Extracted" means the SBDI core (`sbdi_core`) was taken from its layout with extracted wiring capacitance (no resistance), and the other blocks (bias, vcom, cds, outstage, phases) from their schematics, which are not drawn. Unless a line says otherwise, the run is the CI run (`bash .ci/run`) of commit 96585a2 in a clean clone. Corners: tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst-case passives), fast_hot (ff, 1.32 V, 70 C, best-case passives).
+Where each figure comes from: every electrical figure below is from a transistor simulation; only the model's transfer curve (Typical curves) comes from the real-number model. "Extracted" means the SBDI core (`sbdi_core`) was taken from its layout with extracted wiring capacitance (no resistance), and the other blocks (bias, vcom, cds, outstage, phases) from their schematics, which are not drawn. Unless a line says otherwise, the run is `signoff run signoff/ambientreadout.toml` of commit 2241725, the configuration that CI runs. Corners: tt (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst-case passives), fast_hot (ff, 1.32 V, 70 C, best-case passives).
 
 ## Pins
 
@@ -47,39 +47,44 @@ One frame is 96 steps of the 125 ns clock after START, repeated every 100 us:
 
 | Parameter | tt | slow_cold | fast_hot | Limit | Netlist |
 |---|---|---|---|---|---|
-| Injection efficiency at 5 nA after wake (CDS output against an ideal readout) | 103.02 % | 105.44 % | 105.32 % | at least 95 % | extracted |
-| of which: integrator level (charge on INT against Iph x Tint, with the corner's Cint) | 98.70 % | 100.95 % | 100.40 % | | extracted |
-| of which: offset current through the 5 MOhm shunt | -31.5 pA | +8.8 pA | -156.7 pA | | extracted |
-| dark frame after wake (loop creep), in fC and in % of the 5 nA signal | 3.91 fC, 31.3 % | 4.24 fC, 33.9 % | 3.88 fC, 31.0 % | | extracted |
-| Injection efficiency with mismatch, least and greatest of 20 samples | 99.95 to 107.23 % | 101.18 to 110.92 % | 101.97 to 109.04 % | at least 95 % | extracted |
-| Leakage, INT drift with the injection device held off | 24.4 pA | 22.8 pA | 62.5 pA | | extracted, commit 977569a |
-| CDS output nonlinearity at 50, 75, 100, 120 nA | 0.0019 % FS | 0.108 % FS | 0.0074 % FS | at most 1 % FS | extracted |
-| Crosstalk into a quiet neighbour from a 130 nA step | 0.005 % FS | 0.078 % FS | 0.014 % FS | at most 0.5 % FS | extracted |
-| Neighbours with one channel at 1.3 uA | 0.003 % FS | 0.030 % FS | 0.122 % FS | at most 0.5 % FS (project row) | extracted |
-| Detector bias offset, sigma of 30 samples | 0.447 mV | | | at most 3 mV | extracted |
-| Wake, EN to IN within 1 % of settled at 50 nA | 3.31 us | 3.32 us | 2.90 us | at most 5 us | extracted |
-| Readout-added input noise at 10 kHz (.noise estimate) | 20.9 fA/rtHz | 20.1 fA/rtHz | 24.7 fA/rtHz | at most 40 fA/rtHz | extracted netlist, capacitance only |
-| Injection loop phase margin, worst of 5 and 130 nA | 63.0 deg | 88.2 deg | 54.1 deg | at least 45 deg | extracted |
-| Full scale at the ADC (130 nA) | 152.2 mV | 138.4 mV | 169.3 mV | 128 to 192 mV (project row) | extracted |
-| Chain gain, slope x Cint / Tint | 0.938 | 0.938 | 0.940 | 0.7 to 1.05 (project row) | extracted |
-| Whole readout, one frame: worst channel error of the ADC samples | 0.451 % FS | 0.365 % FS | 0.546 % FS | at most 3 % FS | extracted |
+| Injection efficiency at 5 nA after wake (CDS output against an ideal readout) | 104.77 % | 104.38 % | 108.50 % | at least 95 % | extracted |
+| of which: integrator level (charge on INT against Iph x Tint, with the corner's Cint) | 100.33 % | 100.27 % | 103.33 % | | extracted |
+| of which: offset current through the 5 MOhm shunt | -56.0 pA | -5.8 pA | -242.6 pA | | extracted |
+| dark frame after wake (loop creep, offset and leakage), in fC and in % of the 5 nA signal | 4.58 fC, 36.7 % | 4.41 fC, 35.3 % | 4.95 fC, 39.6 % | at most 1 fC (project row, pending) | extracted |
+| Dark-subtracted transfer at 2 nA after wake | 53.4 % | 54.2 % | 53.5 % | 95 to 105 % (project row, pending) | extracted |
+| Injection efficiency with mismatch, least and greatest of 20 samples | 103.22 to 108.30 % | 102.76 to 108.70 % | 106.92 to 111.69 % | at least 95 % | extracted |
+| Leakage into INT (model bench) | 38.8 pA | 25.9 pA | 194.4 pA | | extracted |
+| CDS output nonlinearity at 50, 75, 100, 120 nA | 0.0017 % FS | 0.0092 % FS | 0.0101 % FS | at most 1 % FS | extracted |
+| CDS output nonlinearity through 130 nA | 0.0031 % FS | 0.0103 % FS | 0.0177 % FS | at most 1 % FS (project row) | extracted |
+| Crosstalk into a quiet neighbour from a 130 nA step | 0.0013 % FS | 0.0014 % FS | 0.0083 % FS | at most 0.5 % FS | extracted |
+| Neighbours with one channel at 1.3 uA | 0.222 % FS | 0.024 % FS | 0.250 % FS | at most 0.5 % FS (project row) | extracted |
+| Change of the output from a 10 mV AVDD step inside the window, 5 and 130 nA | 0.170 % FS | 0.099 % FS | 0.184 % FS | at most 0.1 % FS (project row, pending) | extracted |
+| Detector bias offset, sigma of 30 samples | 0.473 mV | | | at most 3 mV | extracted |
+| Wake, EN to IN within 1 % of settled at 50 nA | 3.30 us | 3.56 us | 2.89 us | at most 5 us | extracted |
+| Wake, EN to the injection current within 1 % of settled at 50 nA | 4.37 us | 4.11 us | 3.80 us | at most 5 us (project row) | extracted |
+| Readout-added input noise at 10 kHz (.noise estimate) | 20.7 fA/rtHz | 19.8 fA/rtHz | 24.7 fA/rtHz | at most 40 fA/rtHz | extracted netlist, capacitance only |
+| Injection loop phase margin, worst of 5 and 130 nA | 55.8 deg | 64.0 deg | 52.0 deg | at least 45 deg | extracted |
+| Injection loop gain at 130 nA, low frequency | 62.2 dB | 45.9 dB | 61.8 dB | at least 40 dB (project row) | extracted |
+| Full scale at the ADC (130 nA) | 152.1 mV | 138.4 mV | 169.2 mV | 128 to 192 mV (project row) | extracted |
+| Chain gain, slope x Cint / Tint | 0.938 | 0.939 | 0.939 | 0.7 to 1.05 (project row) | extracted |
+| Whole readout, one frame: worst channel error of the ADC samples | 0.459 % FS | 0.421 % FS | 0.550 % FS | at most 3 % FS | extracted |
 | Output settling to 0.1 % into 1 pF | 219.3 ns | 204.5 ns | 237.1 ns | at most 250 ns (stretch) | schematic (CDS and output stage) |
-| Frame-average power, 130 nA on every channel | 9.76 uW | 8.27 uW | 11.53 uW | at most 10 uW at tt | extracted |
-| Standby current | 1.55 uA | 1.44 uA | 1.97 uA | | extracted |
+| Frame-average power, 130 nA on every channel | 9.79 uW | 8.31 uW | 11.68 uW | at most 10 uW at tt | extracted |
+| Standby current | 1.56 uA | 1.44 uA | 2.12 uA | | extracted |
 
-The power figures at slow_cold and fast_hot are from `signoff sim signoff/ambientreadout.toml power --corner slow_cold` (commit 47ff3cb) and `--corner fast_hot` (commit 977569a), on the same circuits as the CI run. **At 1.32 V the frame-average power is above 10 uW**: 11.53 uW at fast_hot, 11.03 uW at tt with 1.32 V and 11.59 uW at ff, 1.32 V, 70 C with worst-case passives (crossing record). The specification holds power at the typical corner only, where it is 9.76 uW; 10 uW at 1.32 V would allow a frame average of 7.58 uA.
+The power figures at slow_cold and fast_hot are from `signoff sim signoff/ambientreadout.toml power --corner slow_cold,fast_hot --samples 0` on commit 2241725. **At 1.32 V the frame-average power is above 10 uW**: 11.68 uW at fast_hot, 11.06 uW at tt with 1.32 V and 11.77 uW at ff, 1.32 V, 70 C with worst-case passives (crossing record). The specification holds power at the typical corner only, where it is 9.79 uW; 10 uW at 1.32 V would allow a frame average of 7.58 uA.
 
-Efficiency above 100 % is not a gain: the integrator gathers 98.7 % of the photocurrent's charge at tt, the detector offset adds -31.5 pA through the shunt, the loop's late charge through Cc adds about 2.4 points, and INT's wiring and junctions add 4.4 points against Cint alone (document "Efficiency, dark charge and leakage"). The dark frame is loop creep, not leakage.
+Efficiency above 100 % is not a gain: at tt the integrator gathers 100.3 % of the photocurrent's charge against the corner's Cint, INT's wiring and junctions add 4.5 points against Cint alone (the node reads 104.8 % of Cint's share), and the detector offset draws -56 pA through the shunt (document "Efficiency, dark charge and leakage"). The dark frame after wake (4.4 to 5.0 fC) is mostly loop creep through Cc; at fast_hot the offset current (-243 pA) and the leakage into INT (194 pA) add to it.
 
-Across the crossings of the ranges (ss 1.08 V 70 C; ff 1.08 V 0 C and 70 C; tt 1.08 V and 1.32 V; passives swapped at the two extreme corners), on the extracted core, the least margins are a loop phase margin of 53.3 deg (ff, 1.08 V, 70 C), an efficiency of 101.24 % (ss, bcs passives), a wake of 3.97 us (ss, 1.08 V, 70 C) and an output settling of 246.2 ns (ff, 1.32 V, 70 C, wcs passives); every locked row is met there (document "Crossing corners", commit 977569a).
+Across the crossings of the ranges (ss 1.08 V 70 C; ff 1.08 V 0 C and 70 C; tt 1.08 V and 1.32 V; passives swapped at the two extreme corners), on the extracted core, the least margins are a loop phase margin of 51.3 deg (ff, 1.08 V, 70 C), a loop gain at 130 nA of 54.3 dB (ss, bcs passives), an efficiency of 101.36 % (ss, bcs passives), a wake of 3.82 us (ss, 1.08 V, 70 C), a wake of the injection current of 4.62 us (tt, 1.32 V), overload neighbours at 0.378 % FS (ff, 1.08 V, 70 C) and an output settling of 246.2 ns (ff, 1.32 V, 70 C, wcs passives); every locked row is met there (document "Crossing corners", commit 2241725).
 
 ## Model and sequencer
 
-From the CI run of commit 7bf2cf3 (clean clone):
+From the run of commit 2241725:
 
 | Figure | tt | slow_cold | fast_hot | Limit | Source |
 |---|---|---|---|---|---|
-| Model against transistors, ADC sample at 100 nA | 0.037 % FS | 0.028 % FS | 0.021 % FS | at most 1 % FS | model, parameters from the extracted core |
+| Model against transistors, ADC sample at 100 nA | 0.030 % FS | 0.046 % FS | 0.057 % FS | at most 1 % FS | model, parameters from the extracted core |
 | Sequencer self-checking bench failures | 0 | | | 0 | RTL and model in Icarus |
 | Sequencer outputs unknown after reset (reset at every frame step and before any clock) | 0 | | | 0 | RTL in Icarus |
 | Sequencer routed violations | 0 | | | 0 | stock OpenROAD flow |
@@ -89,11 +94,11 @@ The sequencer maps to 134 standard cells (2,038 um2 of cells in a 140 um die). I
 
 ## Overload
 
-With one channel at 1.3 uA (ten times full scale) the neighbours move by at most 0.122 % FS (fast_hot) and 0.186 % FS at ff, 1.08 V, 70 C, and the overloaded channel reads within 0.002 % FS of a lone frame in the next frame. An antiblooming comparator holds INT at 0.32 to 0.37 V. At 1.08 V and slow transistors the injection stack cannot carry 1.3 uA, so the overloaded IN rises by up to 344 mV (284 mV at ss with bcs passives) during that frame; the neighbours hold because each channel has its own clamp level.
+With one channel at 1.3 uA (ten times full scale) the neighbours move by at most 0.250 % FS (fast_hot; 0.222 % at tt, 0.024 % at slow_cold) and 0.378 % FS at ff, 1.08 V, 70 C, and the overloaded channel reads within 0.004 % FS of a lone frame in the next frame (run of commit 2241725 and its crossings). An antiblooming comparator holds INT near VATB. At 1.08 V and slow transistors the injection stack cannot carry 1.3 uA, so the overloaded IN rises by up to 222 mV during that frame at slow_cold; the neighbours hold because each channel has its own clamp level.
 
 ## Core
 
-The SBDI core (reference half and four channels) is drawn by `layout/sbdi_core.py` on the kit's PCells: 56,064 um2. The input PMOS, tail PMOS and mirror NMOS units sit in one common-centroid row each (half units R C1 C2 R R C3 C4 R R C4 C3 R R C2 C1 R, dummies at the ends); each channel's cascodes, injection device, antiblooming comparator and Cint sit in its own column; RSTA runs at the INT end behind an AVSS shield. Extracted: the wiring on each G is within 0.81 fF of the schematic's 10 fF and RSTA couples 0 fF into IN (`signoff run signoff/core.toml`, DRC and LVS clean, same CI run).
+The SBDI core (reference half and four channels) is drawn by `layout/sbdi_core.py` on the kit's PCells: 61,802 um2. The input PMOS, tail PMOS and mirror NMOS units sit in one common-centroid row each (half units R C1 C2 R R C3 C4 R R C4 C3 R R C2 C1 R, dummies at the ends); each channel's cascodes, injection device, antiblooming comparator and Cint sit in its own column; RSTA runs at the INT end behind an AVSS shield. Extracted: the wiring on each joined G and GA node is 9.79 fF against the schematic's 10 fF and RSTA couples 0 fF into IN (`signoff run signoff/core.toml` on commit 2241725, DRC and LVS clean).
 
 ![sbdi_core layout](sbdi_core.png)
 
@@ -107,19 +112,21 @@ Injection efficiency after wake against photocurrent. The bench's `eta_pct` divi
 
 ![efficiency against photocurrent](efficiency_vs_current.png)
 
-Run: commit fb097e5, `signoff sim signoff/ambientreadout.toml efficiency --corner tt,slow_cold,fast_hot --at iph1=2n,5n,10n,20n,50n --samples 0 -j 2 --out build/datasheet/eff`, extracted core.
+Below it, the frame's input charge beyond Iph t (eta_pct times 5 nA times the window, less Iph times the window), with the dark frame after wake at 0 nA: the loop's late charge, the offset current and the leakage, 4.4 to 5.0 fC in the dark frame.
+
+Run: commit 2241725, `signoff sim signoff/ambientreadout.toml efficiency --corner tt,slow_cold,fast_hot --at iph1=2n,5n,10n,20n,50n --samples 0 -j 8 --out build/datasheet/eff` (the `datasheet-plots` target runs it with -j 2), then `scripts/datasheet_plots.py`, extracted core.
 
 Wake of the input node (IN1 against VCOM) and the injection gate G1 at 50 nA, from EN rising.
 
 ![wake of IN1 and G1](wake.png)
 
-Run: commit 23f7390, `signoff sim signoff/ambientreadout.toml wake --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/datasheet/wake`, extracted core.
+Run: commit 2241725, `signoff sim signoff/ambientreadout.toml wake --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/datasheet/wake`, extracted core.
 
 Output settling of a zero read into the 1 pF ADC load after a full-scale frame, from SEL rising, with the 0.1 % band.
 
 ![output settling](settling.png)
 
-Run: commit 23f7390, `signoff sim signoff/ambientreadout.toml settling --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/datasheet/settling`, schematic (the bench holds only a CDS stage and an output stage).
+Run: commit 2241725, `signoff sim signoff/ambientreadout.toml settling --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/datasheet/settling`, schematic (the bench holds only a CDS stage and an output stage).
 
 Transfer of the real-number model (channel 1, ADC sample against photocurrent) and its residual from the straight line over 50 to 120 nA, at the three corners. Each corner's parameters come from the model bench's transistor runs on the extracted core; the model agrees with the transistors within 0.021 to 0.037 % FS at 100 nA in the same run. Below 5 nA the residual rises to 1.0 to 1.3 % FS at 0 nA, which is the loop's creep after wake, a term of the model that holds only below 2 nA.
 

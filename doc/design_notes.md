@@ -164,3 +164,7 @@ The margin at 130 nA is set by the zero gm/Cc against a crossing that cannot pas
 2. A 30 kOhm rppd in series with the 8 pF VCOM decoupling, which damps the follower: 0.085 to 0.095% FS, with wake at 2.5 us. Not kept in this change: with it the follower no longer needs its 1.5 pF Miller capacitor, so the planted fault that shrinks that capacitor (`tests/faults/vcom_miller_small.patch`) read 2.40 us on `wake` and would go uncaught, and the follower's damping belongs with its own return-ratio bench (`vcom_loop`).
 3. The injection device's well on VCOM instead of IN, to take its well capacitance off IN: 0.079 to 0.140% FS, and the margin fell to 45.8 deg at ff, 1.08 V, 70 C. Not kept.
 On the drawn core IN1 has 16.5 fF to AVSS (substrate), which turns the 10 mV on VCOM into about 0.17 fC in the integrator: 5.9 fF from IN1's track across the input row, 3.0 fF from Cc's bottom plate, 2.5 fF from the column track and the rest from the clamp, bypass and injection devices' junctions and wells (a scratch Magic extraction of the core with IN1's vias cut).
+
+**Degeneration in segments lost the operating point.** The first drawing of the 250 kOhm rppd was 22 segments of 22.14 um in series. On the extracted core the operating point failed at slow_cold (gmin and source stepping failed with a singular matrix at the segments' junctions, and the transient operating point ran for over 30 minutes in the efficiency bench), and a schematic with the same 22 segments failed the same way (`efficiency` at slow_cold). One rppd bent into 22 legs (b = 21, 21.44 um a leg, 487 um in the model's effective length) converges on the schematic with the same figures as one straight 487 um device, and the drawn core uses it.
+
+**The kept change on the drawn core.** `signoff run signoff/ambientreadout.toml` on commit 2241725 (extracted core, bent rppd): loop gain at 130 nA 45.9 dB at slow_cold (62.2 dB at tt, 61.8 dB at fast_hot), margin 52.0 deg at fast_hot, wake 3.56 us and wake_current 4.37 us at worst, nonlinearity through 130 nA 0.018% FS, and supply_step 0.170 / 0.099 / 0.184% FS (tt, slow_cold, fast_hot) against 0.107 / 2.36 / 0.114% FS before. The full-scale loop gain and slow_cold's supply figure came at a cost in the other rows: the dark frame reads 4.58 / 4.41 / 4.95 fC (3.90 / 4.20 / 3.99 before), eta2 53.4 / 54.2 / 53.5% (57.9 / 59.3 / 59.8), the offset current at fast_hot -243 pA (-157), the leakage into INT in the model bench 194 pA at fast_hot, the neighbours in overload 0.22 and 0.25% FS at tt and fast_hot (0.003 and 0.12), and supply_step at tt and fast_hot. The same run took 1855 s in its rows against 1488 s in the clean-clone CI run of commit e0d257f: the efficiency bench's 63 runs took 11,084 s of CPU time against 8,928, supply 641 s against 436 and offset 502 s against 376 (each run's folder times).

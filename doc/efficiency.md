@@ -22,25 +22,29 @@ The leakage bench runs a settled frame (EN at 0.1 us, CLAMP falling at 0.3 us, R
 
 ## Results
 
-Every figure is from the extracted core (`sbdi_core` from its layout, capacitance only) with the schematics of the other blocks. The efficiency figures are from the nominal runs of `signoff run signoff/ambientreadout.toml` on commit f445080; the leakage figures from `signoff sim signoff/ambientreadout.toml leakage --corner tt,slow_cold,fast_hot` on commit 977569a, which has the same circuits.
+Every figure is from the extracted core (`sbdi_core` from its layout, capacitance only) with the schematics of the other blocks, from the nominal and mismatch runs of `signoff run signoff/ambientreadout.toml` on commit 2241725 (32/0.5 injection device, 250 kOhm rppd degeneration). The leakage figures are the model bench's `leak_pa` in the same run (INT drift with the injection device held off).
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| eta_pct (%) | 103.02 | 105.44 | 105.32 |
-| eta_int_pct (%) | 98.70 | 100.95 | 100.40 |
-| eta_node_pct (%) | 103.06 | 105.42 | 105.59 |
+| eta_pct (%) | 104.77 | 104.38 | 108.50 |
+| eta_int_pct (%) | 100.33 | 100.27 | 103.33 |
+| eta_node_pct (%) | 104.81 | 104.45 | 108.78 |
 | cint_pf (pF) | 2.004 | 2.204 | 1.805 |
-| cnode_pf (pF) | 2.093 | 2.301 | 1.898 |
-| ioffset_pa (pA) | -31.5 | +8.8 | -156.7 |
-| dark_pct (% of the 5 nA signal) | 31.3 | 33.9 | 31.0 |
-| creep_fc (fC) | 3.91 | 4.24 | 3.88 |
-| g_dist_mv (mV) | -2.43 | -3.26 | -0.02 |
-| leak_pa (pA) | 24.4 | 22.8 | 62.5 |
-| leak_late_pa (pA) | 9.5 | 12.9 | 45.1 |
+| cnode_pf (pF) | 2.094 | 2.296 | 1.900 |
+| ioffset_pa (pA) | -56.0 | -5.8 | -242.6 |
+| dark_pct (% of the 5 nA signal) | 36.7 | 35.3 | 39.6 |
+| creep_fc (fC) | 4.58 | 4.41 | 4.95 |
+| eta2_pct (%) | 53.4 | 54.2 | 53.5 |
+| g_dist_mv (mV) | -2.32 | -2.05 | -0.45 |
+| leak_pa (pA, model bench) | 38.8 | 25.9 | 194.4 |
 
-With 30 mismatch samples at each corner in the same run (commit f445080, before the row went to 20 samples), eta_pct spans 99.95 to 107.22% at tt (sigma 1.62), 101.18 to 110.92% at slow_cold (sigma 1.92) and 101.97 to 109.03% at fast_hot (sigma 1.58); eta_int_pct spans 95.73 to 106.08% over all 90 samples; ioffset_pa spans -388 to +172 pA (sigma 87 to 90 at each corner); dark_pct spans 29.4 to 36.8%.
+With 20 mismatch samples at each corner in the same run, eta_pct spans 103.22 to 108.30% at tt (sigma 1.38), 102.76 to 108.70% at slow_cold (sigma 1.49) and 106.92 to 111.69% at fast_hot (sigma 1.30); eta_int_pct spans 98.72 to 106.27% over all 60 samples; ioffset_pa spans -451 to +74 pA (sigma 79 to 82 at each corner). The dark frame's charge (creep_fc) spans 4.48 to 4.79 fC at tt (sigma 0.081), 4.30 to 4.73 fC at slow_cold (sigma 0.102) and 4.87 to 5.07 fC at fast_hot (sigma 0.055), and eta2 spans 52.5 to 56.7% over all 60 samples.
+
+The table of the signed-off cells before G got its room at full scale (commit f445080, 8/0.5 injection device, 450 kOhm rhigh) read eta_pct 103.02 / 105.44 / 105.32%, ioffset -31.5 / +8.8 / -156.7 pA and creep_fc 3.91 / 4.24 / 3.88 fC; the leakage bench read 24.4 / 22.8 / 62.5 pA (commit 977569a).
 
 ## Reading the parts
+
+This section reads the figures of commit f445080 (the older table above); the parts behave the same way in the run of commit 2241725, with the offset current and leakage at fast_hot larger.
 
 The charge that INT gathers over the window, counted against the node's whole capacitance, equals the CDS figure within 0.3 points at all three corners. The chain from INT to H therefore adds nothing to the ratio, and the zero-charge frame is a fair zero. The integrator-level figure against Cint alone reads 4.3 to 4.9 points lower, because INT also carries its wiring, the junctions of the cascode, reset and antiblooming devices, and Ccds in series with X and H (about 90 fF in all). The model must take Cint and the efficiency from the same column: `eta_int_pct` goes with Cint (as the frame's chain gain does), `eta_node_pct` with `cnode_pf`.
 
