@@ -13,7 +13,7 @@ XRdeg IN SI AVSS rppd w=0.5u l=21.44u b=21 $ 250 kOhm in one device of 22 legs (
 XMbyp SI SI IN IN sg13_lv_pmos w=8u l=0.5u ng=2 $ degeneration bypass: a few nA at the 35 mV of full scale, carries most of 1.3 uA
 XMinj D G SI IN sg13_lv_pmos w=32u l=0.5u ng=8 $ weak inversion 5 to 130 nA, wide for G room: 0.20 V at 130 nA and slow_cold; wider leaks more into INT at 70 C; well on IN so its capacitance does not bypass the degeneration
 XMcas INT AVSS D D sg13_lv_pmos w=4u l=0.5u $ gate at AVSS: most INT headroom, well on its source
-XCc G IN cap_cmim w=11u l=11u $ 0.18 pF: loop margin at 130 nA, least at ff, 1.08 V, 70 C
+XCc G IN cap_cmim w=11u l=11u $ 0.18 pF: 52.0 deg at 130 nA at fast_hot, 51.3 deg at ff, 1.08 V, 70 C (extracted); a larger Cc adds to the dark frame's creep
 
 * antiblooming comparator and sink
 XMat CT VBPT AVDD AVDD sg13_lv_pmos w=0.5u l=4u $ about 30 nA from the tail bias, off with EN

@@ -200,7 +200,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - T6
      - A 10 mV AVDD step in the window moves a 130 nA channel by 1.8% FS at slow_cold.
      - wrong in use
-     - Partly: with the loop gain at full scale (T7) slow_cold reads 0.099% FS, but VCOM follows AVDD over about 0.5 us with a 26% overshoot and IN has 16.5 fF to the substrate, so tt and fast_hot read 0.170 and 0.184% FS. Three recorded attempts in the design notes ("Supply step inside the window").
+     - Partly: with the loop gain at full scale (T7) slow_cold reads 0.099% FS, but VCOM follows AVDD over about 0.5 us with a 26% overshoot and IN has 16.4 fF to the substrate, so tt and fast_hot read 0.170 and 0.184% FS. Three recorded attempts in the design notes ("Supply step inside the window").
      - Own row ``supply_step`` (pending, ``supply`` bench; run of commit 2241725, extracted).
    * - T7
      - Full scale is not judged at slow_cold: 17.4 dB of loop gain at 130 nA, and linearity stops at 120 nA.

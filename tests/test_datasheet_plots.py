@@ -96,13 +96,6 @@ def test_efficiency_dark_frames_disagree_fails(tmp_path):
         read_efficiency(tmp_path)
 
 
-def test_efficiency_missing_dark_charge_fails(tmp_path):
-    full_efficiency_run(tmp_path)
-    (tmp_path / "spec" / "efficiency" / "tt_iph1_5n" / "run.log").write_text(
-        "eta_pct = 103\neta_int_pct = 98\ntint_us = 2.5\n")
-    with pytest.raises(MeasureError, match="creep_fc is missing"):
-        read_efficiency(tmp_path)
-
 
 def test_efficiency_missing_corner_fails(tmp_path):
     efficiency_run(tmp_path, {("tt", "2n"): (41, 97), ("tt", "5n"): (103, 98),
@@ -111,11 +104,14 @@ def test_efficiency_missing_corner_fails(tmp_path):
         read_efficiency(tmp_path)
 
 
-def test_efficiency_missing_figure_fails(tmp_path):
+@pytest.mark.parametrize("run, text, missing", [
+    ("slow_cold_iph1_5n", "eta_pct = 103\ntint_us = 2.5\ncreep_fc = 4\n", "eta_int_pct"),
+    ("tt_iph1_5n", "eta_pct = 103\neta_int_pct = 98\ntint_us = 2.5\n", "creep_fc"),
+])
+def test_efficiency_missing_figure_fails(tmp_path, run, text, missing):
     full_efficiency_run(tmp_path)
-    (tmp_path / "spec" / "efficiency" / "slow_cold_iph1_5n" / "run.log").write_text(
-        "eta_pct = 103\ntint_us = 2.5\ncreep_fc = 4\n")
-    with pytest.raises(MeasureError, match="eta_int_pct is missing"):
+    (tmp_path / "spec" / "efficiency" / run / "run.log").write_text(text)
+    with pytest.raises(MeasureError, match=f"{missing} is missing"):
         read_efficiency(tmp_path)
 
 

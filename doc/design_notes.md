@@ -123,6 +123,8 @@ The loop devices (Mcp, Mlc, Minj, Mza) now keep their source stripes only over t
 
 **Vectors of a loop over transients.** The supply deck's loop vectors, made after the steady frame's transient, belonged to that transient's plot and were gone after the next `tran`, so the first step frame's measures failed (`supply` at tt). The loop now keeps its vectors in the const plot.
 
+**Dark charge scaled by the wrong current.** The efficiency bench turned the dark frame's output into charge with the spec frame's own photocurrent, where the reference is the settled frames' 5 nA step. At the default 5 nA the two agree; in the datasheet's sweep (`--at iph1=2n` to `50n`) creep_fc and cnode_pf came out scaled by iph1 / 5 nA. Both now use the 5 nA step (`efficiency` at tt, nominal figures unchanged).
+
 ## Compensation off the detector node
 
 The dark frame after wake delivers 3.9 to 4.2 fC because Cc runs from G to IN: every mV that G moves in the window draws Cc dG through IN into INT. Three ways of taking the compensation off IN were built on the schematic and simulated (`signoff sim` of scratch copies, tt, slow_cold and fast_hot), and none was kept. The cells stay on their signed-off compensation.
@@ -163,7 +165,7 @@ The margin at 130 nA is set by the zero gm/Cc against a crossing that cannot pas
 1. The loop gain at full scale above: slow_cold from 2.40% to 0.127% FS; tt and fast_hot 0.095% and 0.103% FS. Steps late in the window now set the figure.
 2. A 30 kOhm rppd in series with the 8 pF VCOM decoupling, which damps the follower: 0.085 to 0.095% FS, with wake at 2.5 us. Not kept in this change: with it the follower no longer needs its 1.5 pF Miller capacitor, so the planted fault that shrinks that capacitor (`tests/faults/vcom_miller_small.patch`) read 2.40 us on `wake` and would go uncaught, and the follower's damping belongs with its own return-ratio bench (`vcom_loop`).
 3. The injection device's well on VCOM instead of IN, to take its well capacitance off IN: 0.079 to 0.140% FS, and the margin fell to 45.8 deg at ff, 1.08 V, 70 C. Not kept.
-On the drawn core IN1 has 16.5 fF to AVSS (substrate), which turns the 10 mV on VCOM into about 0.17 fC in the integrator: 5.9 fF from IN1's track across the input row, 3.0 fF from Cc's bottom plate, 2.5 fF from the column track and the rest from the clamp, bypass and injection devices' junctions and wells (a scratch Magic extraction of the core with IN1's vias cut).
+On the drawn core IN1 has 16.4 fF to AVSS (substrate; `signoff extract signoff/core.toml sbdi_core` on commit 2241725), which turns the 10 mV on VCOM into about 0.16 fC in the integrator. On the first drawing (the degeneration in 22 segments, 16.5 fF in all) the parts were 5.9 fF from IN1's track across the input row, 3.0 fF from Cc's bottom plate, 2.5 fF from the column track and the rest from the clamp, bypass and injection devices' junctions and wells (a scratch Magic extraction of the core with IN1's vias cut).
 
 **Degeneration in segments lost the operating point.** The first drawing of the 250 kOhm rppd was 22 segments of 22.14 um in series. On the extracted core the operating point failed at slow_cold (gmin and source stepping failed with a singular matrix at the segments' junctions, and the transient operating point ran for over 30 minutes in the efficiency bench), and a schematic with the same 22 segments failed the same way (`efficiency` at slow_cold). One rppd bent into 22 legs (b = 21, 21.44 um a leg, 487 um in the model's effective length) converges on the schematic with the same figures as one straight 487 um device, and the drawn core uses it.
 
