@@ -92,10 +92,13 @@ test: rtl layout
 	for config in $(CONFIGS); do \
 	  log=build/logs/signoff-$$(basename $$config .toml).log; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config | tee $$log; code=$${PIPESTATUS[0]}; \
+	  /usr/bin/time -f '%e %U %S' -o $$log.time signoff run $$config | tee $$log; code=$${PIPESTATUS[0]}; \
+	  read wall user sys < <(tail -n 1 $$log.time); \
+	  times="$$(awk -v w=$$wall -v u=$$user -v s=$$sys 'BEGIN { printf "%.0f s wall, %.0f s CPU (%.1f CPU-minutes)", w, u + s, (u + s) / 60 }')"; \
+	  echo "signoff run $$config: $$times"; \
 	  verdict=$$(grep -v '^[[:space:]]*$$' $$log | tail -n 1); \
 	  case "$$verdict" in "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) [ $$code -eq 0 ] || failed=1 ;; *) failed=1 ;; esac; \
-	  summary="$$summary$$config: $${verdict:-no verdict} (exit $$code)"$$'\n'; \
+	  summary="$$summary$$config: $${verdict:-no verdict} (exit $$code), $$times"$$'\n'; \
 	done; \
 	echo "== verdicts"; printf '%s' "$$summary"; \
 	echo "== signoff/pending: open rows and parts not built yet"; cat signoff/pending; \
