@@ -128,14 +128,14 @@ Rows and parts still open are listed in `signoff/pending`, which CI prints.
 | `rtl/sequencer.sv` | the frame sequencer (8 MHz clock, START, EN, CLAMP, RST, CDS, SH, SEL1-4, DYRST, ADC strobes) |
 | `flow/` | the sequencer's run through the stock OpenROAD flow: script, flow settings, constraints and the flow's own Tcl steps |
 | `benches/` | plain ngspice decks, one a figure, and their shared includes in `benches/common/` |
-| `scripts/` | measurement scripts run after decks (`measure.py`), the flow's figures (`flow_figures.py`), the core's wiring capacitance (`core_caps.py`), the plot script and the layout picture script |
+| `scripts/` | measurement scripts run after decks (`measure.py`), the flow's figures (`flow_figures.py`), the core's wiring capacitance (`core_caps.py`), the main sizes from the specification and the kit's devices (`size.py`, the `sizing` bench), the plot script and the layout picture script |
 | `tests/` | pytest tests of the measurement scripts and the sequencer |
 | `signoff/` | the signoff configurations (`ambientreadout.toml` for the rows, `core.toml` for the drawn core), the locked limits they include, and the pending list |
 | `doc/` | design review table and design notes |
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine kind, together with ngspice 45, Icarus Verilog 13, KLayout 0.30 (drawing and DRC), Magic and netgen (extraction and LVS), OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (the sequencer's flow) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list. Python 3 with numpy, pytest and matplotlib runs the scripts and tests.
+The project needs `signoff`, the sign-off command installed on this machine kind, together with ngspice 45, Icarus Verilog 13, KLayout 0.30 (drawing and DRC), Magic and netgen (extraction and LVS), OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (the sequencer's flow) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list. Python 3 with numpy, pytest and matplotlib runs the scripts and tests, and `scripts/size.py` looks its device data up with pygmid (with scipy).
 
 | Command | What it does |
 |---|---|
