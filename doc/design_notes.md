@@ -170,3 +170,22 @@ On the drawn core IN1 has 16.4 fF to AVSS (substrate; `signoff extract signoff/c
 **Degeneration in segments lost the operating point.** The first drawing of the 250 kOhm rppd was 22 segments of 22.14 um in series. On the extracted core the operating point failed at slow_cold (gmin and source stepping failed with a singular matrix at the segments' junctions, and the transient operating point ran for over 30 minutes in the efficiency bench), and a schematic with the same 22 segments failed the same way (`efficiency` at slow_cold). One rppd bent into 22 legs (b = 21, 21.44 um a leg, 487 um in the model's effective length) converges on the schematic with the same figures as one straight 487 um device, and the drawn core uses it.
 
 **The kept change on the drawn core.** `signoff run signoff/ambientreadout.toml` on commit 2241725 (extracted core, bent rppd): loop gain at 130 nA 45.9 dB at slow_cold (62.2 dB at tt, 61.8 dB at fast_hot), margin 52.0 deg at fast_hot, wake 3.56 us and wake_current 4.37 us at worst, nonlinearity through 130 nA 0.018% FS, and supply_step 0.170 / 0.099 / 0.184% FS (tt, slow_cold, fast_hot) against 0.107 / 2.36 / 0.114% FS before. The full-scale loop gain and slow_cold's supply figure came at a cost in the other rows: the dark frame reads 4.58 / 4.41 / 4.95 fC (3.90 / 4.20 / 3.99 before), eta2 53.4 / 54.2 / 53.5% (57.9 / 59.3 / 59.8), the offset current at fast_hot -243 pA (-157), the leakage into INT in the model bench 194 pA at fast_hot, the neighbours in overload 0.22 and 0.25% FS at tt and fast_hot (0.003 and 0.12), and supply_step at tt and fast_hot. The same run took 1855 s in its rows against 1488 s in the clean-clone CI run of commit e0d257f: the efficiency bench's 63 runs took 11,084 s of CPU time against 8,928, supply 641 s against 436 and offset 502 s against 376 (each run's folder times).
+
+## Sizing script
+
+`scripts/size.py` (the `sizing` bench) derives the main sizes at typical from a gate sweep of the kit's lv devices and compares them with `cells/`. Every figure below is from `signoff sim signoff/ambientreadout.toml sizing --corner tt` on commit 6498f4d. The sweep includes the extracted core's netlist, as signoff asks, but the sizes are read from the cell files.
+
+**Sweep refused by ngspice.** With every transistor quantity of the 120 swept devices on one `save` line (1200 vectors), ngspice printed "save: too many args" and ran the sweep with nothing saved, so `wrdata` wrote one operating point on every row. The script now saves and writes one group for each device kind and length, reads the log for such messages, and refuses a sweep whose drain current does not rise with the gate voltage.
+
+**Gate capacitance without overlaps.** PSP reports the overlap capacitances (cgsol, cgdol) apart from cgg and cgd, so the first loop model saw 3 fF of gate-drain capacitance on a 32 um injection device and gave 65 deg for the cell's Cc. The sweep now saves both, and the loop model reads 62.2 deg for the cell's Cc at tt.
+
+**Sizes that match.** Cint (2.00 pF against the cell's 2.004 pF), the hold capacitor (41.1 fF for 0.3 mV of kT/C at H, against 40.8 fF), the mirror load (77 um2 from the offset budget, against 80 um2), the injection width (31.9 um for G at 0.20 V at full scale and slow_cold, against 32 um), the degeneration (250 kOhm for gm R = 1 at 130 nA, against the drawn 247 kOhm) and the amplifier current (6.08 uA from the loop budget, against 6 uA; the noise budget alone asks 0.49 uA) agree within their rounding.
+
+**Sizes that differ.** Five sizes differ by more than their rounding, and `sizes_off` reads 5. No cell was changed, because each keeps a simulated reason that the script does not model.
+- Ccds is 4.0 pF, where a 1% charge-sharing loss against the 51 fF on X and H asks 5.05 pF. No document fixes that loss; the cell's 4 pF gives 1.26%.
+- The input PMOS is 160 um2, where the offset budget (three sigma within the efficiency row's 5 points, 0.42 mV) asks 72 um2 with the load at 77 um2. The cell's width comes from its inversion level at 6 uA (gm/ID at 86% of its peak), which sets VCOM's ceiling at slow_cold.
+- Cc is 0.183 pF, where the loop model asks 0.161 pF for the plan's 60 deg aim at tt (0.054 pF for 45 deg). The cell's margin is for fast_hot and the drawn core (52.0 deg, extracted). It also breaks the plan's settling bound at 5 nA, Cc / gm(5 nA) under 0.7 us, which allows 0.056 pF; this is the slow mode behind `dark_charge`.
+- The VCOM decoupling is 8 pF, where the first-order overload budget asks for none: a 50 mV start on the overloaded input (39 kOhm of clamp level times 1.3 uA), passed to VCOM by the detector, moves a neighbour by 0.7 fC through IN's 16.4 fF to the substrate, under the 1.6 fC of the overload row. The 8 pF comes from the extracted overload runs above, where VCOM fell 0.2 V.
+- The output sink is 2 uA, where a single-pole settling of 1 pF to 0.1% in 250 ns asks 1.0 uA. The measured 257 ns with 1 uA at fast_hot holds more than the follower's own time constant (the level shifter's node B and the ADC switch).
+
+At slow_cold and fast_hot the script derives other sizes (for example Rdeg 225 and 290 kOhm), so the row holds at tt only.
