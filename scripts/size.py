@@ -561,7 +561,12 @@ def cap_coefficients(values):
 
 
 def sizes(cells, nmos, pmos, cap_area, cap_edge, resistances, mismatch, temperature_k):
-    """Each main size as (name, script value, cell value, rounding, printed unit scale and suffix)."""
+    """Each main size as (name, script value, cell value, rounding, printed unit scale and suffix).
+
+    Roundings: Cint to 1% (the specification names 2 pF), the other capacitors,
+    the gate areas, the degeneration and the currents to 10%, and the injection
+    width to 5 mV of its subthreshold Vsg (17% of width).
+    """
     rows = []
 
     def cap_of(cell, name):
