@@ -7,6 +7,7 @@ import pickle
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -28,13 +29,13 @@ OVERLOAD_LIMIT = 0.005
 SETTLE_TIME_S = 250e-9
 SETTLE_BAND = 1e-3
 ADC_F = 1e-12
+OUTPUT_FULL_SCALE_V = 0.16
 
 # plan, section "Budgets"
 INT_FULL_SCALE_V = 0.1625
 LOOP_SETTLE_S = 0.7e-6
 MARGIN_FACTOR = 0.8
 MARGIN_LIMIT_DEG = 45.0
-PASSED_TO_INT = 0.88
 REFERENCE_UNITS = 4
 OFFSET_SIGMAS = 3.0
 
@@ -47,20 +48,41 @@ SLOW_COLD_K = 273.15
 SLOW_COLD_LOAD_DRAIN_V = 0.13
 CASCODE_SATURATION_UT = 3.0
 
-# plan, section "Settled from the first frame": the loop's aim at typical, with room for the corners
+# plan, section "Settled from the first frame": the loop's aim, at its worst corner
 MARGIN_AIM_DEG = 60.0
+MARGIN_CORNER = "fast_hot"
+
+# plan, section "Core floorplan": share of a charge on IN that reaches INT
+# after the reset level is held
+PASSED_TO_INT = 0.88
+
+# design notes, "Room for G at full scale": tail room that the VCOM replica
+# leaves at slow_cold, below which the loop gain at 130 nA fell
+TAIL_ROOM_V = 0.14
+HEADROOM_CORNER = "slow_cold"
+
+# project row full_scale: the specification's 0.16 V less 20%, at the wcs capacitors
+FULL_SCALE_MIN_V = 0.128
+CHAIN_CORNER = "slow_cold"
+
+# datasheet, "Operating conditions": the ADC's switch into its 1 pF
+ADC_SWITCH_OHM = 7e3
+SETTLE_CORNER = "fast_hot"
+
+# datasheet, "Core": extracted wiring on the joined G and GA node
+G_WIRE_F = 9.79e-15
+
+# extracted core: IN1 to the substrate
+IN_SUBSTRATE_F = 16.4e-15
 
 # targets that the plan leaves to the design
 HOLD_NOISE_V = 0.3e-3
-CHARGE_SHARING_LOSS = 0.01
 WEAK_INVERSION_IC = 0.1
-G_WIRE_F = 10e-15
-IN_SUBSTRATE_F = 16.4e-15
 
 # device sweep
 LENGTHS_UM = (0.13, 0.5, 1.0, 2.0, 4.0, 8.0)
 DRAIN_V = (0.05, 0.1, 0.2, 0.4, 0.6)
-BULK_V = (0.0, 0.1)
+BULK_V = (0.0, 0.1, 0.2)
 GATE_STEP_V = 0.005
 GATE_MAX_V = 1.2
 SWEEP_WIDTH_UM = 5.0
@@ -288,18 +310,34 @@ class Transistor:
         self.lookup = Lookup(str(path))
         self.kind = kind
 
-    def value(self, name, density, length, drain):
+    def value(self, name, density, length, drain, bulk=0.0):
         """A ratio such as GM_ID or CGG_W at a current density (A/um)."""
-        result = np.asarray(self.lookup.look_up(name, ID_W=density, L=length, VDS=drain, VSB=0.0), dtype=float)
+        result = np.asarray(self.lookup.look_up(name, ID_W=density, L=length, VDS=drain, VSB=bulk), dtype=float)
         if result.size != 1 or not np.isfinite(result):
             raise SizingError(f"{self.kind}MOS {name} at {density:g} A/um, L {length:g} um is outside the sweep")
         return float(result)
 
-    def gate_voltage(self, density, length, drain):
-        result = np.asarray(self.lookup.look_upVGS(ID_W=density, L=length, VDS=drain, VSB=0.0), dtype=float)
+    def gate_voltage(self, density, length, drain, bulk=0.0):
+        result = np.asarray(self.lookup.look_upVGS(ID_W=density, L=length, VDS=drain, VSB=bulk), dtype=float)
         if result.size != 1 or not np.isfinite(result):
             raise SizingError(f"{self.kind}MOS gate voltage at {density:g} A/um is outside the sweep")
         return float(result)
+
+    def density_at_gate(self, gate, length, drain, bulk=0.0):
+        """Current density (A/um) at a gate voltage."""
+        if not self.lookup["VGS"][0] <= gate <= self.lookup["VGS"][-1]:
+            raise SizingError(f"{self.kind}MOS gate voltage {gate:g} V is outside the sweep")
+        result = np.asarray(self.lookup.look_up("ID_W", VGS=gate, L=length, VDS=drain, VSB=bulk), dtype=float)
+        if result.size != 1 or not (np.isfinite(result) and result > 0):
+            raise SizingError(f"{self.kind}MOS current density at {gate:g} V is outside the sweep")
+        return float(result)
+
+    def junction(self, width, length, drain):
+        """Drain junction capacitance of a device held off."""
+        result = np.asarray(self.lookup.look_up("CJD_W", VGS=0.0, L=length, VDS=drain, VSB=0.0), dtype=float)
+        if result.size != 1 or not np.isfinite(result):
+            raise SizingError(f"{self.kind}MOS junction at {drain:g} V is outside the sweep")
+        return float(result) * width
 
     def peak_gm_id(self, length, drain):
         return float(np.max(self.lookup.look_up("GM_ID", VGS=self.lookup["VGS"], L=length, VDS=drain, VSB=0.0)))
@@ -482,20 +520,100 @@ def weak_inversion_gm_id(peak, inversion):
     return peak * 2 / (1 + math.sqrt(1 + 4 * inversion))
 
 
+def vcom_floor(gate_min, drop, injection_vsg):
+    """Lowest VCOM that carries full scale: G's room, the degeneration drop and the injection Vsg.
+
+    Plan, "Operating point at slow_cold": VCOM >= G + I Rdeg + Vsg(130 nA).
+    """
+    return gate_min + drop + injection_vsg
+
+
+def input_gate_room(supply, tail_room, floor):
+    """Largest input Vsg that keeps VCOM's ceiling on its floor.
+
+    The input device sits between CS and VCOM, so VCOM <= AVDD - Vsd(tail) - Vsg(input)
+    (plan, "Operating point at slow_cold"); a wider input device in weak inversion
+    lowers Vsg by n Ut ln(10) a decade.
+    """
+    room = supply - tail_room - floor
+    if room <= 0:
+        raise SizingError(f"VCOM's floor of {floor:g} V leaves the input device no room under {supply:g} V")
+    return room
+
+
+def wide_swing_drain(bias_vgs, cascode_vgs, start=0.1, steps=60):
+    """Drain of a wide-swing cascoded load: the bias diode's Vgs less the cascode's at that source.
+
+    d = Vgs(bias) - Vgs(cascode, source at d); cascode_vgs is a function of d
+    (body effect), solved by fixed-point steps.
+    """
+    drain = start
+    for _ in range(steps):
+        drain = bias_vgs - cascode_vgs(drain)
+    if not drain > 0 or abs(bias_vgs - cascode_vgs(drain) - drain) > 1e-6:
+        raise SizingError(f"the cascoded load's drain does not settle ({drain:g} V)")
+    return drain
+
+
+def vcom_move_allowed(limit, full_scale, window, passed, input_f):
+    """VCOM move whose charge on a neighbour's IN to the substrate stays within a share of full scale.
+
+    Every IN follows VCOM, and the loop passes that charge C dV on to INT
+    (plan, "Budgets", Crosstalk).
+    """
+    return limit * full_scale * window / (passed * input_f)
+
+
 def decoupling(detector_f, start_v, allowed_v):
-    """VCOM decoupling such that an input emptied by start_v moves VCOM by at most allowed_v.
+    """VCOM decoupling for an overloaded input that starts start_v above VCOM.
 
-    VCOM follows through the detector by Cd / (Cd + Cdec).
+    Its loop removes Cd start_v from the detector, which VCOM supplies from
+    Cdec: dVCOM = Cd start_v / Cdec <= allowed_v.
     """
-    return max(0.0, detector_f * (start_v / allowed_v - 1))
+    if not (start_v > 0 and allowed_v > 0):
+        raise SizingError(f"overload start {start_v:g} V and allowed move {allowed_v:g} V must be positive")
+    return detector_f * start_v / allowed_v
 
 
-def settling_current(load_f, gm_id, band, settle_time):
-    """Follower current that settles its load to a band in time, single pole.
+def follower_gain(gm, conductance):
+    """Gain of a source follower with no body effect, gm / (gm + gds + load)."""
+    return gm / (gm + conductance)
 
-    t = (C / gm) ln(1 / band) with gm = I (gm/ID).
+
+def sharing_gain_needed(full_scale_min, int_swing, followers):
+    """Least charge-sharing gain Ccds / (Ccds + CL) that still gives the output its full scale."""
+    gain = full_scale_min / (int_swing * followers)
+    if not 0 < gain < 1:
+        raise SizingError(f"no Ccds gives {full_scale_min:g} V from {int_swing:g} V through a gain of {followers:g}")
+    return gain
+
+
+def series_for_node(total, load, other):
+    """Series capacitor Cs that brings a node to a total capacitance, load + Cs other / (Cs + other) = total."""
+    room = total - load
+    if room <= 0:
+        return 0.0
+    if room >= other:
+        raise SizingError(f"no series capacitor with {other:g} F reaches {total:g} F")
+    return other * room / (other - room)
+
+
+def slew_time(capacitance, swing, current):
+    return capacitance * swing / current
+
+
+def read_current(load_f, gm_id, step_v, band_v, settle_time, slew, other_tau):
+    """Sink current under a source follower that settles a read to its band in time.
+
+    The read starts from the discharged output, so once the shifter output has
+    slewed the follower settles the whole step with its own C/gm and the other
+    time constants in series: t = t_slew + (C / (gm/ID I) + tau_other) ln(step / band).
     """
-    return load_f * math.log(1 / band) / (gm_id * settle_time)
+    steps = math.log(step_v / band_v)
+    tau = (settle_time - slew) / steps - other_tau
+    if not (steps > 0 and tau > 0):
+        raise SizingError(f"the slew and the other time constants leave the follower no time in {settle_time:g} s")
+    return load_f / (gm_id * tau)
 
 
 # comparison
@@ -517,6 +635,34 @@ def count_off(sizes):
 
 
 # runs
+
+CORNER_FILE = ROOT / "signoff" / "corners.limits.toml"
+MODEL_LIBRARIES = (("cornerMOSlv.lib", "mos", "process"), ("cornerRES.lib", "res", "res"),
+                   ("cornerCAP.lib", "cap", "cap"))
+
+
+def corner_settings(path, name):
+    """Process, passives, temperature (C) and supply of one locked corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path} does not exist")
+    for corner in tomllib.loads(path.read_text()).get("corner", []):
+        if corner.get("name") == name:
+            try:
+                return {"process": corner["process"], "res": corner.get("res", "typ"), "cap": corner.get("cap", "typ"),
+                        "temp": float(corner["temp"]), "vdd": float(corner["vdd"])}
+            except (KeyError, TypeError, ValueError):
+                raise SizingError(f"corner {name} in {path} lacks a process, temperature or supply") from None
+    raise SizingError(f"{path} has no corner {name}")
+
+
+def corner_header(models, name, settings):
+    """Model sections of the kit's lv devices, resistors and capacitors at one corner."""
+    lines = [f"* {name}"]
+    lines += [f".lib {Path(models) / library} {prefix}_{settings[key]}" for library, prefix, key in MODEL_LIBRARIES]
+    lines += [f".temp {settings['temp']:g}", f".param vdd={settings['vdd']:g}"]
+    return "\n".join(lines) + "\n"
+
 
 def run_sweep(folder, header, netlist, resistors):
     folder = Path(folder)
@@ -560,52 +706,108 @@ def cap_coefficients(values):
     return float(area), float(edge)
 
 
-def sizes(cells, nmos, pmos, cap_area, cap_edge, resistances, mismatch, temperature_k):
+class Corner:
+    """Device look-ups and passives of one corner's sweep."""
+
+    def __init__(self, folder, tables, values, temperature_k):
+        self.nmos = Transistor(tables["n"], folder, "n", temperature_k)
+        self.pmos = Transistor(tables["p"], folder, "p", temperature_k)
+        self.cap_area, self.cap_edge = cap_coefficients(values)
+        self.resistances = {"rdeg": values["res0_ohm"], "clamp": values["res1_ohm"]}
+        self.temperature_k = temperature_k
+
+    def cap(self, side):
+        return square_capacitance(side, self.cap_area, self.cap_edge)
+
+    def side(self, capacitance):
+        return square_side(capacitance, self.cap_area, self.cap_edge)
+
+
+def sizes(cells, corners, mismatch, supplies):
     """Each main size as (name, script value, cell value, rounding, printed unit scale and suffix).
+
+    Sizes come from the typical sweep unless their constraint binds at another
+    corner; a capacitor sized there is given as the typical value of the same
+    drawn square, so that it compares with the cell's typical value.
 
     Roundings: Cint to 1% (the specification names 2 pF), the other capacitors,
     the gate areas, the degeneration and the currents to 10%, and the injection
     width to 5 mV of its subthreshold Vsg (17% of width).
     """
     rows = []
+    typical = corners["tt"]
+    nmos, pmos, temperature_k = typical.nmos, typical.pmos, typical.temperature_k
 
     def cap_of(cell, name):
-        return square_capacitance(parameter(cells, cell, name, "w") * 1e6, cap_area, cap_edge)
+        return typical.cap(parameter(cells, cell, name, "w") * 1e6)
+
+    def as_typical(capacitance, corner):
+        return typical.cap(corner.side(capacitance))
+
+    def load_drain(corner):
+        bias_w, bias_l = mos_size(cells, "bias", "XMncn")
+        cascode_w, cascode_l = mos_size(cells, "frontend", "XMlc")
+        bias_vgs = corner.nmos.gate_voltage(parameter_current(cells, "cascode_bias") / bias_w, bias_l, 0.4)
+        return wide_swing_drain(bias_vgs, lambda source: corner.nmos.gate_voltage(
+            tail / cascode_w, cascode_l, 0.3, bulk=source))
 
     # integrator
     cint = integration_capacitor(FULL_SCALE_A, WINDOW_S, INT_FULL_SCALE_V)
     rows.append(("cint", cint, cap_of("frontend", "XCint"), ("rel", 0.01), (1e12, "pf")))
 
-    # hold and series capacitor of the CDS stage
+    # hold capacitor from kT/C at H
     shifter_w, shifter_l = mos_size(cells, "outstage", "xmpls")
-    shifter = pmos.operating_point(parameter_current(cells, "shifter"), shifter_w, shifter_l, 0.4)
-    follow = shifter["gm"] / (shifter["gm"] + shifter["gds"])
-    shifter_load = shifter["cgd"] + (1 - follow) * (shifter["cgg"] - shifter["cgd"])
+    shifter_current = parameter_current(cells, "shifter")
+
+    def shifter_load(corner):
+        shifter = corner.pmos.operating_point(shifter_current, shifter_w, shifter_l, 0.4)
+        follow = shifter["gm"] / (shifter["gm"] + shifter["gds"])
+        return shifter["cgd"] + (1 - follow) * (shifter["cgg"] - shifter["cgd"])
+
     hold_total = sampled_noise_capacitor(temperature_k, HOLD_NOISE_V)
-    hold = hold_total - parameter(cells, "cds", "xch", "c") - shifter_load
+    hold = hold_total - parameter(cells, "cds", "xch", "c") - shifter_load(typical)
     rows.append(("hold", hold, cap_of("cds", "xchold"), ("rel", 0.1), (1e15, "ff")))
-    x_and_h = hold_total + parameter(cells, "cds", "xcx", "c")
-    ccds = series_capacitor(x_and_h, CHARGE_SHARING_LOSS)
-    rows.append(("ccds", ccds, cap_of("cds", "xccds"), ("rel", 0.1), (1e12, "pf")))
+
+    # series capacitor from the chain gain at the wcs capacitors, and from kT/C at X
+    chain = corners[CHAIN_CORNER]
+    follower_w, follower_l = mos_size(cells, "outstage", "xmnf")
+    sink_w, sink_l = mos_size(cells, "outstage", "xmnsink")
+    source_w, source_l = mos_size(cells, "outstage", "xmpsrc")
+    sink = parameter_current(cells, "sink")
+    shifter = chain.pmos.operating_point(shifter_current, shifter_w, shifter_l, 0.4)
+    shifter_source = chain.pmos.operating_point(shifter_current, source_w, source_l, 0.4)
+    follower = chain.nmos.operating_point(sink, follower_w, follower_l, 0.6)
+    follower_sink = chain.nmos.operating_point(sink, sink_w, sink_l, 0.3)
+    followers = (follower_gain(shifter["gm"], shifter["gds"] + shifter_source["gds"])
+                 * follower_gain(follower["gm"], follower["gds"] + follower_sink["gds"]))
+    x_and_h = (chain.cap(parameter(cells, "cds", "xchold", "w") * 1e6) + parameter(cells, "cds", "xch", "c")
+               + parameter(cells, "cds", "xcx", "c") + shifter_load(chain))
+    chain_cint = chain.cap(parameter(cells, "frontend", "XCint", "w") * 1e6)
+    sharing = sharing_gain_needed(FULL_SCALE_MIN_V, FULL_SCALE_A * WINDOW_S / chain_cint, followers)
+    ccds_chain = as_typical(series_capacitor(x_and_h, 1 - sharing), chain)
+
+    # X and H are joined while the clamp opens, and Ccds reaches AVSS through Cint
+    typical_x_and_h = (cap_of("cds", "xchold") + parameter(cells, "cds", "xch", "c")
+                       + parameter(cells, "cds", "xcx", "c") + shifter_load(typical))
+    ccds_noise = series_for_node(hold_total, typical_x_and_h, cap_of("frontend", "XCint"))
+    rows.append(("ccds", max(ccds_chain, ccds_noise), cap_of("cds", "xccds"), ("rel", 0.1), (1e12, "pf")))
 
     # input pair and mirror load areas from the offset budget
     input_w, input_l = mos_size(cells, "frontend", "XMin")
     load_w, load_l = mos_size(cells, "frontend", "XMld")
     tail = parameter_current(cells, "tail")
     amp_in = pmos.operating_point(tail, input_w, input_l, 0.13)
-    amp_load = nmos.operating_point(tail, load_w, load_l, 0.1)
+    amp_load = nmos.operating_point(tail, load_w, load_l, load_drain(typical))
     gm_ratio = amp_load["gm"] / amp_in["gm"]
     sigma = offset_budget(EFFICIENCY_LIMIT, SHUNT_OHM, LOW_CURRENT_A, OFFSET_SIGMAS)
     input_avt = math.hypot(mismatch[("pmos", "delvto")], mismatch[("pmos", "factuo")] / amp_in["gm_id"]) * 1e6
     load_avt = math.hypot(mismatch[("nmos", "delvto")], mismatch[("nmos", "factuo")] / amp_load["gm_id"]) * 1e6
-    input_area, load_area = offset_areas(sigma * 1e6, input_avt, load_avt, gm_ratio, REFERENCE_UNITS)
+    offset_input, load_area = offset_areas(sigma * 1e6, input_avt, load_avt, gm_ratio, REFERENCE_UNITS)
     cell_sigma = math.sqrt((1 + 1 / REFERENCE_UNITS) * (
         pelgrom_sigma(mismatch[("pmos", "delvto")], mismatch[("pmos", "factuo")], amp_in["gm_id"],
                       input_w * input_l) ** 2
         + (gm_ratio * pelgrom_sigma(mismatch[("nmos", "delvto")], mismatch[("nmos", "factuo")],
                                     amp_load["gm_id"], load_w * load_l)) ** 2))
-    rows.append(("input_area", input_area, input_w * input_l, ("rel", 0.1), (1, "um2")))
-    rows.append(("load_area", load_area, load_w * load_l, ("rel", 0.1), (1, "um2")))
 
     # injection device: weak inversion over the range, room for G at slow_cold
     injection_w, injection_l = mos_size(cells, "frontend", "XMinj")
@@ -617,9 +819,19 @@ def sizes(cells, nmos, pmos, cap_area, cap_edge, resistances, mismatch, temperat
     cold_ut = thermal_voltage(SLOW_COLD_K)
     gate_min = SLOW_COLD_LOAD_DRAIN_V + CASCODE_SATURATION_UT * cold_ut
     room_width = headroom_width(ANCHOR_VSG_V, ANCHOR_WIDTH_UM, ANCHOR_SLOPE_N, cold_ut, SLOW_COLD_VCOM_V, drop, gate_min)
+
+    # input device wide enough for VCOM's ceiling to reach its floor at slow_cold
+    cold = corners[HEADROOM_CORNER]
+    cold_drop = FULL_SCALE_A * cold.resistances["rdeg"]
+    cold_injection_vsg = cold.pmos.gate_voltage(FULL_SCALE_A / injection_w, injection_l, 0.1, bulk=cold_drop)
+    floor = vcom_floor(gate_min, cold_drop, cold_injection_vsg)
+    input_room = input_gate_room(supplies[HEADROOM_CORNER], TAIL_ROOM_V, floor)
+    headroom_input = tail / cold.pmos.density_at_gate(input_room, input_l, 0.13) * input_l
+    rows.append(("input_area", max(offset_input, headroom_input), input_w * input_l, ("rel", 0.1), (1, "um2")))
+    rows.append(("load_area", load_area, load_w * load_l, ("rel", 0.1), (1, "um2")))
     rows.append(("injection_width", max(weak_width, room_width), injection_w, ("log", 5e-3 / (ANCHOR_SLOPE_N * cold_ut)),
                  (1, "um")))
-    rows.append(("rdeg", rdeg, resistances["rdeg"], ("rel", 0.1), (1e-3, "kohm")))
+    rows.append(("rdeg", rdeg, typical.resistances["rdeg"], ("rel", 0.1), (1e-3, "kohm")))
 
     # amplifier current from the loop and the noise budgets
     injection_low = pmos.operating_point(LOW_CURRENT_A, injection_w, injection_l, 0.1)
@@ -635,44 +847,91 @@ def sizes(cells, nmos, pmos, cap_area, cap_edge, resistances, mismatch, temperat
     noise_limited = noise_current(thermal, tail, flicker, budget ** 2 / share)
     rows.append(("amplifier_current", max(loop_current, noise_limited), tail, ("rel", 0.1), (1e6, "ua")))
 
-    # compensation from the loop margin at full scale
-    cascode_p = pmos.operating_point(tail, *mos_size(cells, "frontend", "XMcp"), 0.3)
-    cascode_n = nmos.operating_point(tail, *mos_size(cells, "frontend", "XMlc"), 0.3)
-    gate_f = (injection_fs["cgd"] + cascode_p["cgd"] + cascode_p["cjd"] + cascode_n["cgd"] + cascode_n["cjd"]
+    # compensation from the loop margin at full scale, at the worst corner with the drawn G node
+    hot = corners[MARGIN_CORNER]
+    hot_in = hot.pmos.operating_point(tail, input_w, input_l, 0.13)
+    hot_load = hot.nmos.operating_point(tail, load_w, load_l, load_drain(hot))
+    hot_injection = hot.pmos.operating_point(FULL_SCALE_A, injection_w, injection_l, 0.1)
+    cascode_p = hot.pmos.operating_point(tail, *mos_size(cells, "frontend", "XMcp"), 0.3)
+    cascode_n = hot.nmos.operating_point(tail, *mos_size(cells, "frontend", "XMlc"), 0.3)
+    hot_gm_fs = degenerated_gm(hot_injection["gm"], hot.resistances["rdeg"])
+    hot_input_f = DETECTOR_F + hot_in["cgg"] + IN_SUBSTRATE_F
+    gate_f = (hot_injection["cgd"] + cascode_p["cgd"] + cascode_p["cjd"] + cascode_n["cgd"] + cascode_n["cjd"]
               + G_WIRE_F)
-    output_g = (amp_in["gds"] * cascode_p["gds"] / cascode_p["gm"] + amp_load["gds"] * cascode_n["gds"] / cascode_n["gm"])
-    total_cc = compensation_for_margin(MARGIN_AIM_DEG, gm_amplifier, gm_fs, input_f, gate_f, output_g)
-    least_cc = compensation_for_margin(MARGIN_LIMIT_DEG, gm_amplifier, gm_fs, input_f, gate_f, output_g)
+    output_g = hot_in["gds"] * cascode_p["gds"] / cascode_p["gm"] + hot_load["gds"] * cascode_n["gds"] / cascode_n["gm"]
+    loop = (hot_in["gm"], hot_gm_fs, hot_input_f, gate_f, output_g)
 
     # the injection device's gate to source and to well (on IN) adds to Cc
-    gate_to_input = injection_fs["cgg"] - injection_fs["cgd"]
-    rows.append(("cc", total_cc - gate_to_input, cap_of("frontend", "XCc"), ("rel", 0.1), (1e12, "pf")))
+    gate_to_input = hot_injection["cgg"] - hot_injection["cgd"]
+    aim_cc = compensation_for_margin(MARGIN_AIM_DEG, *loop) - gate_to_input
+    least_cc = compensation_for_margin(MARGIN_LIMIT_DEG, *loop) - gate_to_input
+    hot_cc = hot.cap(parameter(cells, "frontend", "XCc", "w") * 1e6)
+    rows.append(("cc", as_typical(aim_cc, hot), cap_of("frontend", "XCc"), ("rel", 0.1), (1e12, "pf")))
 
     # VCOM decoupling from a channel at ten times full scale
-    start = resistances["clamp"] * 10 * FULL_SCALE_A
-    allowed = OVERLOAD_LIMIT * FULL_SCALE_A * WINDOW_S / (PASSED_TO_INT * IN_SUBSTRATE_F)
+    # At slow_cold the overloaded loop cannot hold IN, so its start above VCOM is
+    # taken at typical, where the clamp-level resistor is larger than at fast_hot.
+    level_current = parameter_current(cells, "clamp_level")
+    start = typical.resistances["clamp"] * (level_current + 10 * FULL_SCALE_A)
+    allowed = vcom_move_allowed(OVERLOAD_LIMIT, FULL_SCALE_A, WINDOW_S, PASSED_TO_INT, IN_SUBSTRATE_F)
     rows.append(("cdec", decoupling(DETECTOR_F, start, allowed), cap_of("vcom", "XCdec"), ("rel", 0.1),
                  (1e12, "pf")))
 
-    # output sink from read settling
-    follower_w, follower_l = mos_size(cells, "outstage", "xmnf")
-    sink = parameter_current(cells, "sink")
-    follower = nmos.operating_point(sink, follower_w, follower_l, 0.6)
-    load = ADC_F + parameter(cells, "outstage", "xcwell", "c")
-    rows.append(("sink", settling_current(load, follower["gm_id"], SETTLE_BAND, SETTLE_TIME_S), sink, ("rel", 0.1),
-                 (1e6, "ua")))
+    # output sink from a full-scale read settled at fast_hot, where n Ut is largest
+    read = corners[SETTLE_CORNER]
+    diode_w, diode_l = mos_size(cells, "cds", "xmnvcl")
+    select_w, select_l = mos_size(cells, "outstage", "xmpsel")
+    discharge_w, discharge_l = mos_size(cells, "outstage", "xmndb")
+    clamp_level = read.nmos.gate_voltage(parameter_current(cells, "clamp_diode") / diode_w, diode_l, 0.2)
+    read_shifter = read.pmos.operating_point(shifter_current, shifter_w, shifter_l, 0.4)
+    shifter_out = clamp_level + OUTPUT_FULL_SCALE_V + read_shifter["vgs"]
+
+    # the shifter's drain junction lies between its well (on B) and AVSS
+    junctions = (read_shifter["cjd"] + read.pmos.junction(select_w, select_l, 0.6)
+                 + read.nmos.junction(discharge_w, discharge_l, 0.4))
+    output_f = ADC_F + parameter(cells, "outstage", "xcwell", "c")
+    band = SETTLE_BAND * OUTPUT_FULL_SCALE_V
+    current = sink
+    for _ in range(50):
+        read_follower = read.nmos.operating_point(current, follower_w, follower_l, 0.6)
+        shifter_f = read_follower["cgg"] + junctions
+        slew = slew_time(shifter_f, shifter_out, shifter_current)
+        other_tau = shifter_f / read_shifter["gm"] + ADC_SWITCH_OHM * ADC_F
+        step = shifter_out - read_follower["vgs"]
+        current, previous = read_current(output_f, read_follower["gm_id"], step, band, SETTLE_TIME_S, slew,
+                                          other_tau), current
+        if abs(current - previous) < 1e-4 * current:
+            break
+    else:
+        raise SizingError("the sink current from the read's settling does not converge")
+    rows.append(("sink", current, sink, ("rel", 0.1), (1e6, "ua")))
 
     extra = {
         "offset_sigma_mv": 1e3 * sigma,
         "offset_sigma_cell_mv": 1e3 * cell_sigma,
+        "input_area_offset_um2": offset_input,
+        "input_area_headroom_um2": headroom_input,
+        "vcom_floor_v": floor,
+        "input_vsg_room_v": input_room,
         "weak_width_um": weak_width,
         "room_width_um": room_width,
         "loop_current_ua": 1e6 * loop_current,
         "noise_current_ua": 1e6 * noise_limited,
-        "cc_least_pf": 1e12 * (least_cc - gate_to_input),
-        "cc_settle_limit_pf": 1e12 * (LOOP_SETTLE_S * gm_low - gate_to_input),
-        "cc_cell_pm_deg": phase_margin(gm_amplifier, gm_fs, cap_of("frontend", "XCc") + gate_to_input, input_f,
-                                       gate_f, output_g),
+        "ccds_chain_pf": 1e12 * ccds_chain,
+        "ccds_noise_pf": 1e12 * ccds_noise,
+        "sharing_gain_needed": sharing,
+        "follower_gain": followers,
+        "load_drain_tt_v": load_drain(typical),
+        "load_drain_hot_v": load_drain(hot),
+        "cc_least_pf": 1e12 * as_typical(least_cc, hot),
+        "cc_settle_limit_pf": 1e12 * (LOOP_SETTLE_S * gm_low - injection_fs["cgg"] + injection_fs["cgd"]),
+        "cc_cell_pm_deg": phase_margin(hot_in["gm"], hot_gm_fs, hot_cc + gate_to_input, hot_input_f, gate_f,
+                                       output_g),
+        "overload_start_mv": 1e3 * start,
+        "vcom_move_allowed_mv": 1e3 * allowed,
+        "vcom_move_cell_mv": 1e3 * DETECTOR_F * start / cap_of("vcom", "XCdec"),
+        "read_step_v": step,
+        "shifter_slew_ns": 1e9 * slew,
         "int_swing_bcs_v": FULL_SCALE_A * WINDOW_S / (0.9 * cap_of("frontend", "XCint")),
     }
     return rows, extra
@@ -683,6 +942,9 @@ MIRRORS = {
     "tail": (1e-6, [("bias", "XMnb", "bias", "XMntl"), ("bias", "XMptl", "frontend", "XMtl")]),
     "shifter": (1e-6, [("bias", "XMnb", "bias", "XMnbo"), ("bias", "XMpbo", "outstage", "xmpsrc")]),
     "sink": (1e-6, [("bias", "XMnb", "outstage", "xmnsink")]),
+    "cascode_bias": (1e-6, [("bias", "XMnb", "bias", "XMnbo"), ("bias", "XMpbo", "bias", "XMpcn")]),
+    "clamp_level": (1e-6, [("bias", "XMnb", "bias", "XMnbo"), ("bias", "XMpbo", "vcom", "XMpc1")]),
+    "clamp_diode": (1e-6, [("bias", "XMnb", "bias", "XMnbo"), ("bias", "XMpbo", "cds", "xmpvcl")]),
 }
 CELLS = ("frontend", "cds", "outstage", "bias", "vcom")
 
@@ -722,16 +984,26 @@ def main():
         clamp_device = (parameter(cells, "vcom", "XRc1", "w") * 1e6, parameter(cells, "vcom", "XRc1", "l") * 1e6,
                         int(parameter(cells, "vcom", "XRc1", "b")) if "b" in device(cells, "vcom", "XRc1")["params"]
                         else 0)
-        tables, values = run_sweep(folder, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
-                                   [degeneration_device, clamp_device])
-        cap_area, cap_edge = cap_coefficients(values)
-        resistances = {"rdeg": values["res0_ohm"], "clamp": values["res1_ohm"]}
-        mismatch = mismatch_coefficients(Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-                                         / "sg13g2_moslv_mismatch.lib")
-        nmos = Transistor(tables["n"], folder, "n", temperature_k)
-        pmos = Transistor(tables["p"], folder, "p", temperature_k)
+        resistors = [degeneration_device, clamp_device]
+        tables, values = run_sweep(folder, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], resistors)
+        corners = {"tt": Corner(folder, tables, values, temperature_k)}
+        supplies = {}
 
-        rows, extra = sizes(cells, nmos, pmos, cap_area, cap_edge, resistances, mismatch, temperature_k)
+        # constraints that bind at another corner get that corner's own sweep
+        models = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+        for name in sorted({HEADROOM_CORNER, CHAIN_CORNER, MARGIN_CORNER, SETTLE_CORNER}):
+            settings = corner_settings(CORNER_FILE, name)
+            corner_folder = folder / name
+            corner_folder.mkdir(exist_ok=True)
+            header = corner_folder / "header.spice"
+            header.write_text(corner_header(models, name, settings))
+            tables, values = run_sweep(corner_folder, header, environment["SIGNOFF_NETLIST"], resistors)
+            corners[name] = Corner(corner_folder, tables, values, settings["temp"] + 273.15)
+            supplies[name] = settings["vdd"]
+
+        mismatch = mismatch_coefficients(models / "sg13g2_moslv_mismatch.lib")
+        rows, extra = sizes(cells, corners, mismatch, supplies)
+        cap_area, cap_edge = corners["tt"].cap_area, corners["tt"].cap_edge
         print(f"cap_area_ff_um2 = {cap_area * 1e15:.6g}")
         print(f"cap_edge_af_um = {cap_edge * 1e18:.6g}")
         for name, script, cell, rounding, (scale, unit) in rows:

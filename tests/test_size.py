@@ -117,14 +117,82 @@ def test_weak_inversion_gm_id():
 
 
 def test_decoupling():
-    assert size.decoupling(10e-12, 52e-3, 26e-3) == pytest.approx(10e-12)
-    assert size.decoupling(10e-12, 52e-3, 13e-3) == pytest.approx(30e-12)
-    assert size.decoupling(10e-12, 10e-3, 20e-3) == 0.0
+    # Cd Vstart / dV: 10 pF x 52 mV / 26 mV
+    assert size.decoupling(10e-12, 52e-3, 26e-3) == pytest.approx(20e-12)
+    assert size.decoupling(10e-12, 26e-3, 52e-3) == pytest.approx(5e-12)
+    with pytest.raises(SizingError, match="must be positive"):
+        size.decoupling(10e-12, 52e-3, 0.0)
 
 
-def test_settling_current():
-    assert size.settling_current(1e-12, 25.0, 1e-3, 250e-9) == pytest.approx(1.1052e-6, rel=1e-4)
-    assert size.settling_current(1e-12, 25.0, 1e-3, 125e-9) == pytest.approx(2.2104e-6, rel=1e-4)
+def test_vcom_move_allowed():
+    # 0.5% of 130 nA x 2.5 us over 0.88 x 16.4 fF
+    assert size.vcom_move_allowed(0.005, 130e-9, 2.5e-6, 0.88, 16.4e-15) == pytest.approx(0.112597, rel=1e-4)
+    assert size.vcom_move_allowed(0.005, 130e-9, 2.5e-6, 0.88, 32.8e-15) == pytest.approx(0.0562985, rel=1e-4)
+
+
+def test_vcom_floor_and_input_room():
+    assert size.vcom_floor(0.20, 0.035, 0.31) == pytest.approx(0.545)
+    assert size.input_gate_room(1.08, 0.14, 0.55) == pytest.approx(0.39)
+    # a higher floor leaves the input device less room, volt for volt
+    assert size.input_gate_room(1.08, 0.14, 0.60) == pytest.approx(0.34)
+    with pytest.raises(SizingError, match="no room"):
+        size.input_gate_room(1.08, 0.14, 0.95)
+
+
+def test_wide_swing_drain():
+    # d = 0.5 - (0.3 + 0.2 d), so d = 0.2 / 1.2
+    assert size.wide_swing_drain(0.5, lambda source: 0.3 + 0.2 * source) == pytest.approx(0.2 / 1.2, abs=1e-9)
+    assert size.wide_swing_drain(0.5, lambda source: 0.3 - 0.2 * source) == pytest.approx(0.2 / 0.8, abs=1e-9)
+    with pytest.raises(SizingError, match="does not settle"):
+        size.wide_swing_drain(0.5, lambda source: 0.6)
+    with pytest.raises(SizingError, match="does not settle"):
+        size.wide_swing_drain(0.5, lambda source: 0.3 + 2.0 * source)
+
+
+def test_follower_gain():
+    assert size.follower_gain(20e-6, 1e-6) == pytest.approx(20 / 21)
+
+
+def test_sharing_gain_needed():
+    # 128 mV from 0.1475 V through followers of 0.95
+    assert size.sharing_gain_needed(0.128, 0.1475, 0.95) == pytest.approx(0.913470, rel=1e-5)
+    # the full 0.16 V lies beyond any Ccds
+    with pytest.raises(SizingError, match="no Ccds"):
+        size.sharing_gain_needed(0.16, 0.1625, 0.95)
+
+
+def test_series_capacitor_from_the_chain_gain():
+    gain = size.sharing_gain_needed(0.128, 0.1475, 0.95)
+    ccds = size.series_capacitor(50e-15, 1 - gain)
+    assert ccds == pytest.approx(50e-15 * gain / (1 - gain))
+    assert ccds / (ccds + 50e-15) == pytest.approx(gain)
+
+
+def test_series_for_node():
+    # 50 fF on the node and 10 fF more through a series capacitor into 2 pF
+    assert size.series_for_node(60e-15, 50e-15, 2e-12) == pytest.approx(2e-12 * 10e-15 / 1.99e-12)
+    assert size.series_for_node(40e-15, 50e-15, 2e-12) == 0.0
+    with pytest.raises(SizingError, match="no series capacitor"):
+        size.series_for_node(3e-12, 50e-15, 2e-12)
+
+
+def test_slew_time():
+    assert size.slew_time(20e-15, 0.5, 0.5e-6) == pytest.approx(20e-9)
+
+
+def test_read_current():
+    # a single pole from the whole step: C ln(1 / band) / (gm/ID t)
+    assert size.read_current(1e-12, 25.0, 1.0, 1e-3, 250e-9, 0.0, 0.0) == pytest.approx(1.1052e-6, rel=1e-4)
+    assert size.read_current(1e-12, 25.0, 1.0, 1e-3, 125e-9, 0.0, 0.0) == pytest.approx(2.2104e-6, rel=1e-4)
+    # slew and other time constants take their share first
+    steps = math.log(0.4 / 0.16e-3)
+    expected = 1e-12 / (25.0 * ((225e-9 / steps) - 5e-9))
+    assert size.read_current(1e-12, 25.0, 0.4, 0.16e-3, 250e-9, 25e-9, 5e-9) == pytest.approx(expected)
+    assert expected == pytest.approx(1.6837e-6, rel=1e-4)
+    with pytest.raises(SizingError, match="no time"):
+        size.read_current(1e-12, 25.0, 0.4, 0.16e-3, 250e-9, 260e-9, 0.0)
+    with pytest.raises(SizingError, match="no time"):
+        size.read_current(1e-12, 25.0, 0.4, 0.16e-3, 250e-9, 0.0, 40e-9)
 
 
 def test_thermal_voltage():
@@ -345,6 +413,66 @@ def test_sweep_deck_holds_every_saved_vector():
         for i in range(len(size.LENGTHS_UM)):
             assert f"wrdata {size.sweep_file(kind, i)} " in deck
     assert "rppd w=0.5u l=21.44u b=21" in deck
+
+
+CORNERS = """kit = "ihp-sg13g2"
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+[[corner]]
+name = "slow_cold"
+process = "ss"
+vdd = 1.08
+temp = 0
+res = "wcs"
+cap = "wcs"
+"""
+
+
+def test_corner_settings(tmp_path):
+    path = tmp_path / "corners.toml"
+    path.write_text(CORNERS)
+    assert size.corner_settings(path, "slow_cold") == {"process": "ss", "res": "wcs", "cap": "wcs", "temp": 0.0,
+                                                        "vdd": 1.08}
+    assert size.corner_settings(path, "tt")["res"] == "typ"
+    with pytest.raises(SizingError, match="no corner fast_hot"):
+        size.corner_settings(path, "fast_hot")
+    path.write_text(CORNERS.replace("temp = 0\n", ""))
+    with pytest.raises(SizingError, match="lacks"):
+        size.corner_settings(path, "slow_cold")
+    with pytest.raises(SizingError, match="does not exist"):
+        size.corner_settings(tmp_path / "none.toml", "tt")
+
+
+def test_project_corners():
+    assert size.corner_settings(size.CORNER_FILE, "fast_hot") == {"process": "ff", "res": "bcs", "cap": "bcs",
+                                                                   "temp": 70.0, "vdd": 1.32}
+
+
+def test_corner_header(tmp_path):
+    path = tmp_path / "corners.toml"
+    path.write_text(CORNERS)
+    header = size.corner_header("/models", "slow_cold", size.corner_settings(path, "slow_cold"))
+    lines = header.splitlines()
+    assert ".lib /models/cornerMOSlv.lib mos_ss" in lines
+    assert ".lib /models/cornerRES.lib res_wcs" in lines
+    assert ".lib /models/cornerCAP.lib cap_wcs" in lines
+    assert ".temp 0" in lines and ".param vdd=1.08" in lines
+
+
+def test_density_at_gate_and_junction(tmp_path):
+    write_sweep(tmp_path)
+    pmos = size.Transistor(size.read_sweep(tmp_path)["p"], tmp_path, "p", 300.0)
+    density = 4e-8 / 0.5 * np.exp((0.25 - 0.3) / (SLOPE_N * UT))
+    assert pmos.density_at_gate(0.25, 0.5, 0.1) == pytest.approx(density, rel=1e-3)
+    # 30 mV more, on the sweep's grid: exp(0.03 / (n Ut)) more current
+    assert pmos.density_at_gate(0.28, 0.5, 0.1) == pytest.approx(density * math.exp(0.03 / (SLOPE_N * UT)), rel=1e-3)
+    assert pmos.gate_voltage(density, 0.5, 0.1, bulk=0.05) == pytest.approx(0.25, abs=1e-3)
+    assert pmos.junction(2.0, 0.5, 0.1) == pytest.approx(2.0 * 1e-15 / size.SWEEP_WIDTH_UM)
+    with pytest.raises(SizingError, match="outside the sweep"):
+        pmos.density_at_gate(1.5, 0.5, 0.1)
 
 
 def test_main_fails_without_signoff(monkeypatch, capsys):
