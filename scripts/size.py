@@ -588,6 +588,10 @@ def sharing_gain_needed(full_scale_min, int_swing, followers):
     return gain
 
 
+def sharing_of(series, load):
+    return series / (series + load)
+
+
 def series_for_node(total, load, other):
     """Series capacitor Cs that brings a node to a total capacitance, load + Cs other / (Cs + other) = total."""
     room = total - load
@@ -913,16 +917,20 @@ def sizes(cells, corners, mismatch, supplies):
         "input_area_headroom_um2": headroom_input,
         "vcom_floor_v": floor,
         "input_vsg_room_v": input_room,
+        "input_vsg_cell_v": cold.pmos.gate_voltage(tail / input_w, input_l, 0.13),
         "weak_width_um": weak_width,
         "room_width_um": room_width,
         "loop_current_ua": 1e6 * loop_current,
         "noise_current_ua": 1e6 * noise_limited,
         "ccds_chain_pf": 1e12 * ccds_chain,
+        "x_and_h_ff": 1e15 * typical_x_and_h,
+        "chain_gain_cell": followers * sharing_of(chain.cap(parameter(cells, "cds", "xccds", "w") * 1e6), x_and_h),
         "ccds_noise_pf": 1e12 * ccds_noise,
         "sharing_gain_needed": sharing,
         "follower_gain": followers,
         "load_drain_tt_v": load_drain(typical),
         "load_drain_hot_v": load_drain(hot),
+        "loop_gain_hot_db": 20 * math.log10(hot_in["gm"] / output_g),
         "cc_least_pf": 1e12 * as_typical(least_cc, hot),
         "cc_settle_limit_pf": 1e12 * (LOOP_SETTLE_S * gm_low - injection_fs["cgg"] + injection_fs["cgd"]),
         "cc_cell_pm_deg": phase_margin(hot_in["gm"], hot_gm_fs, hot_cc + gate_to_input, hot_input_f, gate_f,

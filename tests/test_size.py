@@ -165,7 +165,8 @@ def test_series_capacitor_from_the_chain_gain():
     gain = size.sharing_gain_needed(0.128, 0.1475, 0.95)
     ccds = size.series_capacitor(50e-15, 1 - gain)
     assert ccds == pytest.approx(50e-15 * gain / (1 - gain))
-    assert ccds / (ccds + 50e-15) == pytest.approx(gain)
+    assert size.sharing_of(ccds, 50e-15) == pytest.approx(gain)
+    assert size.sharing_of(4e-12, 50e-15) == pytest.approx(4 / 4.05)
 
 
 def test_series_for_node():
