@@ -173,19 +173,37 @@ On the drawn core IN1 has 16.4 fF to AVSS (substrate; `signoff extract signoff/c
 
 ## Sizing script
 
-`scripts/size.py` (the `sizing` bench) derives the main sizes at typical from a gate sweep of the kit's lv devices and compares them with `cells/`. Every figure below is from `signoff sim signoff/ambientreadout.toml sizing --corner tt` on commit 6498f4d. The sweep includes the extracted core's netlist, as signoff asks, but the sizes are read from the cell files.
+`scripts/size.py` (the `sizing` bench) derives the main sizes from the specification's figures and from gate sweeps of the kit's lv devices, and compares them with `cells/`. The typical sweep runs on signoff's header. A size whose constraint binds at another corner takes its device data from a second sweep in the same bench, which loads that corner's model sections from the kit (ss, wcs passives, 1.08 V, 0 C for slow_cold and ff, bcs passives, 1.32 V, 70 C for fast_hot, as the locked corner file gives them). A capacitor sized at another corner is compared as the typical value of the same drawn square. The sweeps include the extracted core's netlist, as signoff asks, but the sizes are read from the cell files, so every size below is a schematic size. Figures are from `signoff sim signoff/ambientreadout.toml sizing --corner tt` on commit 35430c1 unless an entry names another.
 
-**Sweep refused by ngspice.** With every transistor quantity of the 120 swept devices on one `save` line (1200 vectors), ngspice printed "save: too many args" and ran the sweep with nothing saved, so `wrdata` wrote one operating point on every row. The script now saves and writes one group for each device kind and length, reads the log for such messages, and refuses a sweep whose drain current does not rise with the gate voltage.
+**Sweep refused by ngspice.** With every transistor quantity of the 120 swept devices on one `save` line (1200 vectors), ngspice printed "save: too many args" and ran the sweep with nothing saved, so `wrdata` wrote one operating point on every row. The script now saves and writes one group for each device kind and length, reads the log for such messages, and refuses a sweep whose drain current does not rise with the gate voltage (commit 6498f4d).
 
-**Gate capacitance without overlaps.** PSP reports the overlap capacitances (cgsol, cgdol) apart from cgg and cgd, so the first loop model saw 3 fF of gate-drain capacitance on a 32 um injection device and gave 65 deg for the cell's Cc. The sweep now saves both, and the loop model reads 62.2 deg for the cell's Cc at tt.
+**Gate capacitance without overlaps.** PSP reports the overlap capacitances (cgsol, cgdol) apart from cgg and cgd, so the first loop model saw 3 fF of gate-drain capacitance on a 32 um injection device and gave 65 deg for the cell's Cc. The sweep now saves both (commit 6498f4d).
 
-**Sizes that match.** Cint (2.00 pF against the cell's 2.004 pF), the hold capacitor (41.1 fF for 0.3 mV of kT/C at H, against 40.8 fF), the mirror load (77 um2 from the offset budget, against 80 um2), the injection width (31.9 um for G at 0.20 V at full scale and slow_cold, against 32 um), the degeneration (250 kOhm for gm R = 1 at 130 nA, against the drawn 247 kOhm) and the amplifier current (6.08 uA from the loop budget, against 6 uA; the noise budget alone asks 0.49 uA) agree within their rounding.
+**Output conductance at a 0.1 V load drain.** The loop model took the mirror load at a 0.1 V drain, where the 20/4 load has 16 to 21 uS of gds. Evaluated on the fast_hot sweep (a scratch run of the first model), its loop gain at 130 nA was 46 dB against the 61.8 dB of the `loop` bench, and the low pole at G added phase, so the model gave 62 deg for the cell's Cc where the extracted core gives 52.0 deg. The drain now comes from the wide-swing bias, the VCN diode's Vgs less the load cascode's Vgs with its source on that drain: 0.120 V at tt and 0.145 V at fast_hot (the bias cell's comment gives 0.13 to 0.19 V from simulation). The model then gives 57.2 dB and 54.3 deg for the cell's Cc at fast_hot. The same drain moves the offset budget's load area from 76.9 to 78.6 um2.
 
-**Sizes that differ.** Five sizes differ by more than their rounding, and `sizes_off` reads 5. No cell was changed, because each keeps a simulated reason that the script does not model.
-- Ccds is 4.0 pF, where a 1% charge-sharing loss against the 51 fF on X and H asks 5.05 pF. No document fixes that loss; the cell's 4 pF gives 1.26%.
-- The input PMOS is 160 um2, where the offset budget (three sigma within the efficiency row's 5 points, 0.42 mV) asks 72 um2 with the load at 77 um2. The cell's width comes from its inversion level at 6 uA (gm/ID at 86% of its peak), which sets VCOM's ceiling at slow_cold.
-- Cc is 0.183 pF, where the loop model asks 0.161 pF for the plan's 60 deg aim at tt (0.054 pF for 45 deg). The cell's margin is for fast_hot and the drawn core (52.0 deg, extracted). It also breaks the plan's settling bound at 5 nA, Cc / gm(5 nA) under 0.7 us, which allows 0.056 pF; this is the slow mode behind `dark_charge`.
-- The VCOM decoupling is 8 pF, where the first-order overload budget asks for none: a 50 mV start on the overloaded input (39 kOhm of clamp level times 1.3 uA), passed to VCOM by the detector, moves a neighbour by 0.7 fC through IN's 16.4 fF to the substrate, under the 1.6 fC of the overload row. The 8 pF comes from the extracted overload runs above, where VCOM fell 0.2 V.
-- The output sink is 2 uA, where a single-pole settling of 1 pF to 0.1% in 250 ns asks 1.0 uA. The measured 257 ns with 1 uA at fast_hot holds more than the follower's own time constant (the level shifter's node B and the ADC switch).
+**VCOM's move through the detector.** The first budget let VCOM follow the overloaded input by Cd / (Cd + Cdec), as the vcom cell's comment has it, and asked for no decoupling at all. The overloaded loop regulates IN against VCOM, so the charge it takes from the detector (Cd times the start above VCOM) must come out of Cdec, and VCOM moves by Cd Vstart / Cdec. The extracted run with 2 pF fits this form: VCOM fell 0.2 V from a 44 mV start, where Cd / Cdec gives 220 mV and the comment's form 37 mV. The script uses Cd / Cdec. The comment in `cells/vcom.sp` still gives the old form, and this change does not touch that cell.
 
-At slow_cold and fast_hot the script derives other sizes (for example Rdeg 225 and 290 kOhm), so the row holds at tt only.
+### Sizes and their constraints
+
+| Size | Constraint | Corner | Script | Cell | Off |
+|---|---|---|---|---|---|
+| Cint | C = I T / V with the plan's 0.1625 V on INT at full scale | tt | 2.00 pF | 2.004 pF | no |
+| Hold | kT/C of 0.3 mV at H, less H's other loads | tt | 41.1 fF | 40.8 fF | no |
+| Ccds | share gain Ccds / (Ccds + C_XH) that keeps 128 mV at the ADC (the `full_scale` row's floor) after the followers' 0.951, with INT's swing on the wcs Cint | slow_cold | 0.52 pF | 4.0 pF | yes |
+| Input PMOS area | the larger of the offset budget (72.7 um2) and the width at which VCOM's ceiling, AVDD less 0.14 V of tail room less the input Vsg at 6 uA, reaches its floor, G's 0.20 V plus I Rdeg plus the injection Vsg at 130 nA | slow_cold | 148.8 um2 | 160 um2 | no |
+| Mirror load area | offset budget, least total area | tt | 78.6 um2 | 80 um2 | no |
+| Injection width | G at 0.20 V at full scale | slow_cold (plan's kit points) | 31.9 um | 32 um | no |
+| Rdeg | gm R = 1 at 130 nA | tt | 250 kOhm | 247 kOhm | no |
+| Amplifier current | the plan's loop budget, gm_a = 0.8 C_in gm(130 nA) / (0.7 us gm(5 nA)) | tt | 6.08 uA | 6 uA | no |
+| Cc | 60 deg at 130 nA in the two-node loop model, with 9.79 fF of extracted wiring on the joined G and GA node | fast_hot | 0.250 pF | 0.183 pF | yes |
+| VCOM decoupling | Cdec = Cd Vstart / dV, with Vstart = 38.7 kOhm x 1.35 uA and dV = 0.5% of the full-scale charge over 0.88 x 16.4 fF (112.6 mV) | tt | 4.64 pF | 8.0 pF | yes |
+| Output sink | a full-scale read from the discharged output settles to 0.16 mV in 250 ns: B slews, then the follower's C/gm, B's own pole and the ADC's 7 kOhm switch act in series | fast_hot | 2.21 uA | 2 uA | no |
+
+The input PMOS and the output sink now match. At slow_cold VCOM's floor is 0.551 V, which leaves the input device 0.389 V of Vsg under 1.08 V, and 148.8 um2 at L = 1 um carries 6 uA at that Vsg. The cell's 160 um2 needs 0.387 V, so it keeps 2.4 mV in hand. The tail room of 0.14 V is what the VCOM replica leaves. The attempt with 0.10 V (section "Room for G at full scale") lost loop gain at slow_cold. With the plan's 0.12 V the same equation gives 85 um2 (scratch run on the same sweep). For the sink, a full-scale read steps OUT by 0.453 V from AVSS, and B slews 0.58 V on 0.5 uA into 23 fF in 26.8 ns. The rest of the 250 ns is shared over ln(step / band) = 7.95 time constants. This budget is first order. With the settling bench's stronger switch (about 0.2 kOhm at fast_hot) it gives 211 ns at 2 uA and 366 ns at 1 uA (a scratch evaluation), where the bench measured 237 ns and 257 ns, so it is neither a bound nor a fit of the measured read.
+
+Three sizes stay off, so `sizes_off` reads 3. No cell was changed.
+- Ccds is 4.0 pF where the chain gain asks for 0.52 pF. With the cell's 4 pF the chain model gives 0.939 at slow_cold, the gain that the frame bench measured there (extracted core, commit 2241725). The two other constraints ask for less. X and H alone carry 50.7 fF, more than the 46 fF of 0.3 mV kT/C. The clamp's charge injection lands on X while X sits at VCL whatever the signal, so it is a pedestal that the dark frame removes and it sets no size. The cell's 4 pF costs 1.26% of gain and about 2,670 um2 a channel. It keeps the full scale at 152 mV at tt against the specification's 0.16 V, where 0.52 pF would leave the `full_scale` row at its floor at slow_cold with no margin.
+- Cc is 0.183 pF where the plan's 60 deg aim at fast_hot asks for 0.250 pF. The cell gives 54.3 deg in the model and 52.0 deg on the extracted core, and 45 deg needs 0.106 pF. The cell stays under the aim because Cc is part of the capacitance from G to IN that carries the dark frame's creep (the entry "Loop margin at 130 nA" above, and the plan's section "The slow mode"). The plan's settling bound at 5 nA, Cc / gm(5 nA) under 0.7 us, allows only 0.056 pF.
+- The VCOM decoupling is 8.0 pF where the overload budget asks for 4.64 pF. With 8 pF VCOM moves 65 mV at the overloaded channel's release. The 8 pF came from the extracted overload runs (0.21% FS with 4 pF, 0.12% with 8 pF at fast_hot, section "Overload: one shared clamp level"), which also raised the loop margin at fast_hot from 51.2 to 54.1 deg. Taking VCOM's move as Cd Vstart / Cdec, those runs moved the neighbours by about 0.0016% FS per mV, a third of what the 16.4 fF path gives. Since the room for G at full scale, though, the row reads 0.25% FS at fast_hot and 0.378% at ff, 1.08 V, 70 C with 8 pF, so the budget's 4.64 pF is not shown to hold the row on the drawn core.
+
+The typical sweep follows the corner that signoff sets, so the row holds at tt only.
