@@ -172,3 +172,40 @@ On the drawn core IN1 has 16.4 fF to AVSS (substrate; `signoff extract signoff/c
 **Degeneration in segments lost the operating point.** The first drawing of the 250 kOhm rppd was 22 segments of 22.14 um in series. On the extracted core the operating point failed at slow_cold (gmin and source stepping failed with a singular matrix at the segments' junctions, and the transient operating point ran for over 30 minutes in the efficiency bench), and a schematic with the same 22 segments failed the same way (`efficiency` at slow_cold). One rppd bent into 22 legs (b = 21, 21.44 um a leg, 487 um in the model's effective length) converges on the schematic with the same figures as one straight 487 um device, and the drawn core uses it.
 
 **The kept change on the drawn core.** `signoff run signoff/ambientreadout.toml` on commit 2241725 (extracted core, bent rppd): loop gain at 130 nA 45.9 dB at slow_cold (62.2 dB at tt, 61.8 dB at fast_hot), margin 52.0 deg at fast_hot, wake 3.56 us and wake_current 4.37 us at worst, nonlinearity through 130 nA 0.018% FS, and supply_step 0.170 / 0.099 / 0.184% FS (tt, slow_cold, fast_hot) against 0.107 / 2.36 / 0.114% FS before. The full-scale loop gain and slow_cold's supply figure came at a cost in the other rows: the dark frame reads 4.58 / 4.41 / 4.95 fC (3.90 / 4.20 / 3.99 before), eta2 53.4 / 54.2 / 53.5% (57.9 / 59.3 / 59.8), the offset current at fast_hot -243 pA (-157), the leakage into INT in the model bench 194 pA at fast_hot, the neighbours in overload 0.22 and 0.25% FS at tt and fast_hot (0.003 and 0.12), and supply_step at tt and fast_hot. The same run took 1855 s in its rows against 1488 s in the clean-clone CI run of commit e0d257f: the efficiency bench's 63 runs took 11,084 s of CPU time against 8,928, supply 641 s against 436 and offset 502 s against 376 (each run's folder times).
+
+## Sizing script
+
+`scripts/size.py` (the `sizing` bench) derives the main sizes from the specification's figures and from gate sweeps of the kit's lv devices, and compares them with `cells/`. The typical sweep runs on signoff's header. A size whose constraint binds at another corner takes its device data from a second sweep in the same bench, which loads that corner's model sections from the kit (ss, wcs passives, 1.08 V, 0 C for slow_cold and ff, bcs passives, 1.32 V, 70 C for fast_hot, as the locked corner file gives them). A capacitor sized at another corner is compared as the typical value of the same drawn square. The sweeps include the extracted core's netlist, as signoff asks, but the sizes are read from the cell files, so every size below is a schematic size. Figures are from `signoff sim signoff/ambientreadout.toml sizing --corner tt` on commit 35430c1 unless an entry names another.
+
+**Sweep refused by ngspice.** With every transistor quantity of the 120 swept devices on one `save` line (1200 vectors), ngspice printed "save: too many args" and ran the sweep with nothing saved, so `wrdata` wrote one operating point on every row. The script now saves and writes one group for each device kind and length, reads the log for such messages, and refuses a sweep whose drain current does not rise with the gate voltage (commit 6498f4d).
+
+**Gate capacitance without overlaps.** PSP reports the overlap capacitances (cgsol, cgdol) apart from cgg and cgd, so the first loop model saw 3 fF of gate-drain capacitance on a 32 um injection device and gave 65 deg for the cell's Cc. The sweep now saves both (commit 6498f4d).
+
+**Output conductance at a 0.1 V load drain.** The loop model took the mirror load at a 0.1 V drain, where the 20/4 load has 16 to 21 uS of gds. Evaluated on the fast_hot sweep (a scratch run of the first model), its loop gain at 130 nA was 46 dB against the 61.8 dB of the `loop` bench, and the low pole at G added phase, so the model gave 62 deg for the cell's Cc where the extracted core gives 52.0 deg. The drain now comes from the wide-swing bias, the VCN diode's Vgs less the load cascode's Vgs with its source on that drain: 0.120 V at tt and 0.145 V at fast_hot (the bias cell's comment gives 0.13 to 0.19 V from simulation). The model then gives 57.2 dB and 54.3 deg for the cell's Cc at fast_hot. The same drain moves the offset budget's load area from 76.9 to 78.6 um2.
+
+**VCOM's move through the detector.** The first budget let VCOM follow the overloaded input by Cd / (Cd + Cdec), as the vcom cell's comment has it, and asked for no decoupling at all. The overloaded loop regulates IN against VCOM, so the charge it takes from the detector (Cd times the start above VCOM) must come out of Cdec, and VCOM moves by Cd Vstart / Cdec. The extracted run with 2 pF fits this form: VCOM fell 0.2 V from a 44 mV start, where Cd / Cdec gives 220 mV and the comment's form 37 mV. The script uses Cd / Cdec. The comment in `cells/vcom.sp` still gives the old form, and this change does not touch that cell.
+
+### Sizes and their constraints
+
+| Size | Constraint | Corner | Script | Cell | Off |
+|---|---|---|---|---|---|
+| Cint | C = I T / V with the plan's 0.1625 V on INT at full scale | tt | 2.00 pF | 2.004 pF | no |
+| Hold | kT/C of 0.3 mV at H, less H's other loads | tt | 41.1 fF | 40.8 fF | no |
+| Ccds | share gain Ccds / (Ccds + C_XH) that keeps 128 mV at the ADC (the `full_scale` row's floor) after the followers' 0.951, with INT's swing on the wcs Cint | slow_cold | 0.52 pF | 4.0 pF | yes |
+| Input PMOS area | the larger of the offset budget (72.7 um2) and the width at which VCOM's ceiling, AVDD less 0.14 V of tail room less the input Vsg at 6 uA, reaches its floor, G's 0.20 V plus I Rdeg plus the injection Vsg at 130 nA | slow_cold | 148.8 um2 | 160 um2 | no |
+| Mirror load area | offset budget, least total area | tt | 78.6 um2 | 80 um2 | no |
+| Injection width | G at 0.20 V at full scale | slow_cold (plan's kit points) | 31.9 um | 32 um | no |
+| Rdeg | gm R = 1 at 130 nA | tt | 250 kOhm | 247 kOhm | no |
+| Amplifier current | the plan's loop budget, gm_a = 0.8 C_in gm(130 nA) / (0.7 us gm(5 nA)) | tt | 6.08 uA | 6 uA | no |
+| Cc | 60 deg at 130 nA in the two-node loop model, with 9.79 fF of extracted wiring on the joined G and GA node | fast_hot | 0.250 pF | 0.183 pF | yes |
+| VCOM decoupling | Cdec = Cd Vstart / dV, with Vstart = 38.7 kOhm x 1.35 uA and dV = 0.5% of the full-scale charge over 0.88 x 16.4 fF (112.6 mV) | tt | 4.64 pF | 8.0 pF | yes |
+| Output sink | a full-scale read from the discharged output settles to 0.16 mV in 250 ns: B slews, then the follower's C/gm, B's own pole and the ADC's 7 kOhm switch act in series | fast_hot | 2.21 uA | 2 uA | no |
+
+The input PMOS and the output sink now match. At slow_cold VCOM's floor is 0.551 V, which leaves the input device 0.389 V of Vsg under 1.08 V, and 148.8 um2 at L = 1 um carries 6 uA at that Vsg. The cell's 160 um2 needs 0.387 V, so it keeps 2.4 mV in hand. The tail room of 0.14 V is what the VCOM replica leaves. The attempt with 0.10 V (section "Room for G at full scale") lost loop gain at slow_cold. With the plan's 0.12 V the same equation gives 85 um2 (scratch run on the same sweep). For the sink, a full-scale read steps OUT by 0.453 V from AVSS, and B slews 0.58 V on 0.5 uA into 23 fF in 26.8 ns. The rest of the 250 ns is shared over ln(step / band) = 7.95 time constants. This budget is first order. With the settling bench's stronger switch (about 0.2 kOhm at fast_hot) it gives 211 ns at 2 uA and 366 ns at 1 uA (a scratch evaluation), where the bench measured 237 ns and 257 ns, so it is neither a bound nor a fit of the measured read.
+
+Three sizes stay off, so `sizes_off` reads 3. No cell was changed.
+- Ccds is 4.0 pF where the chain gain asks for 0.52 pF. With the cell's 4 pF the chain model gives 0.939 at slow_cold, the gain that the frame bench measured there (extracted core, commit 2241725). The two other constraints ask for less. X and H alone carry 50.7 fF, more than the 46 fF of 0.3 mV kT/C. The clamp's charge injection lands on X while X sits at VCL whatever the signal, so it is a pedestal that the dark frame removes and it sets no size. The cell's 4 pF costs 1.26% of gain and about 2,670 um2 a channel. It keeps the full scale at 152 mV at tt against the specification's 0.16 V, where 0.52 pF would leave the `full_scale` row at its floor at slow_cold with no margin.
+- Cc is 0.183 pF where the plan's 60 deg aim at fast_hot asks for 0.250 pF. The cell gives 54.3 deg in the model and 52.0 deg on the extracted core, and 45 deg needs 0.106 pF. The cell stays under the aim because Cc is part of the capacitance from G to IN that carries the dark frame's creep (the entry "Loop margin at 130 nA" above, and the plan's section "The slow mode"). The plan's settling bound at 5 nA, Cc / gm(5 nA) under 0.7 us, allows only 0.056 pF.
+- The VCOM decoupling is 8.0 pF where the overload budget asks for 4.64 pF. With 8 pF VCOM moves 65 mV at the overloaded channel's release. The 8 pF came from the extracted overload runs (0.21% FS with 4 pF, 0.12% with 8 pF at fast_hot, section "Overload: one shared clamp level"), which also raised the loop margin at fast_hot from 51.2 to 54.1 deg. Taking VCOM's move as Cd Vstart / Cdec, those runs moved the neighbours by about 0.0016% FS per mV, a third of what the 16.4 fF path gives. Since the room for G at full scale, though, the row reads 0.25% FS at fast_hot and 0.378% at ff, 1.08 V, 70 C with 8 pF, so the budget's 4.64 pF is not shown to hold the row on the drawn core.
+
+The typical sweep follows the corner that signoff sets, so the row holds at tt only.
