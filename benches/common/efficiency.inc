@@ -73,12 +73,18 @@ meas tran vz find v(h1) at=8.7u
 set vz_s = "$&vz"
 
 * settled frames without the shunt, the loop 14.7 us at rest before RST falls
+* The sampled run takes a 20 ns maximum step here; the 10 ns one is for a
+* mismatch sample at slow_cold that stopped at RST falling at reltol 1e-5.
+set settled_step = 10n
+if sampled > 0.5
+  set settled_step = 20n
+end
 alterparam rsthold=0
 alterparam settled=1
 alterparam t0=15u
 alterparam gsh1=0
 reset
-tran 5n 23.2u 0 10n
+tran 5n 23.2u 0 $settled_step
 meas tran v5 find v(h1) at=22.7u
 set v5_s = "$&v5"
 let half = vecmax(v(cdsa))/2
@@ -90,7 +96,7 @@ let ramp5 = end5 - start5
 set ramp5_s = "$&ramp5"
 alterparam iph1=10n
 reset
-tran 5n 23.2u 0 10n
+tran 5n 23.2u 0 $settled_step
 meas tran v10 find v(h1) at=22.7u
 set v10_s = "$&v10"
 let half = vecmax(v(cdsa))/2

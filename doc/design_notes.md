@@ -125,7 +125,7 @@ The loop devices (Mcp, Mlc, Minj, Mza) now keep their source stripes only over t
 
 **Dark charge scaled by the wrong current.** The efficiency bench turned the dark frame's output into charge with the spec frame's own photocurrent, where the reference is the settled frames' 5 nA step. At the default 5 nA the two agree; in the datasheet's sweep (`--at iph1=2n` to `50n`) creep_fc and cnode_pf came out scaled by iph1 / 5 nA. Both now use the 5 nA step (`efficiency` at tt, nominal figures unchanged).
 
-**Sampled efficiency runs.** The 60 mismatch samples of the efficiency row took about 90% of CI's CPU time, six transients each, although the sampled row reads only eta_pct, which needs four of them (the spec frame, the zero-charge frame and the two settled frames). The sampled row now reads its own bench, `efficiency_mismatch`, which includes the same netlist and frames (`benches/common/efficiency.inc`) but leaves out the dark and 2 nA frames, and runs at reltol 1e-4. At tt that bench read 104.78% against 104.77% for the full bench at reltol 1e-5, and a copy of the full deck at reltol 1e-4 read 104.782% against 104.766%, with every frame's output within 1 uV (extracted core, commit 1197661, `signoff sim` at tt). A run of the sampled bench took 77 s of CPU against 152 s for the full one. Note that ngspice's `reset` restores the options of the netlist's `.options` card and drops any set by `option` in the control block, so each deck sets reltol in its own card.
+**Sampled efficiency runs.** The 60 mismatch samples of the efficiency row took about 90% of CI's CPU time, six transients each, although the sampled row reads only eta_pct, which needs four of them (the spec frame, the zero-charge frame and the two settled frames). The sampled row now reads its own bench, `efficiency_mismatch`, which includes the same netlist and frames (`benches/common/efficiency.inc`) but leaves out the dark and 2 nA frames, runs at reltol 1e-4 and takes a 20 ns maximum step in the settled frames. At tt the full deck at reltol 1e-4 read 104.782% against 104.766% at 1e-5, with every frame's output within 1 uV, and the sampled bench read 104.77% with either maximum step (extracted core, commit a151115, `signoff sim` at tt). All 60 samples at the three corners converged with the 20 ns step (`signoff sim ... efficiency_mismatch --corner tt,slow_cold,fast_hot`, scratch copy of a151115): the worst was 103.06% at slow_cold, sample 13, the same sample that read 102.8% worst in the CI of commit 7f631dd at reltol 1e-5 with a 10 ns step, and the 60 runs took 2874 s of CPU, about 48 s each against 152 s for a run of the full bench. The 0.26 point difference is far inside the 8 points of margin. Note that ngspice's `reset` restores the options of the netlist's `.options` card and drops any set by `option` in the control block, so each deck sets reltol in its own card.
 
 ## Compensation off the detector node
 
