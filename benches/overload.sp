@@ -54,11 +54,13 @@ rshn shns shn 1k
 .options reltol=1e-4 abstol=1e-14 vntol=1e-7 method=gear
 .control
 set num_threads=1
-save v(in1) v(vcom) v(h1) v(h2) v(h3) v(h4)
+save v(in1) v(vcom) v(h1) v(h2) v(h3) v(h4) v(int1)
 
-* integration window of the first frame, RST falling to SH falling, and the read times
+* integration window of the first frame, RST falling to SH falling, its last
+* microsecond, and the read times
 let win_start = 6u
 let win_stop = 8.625u
+let win_late = 7.625u
 let read1 = 8.7u
 let read2 = 21.7u
 
@@ -73,8 +75,14 @@ let o2 = -1e3
 let o3 = -1e3
 let o4 = -1e3
 let n1 = -1e3
+let int_peak = -1e3
+let int_hold = -1e3
+let int_pp = -1e3
 meas tran in_hi max in_off from=$&win_start to=$&win_stop
 meas tran in_lo min in_off from=$&win_start to=$&win_stop
+meas tran int_peak max v(int1) from=$&win_start to=$&win_stop
+meas tran int_hold find v(int1) at=$&win_stop
+meas tran int_pp pp v(int1) from=$&win_late to=$&win_stop
 meas tran o2 find v(h2) at=$&read1
 meas tran o3 find v(h3) at=$&read1
 meas tran o4 find v(h4) at=$&read1
@@ -83,6 +91,18 @@ if in_hi < -1e2 | in_lo < -1e2 | o2 < -1e2 | o3 < -1e2 | o4 < -1e2 | n1 < -1e2
   echo "error: a measure of the overload run found no value"
   quit 1
 end
+if int_peak < -1e2 | int_hold < -1e2 | int_pp < -1e2
+  echo "error: a measure of INT1 in the overload run found no value"
+  quit 1
+end
+
+* ringing of INT1 while the antiblooming loop holds it: its highest point above
+* the level held at SH falling, and its peak-to-peak over the last microsecond
+let int_overshoot = 1000*(int_peak - int_hold)
+let int_ring = 1000*int_pp
+set int_hold_s = "$&int_hold"
+set int_overshoot_s = "$&int_overshoot"
+set int_ring_s = "$&int_ring"
 set in_hi_s = "$&in_hi"
 set in_lo_s = "$&in_lo"
 set o2_s = "$&o2"
@@ -139,5 +159,8 @@ echo "ch4_pct = $&c4"
 echo "in_dist_mv = $&in_dist_mv"
 echo "next_err_pct = $&next_err_pct"
 echo "fs_mv = $&fs_mv"
+echo "int_hold_v = $int_hold_s"
+echo "int_overshoot_mv = $int_overshoot_s"
+echo "int_ring_pp_mv = $int_ring_s"
 .endc
 .end

@@ -18,13 +18,15 @@ let in1 = v(in1)
 let g1 = v(g1)
 meas tran in1_end find v(in1) at=15u
 meas tran g1_end find v(g1) at=15u
+meas tran vcom_end find v(vcom) at=15u
 set wr_singlescale
 set wr_vecnames
-* vcom is for the datasheet curve only
 wrdata wake.txt in1 g1 v(vcom)
 echo "in1_final_v = $&in1_end"
 echo "g1_final_v = $&g1_end"
+echo "vcom_final_v = $&vcom_end"
 echo "en_rise_us = 1"
+echo "clamp_fall_us = 2.5"
 echo "wake_end_us = 14"
 
 * injection current as the slope of INT1

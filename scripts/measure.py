@@ -17,6 +17,9 @@ NONLINEARITY_NA = (50.0, 75.0, 100.0, 120.0)
 FULL_SCALE_NA = 130.0
 CURRENT_MATCH_NA = 1e-3
 
+# VCOM ring after CLAMP falls
+RING_DELAY_S = 1e-6
+
 # injection current as the slope of INT
 SLOPE_WINDOW_S = 100e-9
 SLOPE_STEP_S = 1e-9
@@ -26,6 +29,7 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 POINT_NAME = re.compile(r"iph(\d+)_na|vout(\d+)_v")
 STEP_NAME = re.compile(r"step(\d+)_(us|mv)|dh\d+_step(\d+)_uv")
+CROSSTALK_NAME = re.compile(r"step(\d+)_(us|na)|ref(\d+)_na|h\d+_ref(\d+)_v|dh\d+_step(\d+)_uv")
 
 
 class MeasureError(Exception):
@@ -292,6 +296,15 @@ def check_waveform(t, v):
     return t, v
 
 
+def ring_excursion(t, v, start, final):
+    """Largest distance of v from final at or after start, with v at start interpolated."""
+    t, v = check_waveform(t, v)
+    if not t[0] <= start < t[-1]:
+        raise MeasureError(f"{start:g} is not inside the waveform from {t[0]:g} to {t[-1]:g}")
+    values = np.concatenate(([np.interp(start, t, v)], v[t > start]))
+    return float(np.max(np.abs(values - final)))
+
+
 def sliding_slope(t, v, window=SLOPE_WINDOW_S, step=SLOPE_STEP_S):
     """Least-squares slope of v over a centred window, at every step of a uniform grid.
 
@@ -460,10 +473,16 @@ def measure_wake(folder):
             raise MeasureError(f"{final_name} is zero, so 1% of it is no band")
         times[label] = settle_time(data["time"], column(data, *names), start, end, 0.01 * abs(final), final=final)
 
+    clamp = figure(figures, "clamp_fall_us") * 1e-6
+    if not start < clamp < end:
+        raise MeasureError(f"CLAMP falls at {clamp:g}, not between EN ({start:g}) and the wake end ({end:g})")
+    ring = ring_excursion(data["time"], column(data, "vcom"), clamp + RING_DELAY_S, figure(figures, "vcom_final_v"))
+
     results = {
         "t_us": max(times.values()) * 1e6,
         "t_in_us": times["in"] * 1e6,
         "t_g_us": times["g"] * 1e6,
+        "vcom_ring_mv": ring * 1e3,
     }
 
     # A failed post would void t_us as well, and a VCOM that rings through the
@@ -479,18 +498,74 @@ def measure_wake(folder):
     return results
 
 
+def numbered_frames(figures, pattern, what, names):
+    """The frame numbers k that a name pattern finds in the log, which must run from 1 without a gap."""
+    frames = sorted({int(next(group for group in match.groups() if group and group.isdigit()))
+                     for match in map(pattern.fullmatch, figures) if match})
+    if not frames:
+        raise MeasureError(f"no {what} ({names}) in the log")
+    if frames != list(range(1, len(frames) + 1)):
+        raise MeasureError(f"{what}s must be numbered from 1 without a gap, found {frames}")
+    return frames
+
+
 def measure_crosstalk(folder):
+    """Worst change of a quiet channel's CDS output in a window where the stepping channel steps, in % of full scale.
+
+    Each window k is judged against the reference run's window k, in which the
+    stepping channel holds the level that window k starts from. Full scale is
+    the stepping channel's own output in the reference windows at 130 nA less
+    that at 0, both averaged.
+    """
     figures = load_figures(folder)
-    step = figure(figures, "step2_v") - figure(figures, "quiet2_v")
-    if step == 0:
-        raise MeasureError("channel 2 did not move, so crosstalk has no reference")
-    changes = {k: figure(figures, f"step{k}_v") - figure(figures, f"quiet{k}_v") for k in (1, 3, 4)}
-    worst = max(changes, key=lambda k: abs(changes[k]))
-    return {
-        "xtalk_pct": 100 * abs(changes[worst]) / abs(step),
-        "worst_channel": worst,
-        "step_mv": step * 1e3,
+    stepping = figure(figures, "step_channel")
+    if stepping not in (1, 2, 3, 4):
+        raise MeasureError(f"step_channel = {stepping:g} is not a channel from 1 to 4")
+    stepping = int(stepping)
+    quiet = [c for c in range(1, 5) if c != stepping]
+
+    frames = numbered_frames(figures, CROSSTALK_NAME, "step window", "step<k>_us, step<k>_na, dh<c>_step<k>_uv")
+    levels = {}
+    for k in frames:
+        level = figure(figures, f"ref{k}_na")
+        if min(abs(level), abs(level - FULL_SCALE_NA)) >= CURRENT_MATCH_NA:
+            raise MeasureError(f"reference window {k} holds {level:g} nA, neither 0 nor {FULL_SCALE_NA:g} nA")
+        levels[k] = round(level)
+    outputs = {level: [figure(figures, f"h{stepping}_ref{k}_v") for k in frames if levels[k] == level]
+               for level in (0, round(FULL_SCALE_NA))}
+    if not all(outputs.values()):
+        raise MeasureError(f"the reference windows need both 0 and {FULL_SCALE_NA:g} nA, found only "
+                           f"{', '.join(f'{level} nA' for level, volts in outputs.items() if volts)}")
+    full_scale = np.mean(outputs[round(FULL_SCALE_NA)]) - np.mean(outputs[0])
+    if full_scale == 0:
+        raise MeasureError("the stepping channel reads the same at 0 and at full scale")
+
+    changes = []
+    for k in frames:
+        onset = figure(figures, f"step{k}_us")
+        size = figure(figures, f"step{k}_na")
+        if abs(abs(size) - FULL_SCALE_NA) >= CURRENT_MATCH_NA:
+            raise MeasureError(f"window {k} steps by {size:g} nA, not by {FULL_SCALE_NA:g} nA")
+        if abs(levels[k] + size - FULL_SCALE_NA / 2) > FULL_SCALE_NA / 2 + CURRENT_MATCH_NA:
+            raise MeasureError(f"window {k} steps by {size:g} nA from {levels[k]} nA, out of 0 to full scale")
+        for c in quiet:
+            change = figure(figures, f"dh{c}_step{k}_uv") * 1e-6
+            changes.append((100 * abs(change) / abs(full_scale), k, c, onset, size))
+
+    worst = max(changes)
+    results = {
+        "xtalk_pct": worst[0],
+        "worst_window": worst[1],
+        "worst_channel": worst[2],
+        "worst_step_us": worst[3],
+        "worst_step_na": worst[4],
+        "fs_mv": full_scale * 1e3,
     }
+    for name, sign in (("rising_pct", 1), ("falling_pct", -1)):
+        group = [change for change in changes if change[4] * sign > 0]
+        if group:
+            results[name] = max(group)[0]
+    return results
 
 
 def measure_supply(folder):
@@ -507,12 +582,7 @@ def measure_supply(folder):
                                   FULL_SCALE_A)
     full_scale = abs(slope) * FULL_SCALE_A
 
-    frames = sorted({int(next(group for group in match.groups() if group and group.isdigit()))
-                     for match in map(STEP_NAME.fullmatch, figures) if match})
-    if not frames:
-        raise MeasureError("no step frame (step<k>_us, step<k>_mv, dh<c>_step<k>_uv) in the log")
-    if frames != list(range(1, len(frames) + 1)):
-        raise MeasureError(f"step frames must be numbered from 1 without a gap, found {frames}")
+    frames = numbered_frames(figures, STEP_NAME, "step frame", "step<k>_us, step<k>_mv, dh<c>_step<k>_uv")
 
     changes = []
     for k in frames:
@@ -581,8 +651,9 @@ SUBCOMMANDS = {
     "settling": (measure_settling,
                  "reads read_start_ns, read_end_ns, band_mv and the first signal column of settle.txt; prints t_ns"),
     "crosstalk": (measure_crosstalk,
-                  "reads step1_v..step4_v (frame with channel 2's step) and quiet1_v..quiet4_v (without it); "
-                  "prints xtalk_pct, worst_channel, step_mv"),
+                  "reads step_channel and, for windows k = 1..N, step<k>_us, step<k>_na, ref<k>_na, "
+                  "h<c>_ref<k>_v and dh<c>_step<k>_uv; prints xtalk_pct, the worst quiet change in % FS, "
+                  "rising_pct, falling_pct, the worst's window, channel, onset and step, and fs_mv"),
     "supply": (measure_supply,
                "reads iph1_na..iph4_na, h1_ref_v..h4_ref_v (steady frame) and step<k>_us, step<k>_mv, "
                "dh1_step<k>_uv..dh4_step<k>_uv (change against it) for k = 1..N; prints step_pct, the worst in % FS, "
@@ -593,9 +664,11 @@ SUBCOMMANDS = {
               "reads transfer_aa and noise_sources.txt (wrdata of the noise1 plot); "
               "prints source1_fa..source3_fa, the largest devices input-referred, and their paths"),
     "wake": (measure_wake,
-             "reads en_rise_us, wake_end_us, in1_final_v, g1_final_v, current_end_us, columns in1 (or in), "
-             "g1 (or g) of wake.txt and int1 (or int), rsta of wake_current.txt and wake_settled.txt; "
-             "prints t_us, t_in_us, t_g_us, t_current_us, slope_settled_mv_us, current_rst_us, current_judged_us"),
+             "reads en_rise_us, clamp_fall_us, wake_end_us, in1_final_v, g1_final_v, vcom_final_v, current_end_us, "
+             "columns in1 (or in), g1 (or g), vcom of wake.txt and int1 (or int), rsta of wake_current.txt and "
+             "wake_settled.txt; prints t_us, t_in_us, t_g_us, vcom_ring_mv (VCOM's largest distance from its "
+             "final value from 1 us after CLAMP falls), t_current_us, slope_settled_mv_us, current_rst_us, "
+             "current_judged_us"),
 }
 
 

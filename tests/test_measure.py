@@ -457,7 +457,8 @@ def test_settling_on_ngspice_output(tmp_path, capsys):
 
 # wake
 
-WAKE_LOG = "en_rise_us = 1\nwake_end_us = 21\nin1_final_v = 0.5\ng1_final_v = 0.2\ncurrent_end_us = 8.5\n"
+WAKE_LOG = ("en_rise_us = 1\nclamp_fall_us = 2.5\nwake_end_us = 21\nin1_final_v = 0.5\ng1_final_v = 0.2\n"
+            "vcom_final_v = 0.74\ncurrent_end_us = 8.5\n")
 SETTLED_SLOPE = 24e3
 CURRENT_RST = 2.5e-6
 SETTLED_RST = 16.5e-6
@@ -499,14 +500,21 @@ def current_case(folder, tau_us=0.5, share=0.9, slope=SETTLED_SLOPE, bump_at=Non
     write_wrdata(folder / "wake_settled.txt", ["time", *names], [t, integrator_settled, reset_phase(t, SETTLED_RST)])
 
 
-def wake_case(folder, in_time_us, g_time_us, names=("v(in1)", "v(xdut.xcore.xfe1.g)")):
+def bump(t, centre, height, width=0.2e-6):
+    return height * np.clip(1 - np.abs(t - centre) / width, 0, None)
+
+
+def wake_case(folder, in_time_us, g_time_us, names=("v(in1)", "v(xdut.xcore.xfe1.g)"), vcom=None):
     # IN1 rises from 0.45 V to 0.5 V and G1 falls from 0.3 V to 0.2 V after EN at 1 us
     t = np.linspace(0, 21e-6, 42001)
     in_tau = in_time_us * 1e-6 / math.log(0.05 / 0.005)
     g_tau = g_time_us * 1e-6 / math.log(0.1 / 0.002)
     _, in1 = exponential_step(1e-6, in_tau, 0.45, 0.5, 21e-6, t.size)
     _, g1 = exponential_step(1e-6, g_tau, 0.3, 0.2, 21e-6, t.size)
-    columns = dict(zip(names, (in1, g1)))
+    # VCOM at 0.74 V with a 20 mV kick 0.5 us after CLAMP falls and a 4 mV dip 2 us after it
+    if vcom is None:
+        vcom = 0.74 + bump(t, 3e-6, 20e-3) + bump(t, 4.5e-6, -4e-3)
+    columns = dict(zip((*names, "v(vcom)"), (in1, g1, vcom)))
     write_wrdata(folder / "wake.txt", ["time", *columns], [t, *columns.values()])
     (folder / "run.log").write_text(WAKE_LOG)
     current_case(folder)
@@ -525,8 +533,8 @@ def test_wake_takes_later_signal(tmp_path, capsys, in_time, g_time):
 def test_wake_finds_columns_by_name_in_any_order(tmp_path, capsys):
     wake_case(tmp_path, 1.0, 3.0, names=("v(xdut.xcore.xfe1.in)", "g1"))
     data = read_wrdata(tmp_path / "wake.txt")
-    write_wrdata(tmp_path / "wake.txt", ["time", "g1", "v(xdut.xcore.xfe1.in)"],
-                 [data["time"], data["g1"], data["v(xdut.xcore.xfe1.in)"]])
+    write_wrdata(tmp_path / "wake.txt", ["time", "v(vcom)", "g1", "v(xdut.xcore.xfe1.in)"],
+                 [data["time"], data["v(vcom)"], data["g1"], data["v(xdut.xcore.xfe1.in)"]])
     assert run(tmp_path, "wake") == 0
     printed = figures_printed(capsys)
     assert printed["t_in_us"] == pytest.approx(1.0, rel=2e-3)
@@ -544,6 +552,57 @@ def test_wake_not_settled_in_window_fails(tmp_path, capsys):
     (tmp_path / "run.log").write_text(WAKE_LOG.replace("g1_final_v = 0.2", "g1_final_v = 0.25"))
     assert run(tmp_path, "wake") == 1
     assert "still outside" in capsys.readouterr().err
+
+
+def test_wake_ring_starts_1_us_after_clamp(tmp_path, capsys):
+    wake_case(tmp_path, 1.0, 2.0)
+    assert run(tmp_path, "wake") == 0
+    assert figures_printed(capsys)["vcom_ring_mv"] == pytest.approx(4.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(5e-3, -7e-3), (-7e-3, 5e-3)])
+def test_wake_ring_takes_larger_excursion_either_sign(tmp_path, capsys, first, second):
+    t = np.linspace(0, 21e-6, 42001)
+    wake_case(tmp_path, 1.0, 2.0, vcom=0.74 + bump(t, 4.5e-6, first) + bump(t, 6e-6, second))
+    assert run(tmp_path, "wake") == 0
+    assert figures_printed(capsys)["vcom_ring_mv"] == pytest.approx(7.0, rel=1e-6)
+
+
+def test_wake_ring_is_from_the_final_value(tmp_path, capsys):
+    wake_case(tmp_path, 1.0, 2.0)
+    (tmp_path / "run.log").write_text(WAKE_LOG.replace("vcom_final_v = 0.74", "vcom_final_v = 0.741"))
+    assert run(tmp_path, "wake") == 0
+    assert figures_printed(capsys)["vcom_ring_mv"] == pytest.approx(5.0, rel=1e-6)
+
+
+def test_wake_ring_from_a_mid_sample_start():
+    t = np.array([0.0, 1e-6, 3e-6])
+    v = np.array([0.0, 2.0, 0.0])
+    assert measure.ring_excursion(t, v, 2e-6, 0.0) == pytest.approx(1.0)
+    assert measure.ring_excursion(t, v, 0.5e-6, 0.5) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("vcom_final_v = 0.74\n", ""), "vcom_final_v is missing"),
+    (("clamp_fall_us = 2.5\n", ""), "clamp_fall_us is missing"),
+    (("clamp_fall_us = 2.5", "clamp_fall_us = 0.5"), "not between EN"),
+    (("clamp_fall_us = 2.5", "clamp_fall_us = 20.5"), "not inside the waveform"),
+])
+def test_wake_ring_bad_log_fails(tmp_path, capsys, change, message):
+    wake_case(tmp_path, 1.0, 2.0)
+    (tmp_path / "run.log").write_text(WAKE_LOG.replace(*change))
+    assert run(tmp_path, "wake") == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and message in captured.err
+
+
+def test_wake_missing_vcom_fails(tmp_path, capsys):
+    wake_case(tmp_path, 1.0, 2.0)
+    data = read_wrdata(tmp_path / "wake.txt")
+    write_wrdata(tmp_path / "wake.txt", ["time", "v(in1)", "v(xdut.xcore.xfe1.g)"],
+                 [data["time"], data["v(in1)"], data["v(xdut.xcore.xfe1.g)"]])
+    assert run(tmp_path, "wake") == 1
+    assert "no column named vcom" in capsys.readouterr().err
 
 
 def test_wake_missing_final_fails(tmp_path, capsys):
@@ -715,44 +774,94 @@ def test_command_line_fails_on_missing_input(tmp_path):
 
 # crosstalk
 
-def crosstalk_log(quiet, step):
-    lines = [f"quiet{k}_v = {v}" for k, v in quiet.items()] + [f"step{k}_v = {v}" for k, v in step.items()]
+CROSSTALK_WINDOWS = ((-0.5, 130), (-0.5, -130), (0.375, 130), (0.375, -130),
+                     (1.625, 130), (1.625, -130), (2.375, 130), (2.375, -130))
+
+
+def crosstalk_log(changes, stepping=2, low=0.24, high=0.39, windows=CROSSTALK_WINDOWS, skip=None, **replace):
+    """changes maps (window, channel) to the change of H in V; the stepping channel moves by its step."""
+    lines = [f"step_channel = {stepping}"]
+    for k, (onset, size) in enumerate(windows, start=1):
+        level = 0 if size > 0 else 130
+        lines += [f"step{k}_us = {onset}", f"step{k}_na = {size}", f"ref{k}_na = {level}"]
+        for c in range(1, 5):
+            reference = (high if level else low) if c == stepping else 0.244
+            change = (high - low) * size / 130 if c == stepping else changes.get((k, c), 0)
+            lines += [f"h{c}_ref{k}_v = {reference:.9g}", f"dh{c}_step{k}_uv = {1e6 * change:.6f}"]
+    lines = [line for line in lines if skip is None or not line.startswith(skip)]
+    lines += [f"{name} = {value}" for name, value in replace.items()]
     return "\n".join(lines) + "\n"
 
 
-@pytest.mark.parametrize("order", [(1, 3, 4), (4, 3, 1)])
-def test_crosstalk_picks_worst_neighbour_in_either_order(tmp_path, capsys, order):
-    quiet = {1: 0.3, 2: 0.3, 3: 0.3, 4: 0.3}
-    step = {2: 0.4, order[0]: 0.3001, order[1]: 0.29995, order[2]: 0.3}
-    (tmp_path / "run.log").write_text(crosstalk_log(quiet, step))
-    assert measure.main(["crosstalk", "--dir", str(tmp_path)]) == 0
-    figures = measure.read_figures(capsys.readouterr().out)
-    assert figures["xtalk_pct"] == pytest.approx(0.1, rel=1e-6)
-    assert figures["worst_channel"] == order[0]
-    assert figures["step_mv"] == pytest.approx(100, rel=1e-6)
+def test_crosstalk_known_answer(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(crosstalk_log({(3, 4): -30e-6, (6, 1): 12e-6}))
+    assert run(tmp_path, "crosstalk") == 0
+    printed = figures_printed(capsys)
+    assert printed["fs_mv"] == pytest.approx(150, rel=1e-9)
+    assert printed["xtalk_pct"] == pytest.approx(0.02, rel=1e-6)
+    assert (printed["worst_window"], printed["worst_channel"]) == (3, 4)
+    assert printed["worst_step_us"] == 0.375
+    assert printed["worst_step_na"] == 130
+    assert printed["rising_pct"] == pytest.approx(0.02, rel=1e-6)
+    assert printed["falling_pct"] == pytest.approx(0.008, rel=1e-6)
 
 
-def test_crosstalk_counts_a_negative_change_and_a_falling_step(tmp_path, capsys):
-    quiet = {1: 0.3, 2: 0.4, 3: 0.3, 4: 0.3}
-    step = {1: 0.3, 2: 0.3, 3: 0.2998, 4: 0.3001}
-    (tmp_path / "run.log").write_text(crosstalk_log(quiet, step))
-    assert measure.main(["crosstalk", "--dir", str(tmp_path)]) == 0
-    figures = measure.read_figures(capsys.readouterr().out)
-    assert figures["xtalk_pct"] == pytest.approx(0.2, rel=1e-6)
-    assert figures["worst_channel"] == 3
-    assert figures["step_mv"] == pytest.approx(-100, rel=1e-6)
+@pytest.mark.parametrize("first, second, worst", [(20e-6, -25e-6, (5, 3)), (-25e-6, 20e-6, (2, 1))])
+def test_crosstalk_picks_worst_in_either_order(tmp_path, capsys, first, second, worst):
+    (tmp_path / "run.log").write_text(crosstalk_log({(2, 1): first, (5, 3): second}))
+    assert run(tmp_path, "crosstalk") == 0
+    printed = figures_printed(capsys)
+    assert printed["xtalk_pct"] == pytest.approx(25e-6 / 0.15 * 100, rel=1e-6)
+    assert (printed["worst_window"], printed["worst_channel"]) == worst
+    assert printed["worst_step_na"] == (-130 if worst[0] == 2 else 130)
 
 
-@pytest.mark.parametrize("text", [
-    "quiet1_v = 0.3\nquiet2_v = 0.3\nquiet3_v = 0.3\nstep1_v = 0.3\nstep2_v = 0.4\nstep3_v = 0.3\nstep4_v = 0.3\n",
-    "quiet1_v = 0.3\nquiet2_v = 0.3\nquiet3_v = 0.3\nquiet4_v = x\nstep1_v = 0.3\nstep2_v = 0.4\nstep3_v = 0.3\nstep4_v = 0.3\n",
-    "quiet1_v = 0.3\nquiet2_v = 0.3\nquiet3_v = 0.3\nquiet4_v = 0.3\nstep1_v = 0.3\nstep2_v = 0.3\nstep3_v = 0.3\nstep4_v = 0.3\n",
-    "",
-])
-def test_crosstalk_bad_log_fails(tmp_path, capsys, text):
+def test_crosstalk_stepping_channel_is_no_neighbour(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(crosstalk_log({(1, 2): 1e-3, (1, 1): 3e-6}, stepping=3))
+    assert run(tmp_path, "crosstalk") == 0
+    printed = figures_printed(capsys)
+    assert printed["fs_mv"] == pytest.approx(150, rel=1e-9)
+    assert printed["xtalk_pct"] == pytest.approx(1e-3 / 0.15 * 100, rel=1e-6)
+    assert printed["worst_channel"] == 2
+
+
+def test_crosstalk_full_scale_of_a_falling_output(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(crosstalk_log({(7, 1): 15e-6}, low=0.39, high=0.24))
+    assert run(tmp_path, "crosstalk") == 0
+    printed = figures_printed(capsys)
+    assert printed["fs_mv"] == pytest.approx(-150, rel=1e-9)
+    assert printed["xtalk_pct"] == pytest.approx(0.01, rel=1e-6)
+
+
+def test_crosstalk_full_scale_is_the_mean_of_the_reference_windows(tmp_path, capsys):
+    text = crosstalk_log({(1, 4): 30e-6}).replace("h2_ref3_v = 0.24\n", "h2_ref3_v = 0.2404\n")
     (tmp_path / "run.log").write_text(text)
-    assert measure.main(["crosstalk", "--dir", str(tmp_path)]) == 1
-    assert capsys.readouterr().out == ""
+    assert run(tmp_path, "crosstalk") == 0
+    assert figures_printed(capsys)["fs_mv"] == pytest.approx(150 - 0.1, rel=1e-9)
+
+
+@pytest.mark.parametrize("text, message", [
+    (crosstalk_log({}, skip="dh3_step4_uv"), "dh3_step4_uv is missing"),
+    (crosstalk_log({}, skip="h2_ref6_v"), "h2_ref6_v is missing"),
+    (crosstalk_log({}, skip="step_channel"), "step_channel is missing"),
+    (crosstalk_log({}, dh1_step2_uv="failed"), "not a number"),
+    (crosstalk_log({}, step_channel=5), "not a channel"),
+    (crosstalk_log({}, step3_na=100), "not by 130"),
+    (crosstalk_log({}, step4_na=130), "out of 0 to full scale"),
+    (crosstalk_log({}, ref5_na=65), "neither 0 nor 130"),
+    (crosstalk_log({}, windows=((0.375, 130), (1.625, 130))), "need both 0 and 130"),
+    (crosstalk_log({}, low=0.3, high=0.3), "same at 0 and at full scale"),
+    (crosstalk_log({}, skip=("step", "dh", "ref", "h1", "h2", "h3", "h4"), step_channel=2), "no step window"),
+    (crosstalk_log({}, skip=("step3", "dh1_step3", "dh2_step3", "dh3_step3", "dh4_step3", "ref3", "h1_ref3",
+                             "h2_ref3", "h3_ref3", "h4_ref3")), "without a gap"),
+    ("", "is empty"),
+])
+def test_crosstalk_bad_log_fails(tmp_path, capsys, text, message):
+    (tmp_path / "run.log").write_text(text)
+    assert run(tmp_path, "crosstalk") == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err
 
 
 # supply
