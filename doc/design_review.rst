@@ -185,8 +185,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - T3
      - VCOM rings after CLAMP falls, and the VCOM follower and the G park buffer have no stability row.
      - costs margin
-     - Open; locked rows ``vcom_follower_phase_margin`` and ``park_buffer_phase_margin`` are pending until their benches exist.
-     - Not yet run.
+     - Partly open. Both loops have return-ratio benches (commit a93495e). The park buffer keeps 91.0 deg or more. The follower keeps only 30.3 to 33.3 deg, which is the ring, and a 120 kOhm resistor in series with its Miller capacitor is proposed and not yet built. Crosstalk now sweeps the step through the frame, rising and falling (worst 0.0149% FS, a step 0.5 us before CDS falls).
+     - ``vcom_loop`` (row pending) and ``park_loop``, every corner; ``crosstalk``; ``wake`` prints ``vcom_ring_mv``.
    * - T4
      - ``g_wiring`` counted Gk alone, while the top joins GAk to it (22.4 fF on the joined node).
      - row measures less than it claims

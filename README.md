@@ -38,8 +38,8 @@ Every figure in the first table is from `signoff run signoff/ambientreadout.toml
 | Whole readout, one frame: worst channel error of the ADC samples, typical | at most 3 | 0.459 | % FS | tt | extracted core | met |
 | Whole readout, one frame: worst channel error of the ADC samples | at most 3 | 0.5496 | % FS | fast_hot | extracted core | met |
 | Injection loop phase margin, worst of 5 nA and 130 nA | at least 45 | 52.04 | deg | fast_hot | extracted core | met |
-| VCOM follower loop phase margin, loaded by the four detectors and its decoupling | at least 45 |  | deg |  | | pending: bench not built |
-| G park buffer loop phase margin, loaded by the four G nodes | at least 45 |  | deg |  | | pending: bench not built |
+| VCOM follower loop phase margin, loaded by the four detectors and its decoupling | at least 45 | 30.31 | deg | slow_cold | extracted core | missed (pending); not in that run, see below |
+| G park buffer loop phase margin, loaded by the four G nodes | at least 45 | 91.05 | deg | slow_cold | extracted core | met; not in that run, see below |
 | Real-number model against transistors, CDS output at 100 nA | at most 1 | 0.05727 | % FS | fast_hot | model, parameters from the extracted core | met |
 | Sequencer self-checking bench failures | at most 0 | 0 | count | no corner | RTL and model in Icarus | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 | count | no corner | RTL in Icarus | met |
@@ -56,6 +56,8 @@ Every figure in the first table is from `signoff run signoff/ambientreadout.toml
 | Worst CDS output change from a 10 mV AVDD step inside the integration window, channels at 5 and 130 nA (own row) | at most 0.1 | 0.1836 | % FS | fast_hot | extracted core | missed (pending) |
 | Enable to injection current (slope of INT) within 1% of settled, 50 nA (own row) | at most 5 | 4.365 | us | tt | extracted core | met |
 | Worst neighbour change with one channel at ten times full scale, against the same frame without the overload (own row) | at most 0.5 | 0.25 | % FS | fast_hot | extracted core | met |
+
+The two stability rows were not in that run. Their benches (`vcom_loop` and `park_loop`) came with commit a93495e, and the figures above are from `signoff sim` of each at the three corners on that commit, whose cells are those of commit 1197661. The same commit sweeps the crosstalk step through the frame (rising and falling, from 0.5 us before CDS falls to 0.125 us before SH falls), and the crosstalk row then reads 0.0149% FS at slow_cold (0.0139% at tt, 0.0147% at fast_hot), against 0.0083% for the single step of that run.
 
 That run ended `SIGNOFF FAIL` for one reason only: the pending row for `loop_gain_fs`, which the run met, was still listed (signoff fails a pending row that nothing fails under); the row was then taken off `signoff/pending`, and every other failure in the run is a pending row (`dark_charge`, `efficiency_2na`, `supply_step` and the two stability rows whose benches are not built). The clean-clone CI run (`bash .ci/run`) of commit 7f631dd, which changes only documents and pending reasons from 2241725, printed the same table figure for figure and ended `SIGNOFF OPEN ambientreadout` (23 of 28 rows; every failure pending) and `SIGNOFF PASS core`. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is pending. The run also caught the planted faults, each a patch applied to a copy:
 
@@ -146,7 +148,7 @@ The project needs `signoff`, the sign-off command installed on this machine kind
 
 ## Run times
 
-On this 8-core machine `signoff run signoff/ambientreadout.toml` took 1974 s for commit 2241725 (its rows 1855 s, its planted faults 119 s), in a work tree. The whole of `bash .ci/run` took 1811 s (30.2 min; `make test` 1807 s) in a clean clone of commit 7f631dd, against 1597 s for `make test` at commit e0d257f. Most of it is the efficiency row with mismatch: 20 samples at each of three corners, 63 efficiency runs with 11,084 s of CPU time in all (8,928 s at commit e0d257f; with the wider injection device and the rppd degeneration every bench runs 15 to 45% longer). The model bench takes about 3 CPU minutes a corner, the supply bench 3.6 (seven 9.2 us frames), the offset row 30 samples of about 17 s, the flow about 75 s on two threads, and the planted faults rerun the wake and frame rows at every corner.
+On this 8-core machine `signoff run signoff/ambientreadout.toml` took 1974 s for commit 2241725 (its rows 1855 s, its planted faults 119 s), in a work tree. The whole of `bash .ci/run` took 1811 s (30.2 min; `make test` 1807 s) in a clean clone of commit 7f631dd, against 1597 s for `make test` at commit e0d257f. Most of it is the efficiency row with mismatch: 20 samples at each of three corners, 63 efficiency runs with 11,084 s of CPU time in all (8,928 s at commit e0d257f; with the wider injection device and the rppd degeneration every bench runs 15 to 45% longer). The model bench takes about 3 CPU minutes a corner, the supply bench 3.6 (seven 9.2 us frames), the crosstalk bench 2.3 to 2.6 (two runs of one wake and eight windows, commit a93495e), `vcom_loop` and `park_loop` about 0.25 each, the offset row 30 samples of about 17 s, the flow about 75 s on two threads, and the planted faults rerun the wake and frame rows at every corner.
 
 `make frame` leaves `build/plots/frame.png`; `doc/frame_tt.png` is a copy of it from a run at commit ab4d86b (outputs, ADC samples, INT1, H1, EN and SH), generated by `scripts/plots.py`.
 

@@ -170,3 +170,31 @@ On the drawn core IN1 has 16.4 fF to AVSS (substrate; `signoff extract signoff/c
 **Degeneration in segments lost the operating point.** The first drawing of the 250 kOhm rppd was 22 segments of 22.14 um in series. On the extracted core the operating point failed at slow_cold (gmin and source stepping failed with a singular matrix at the segments' junctions, and the transient operating point ran for over 30 minutes in the efficiency bench), and a schematic with the same 22 segments failed the same way (`efficiency` at slow_cold). One rppd bent into 22 legs (b = 21, 21.44 um a leg, 487 um in the model's effective length) converges on the schematic with the same figures as one straight 487 um device, and the drawn core uses it.
 
 **The kept change on the drawn core.** `signoff run signoff/ambientreadout.toml` on commit 2241725 (extracted core, bent rppd): loop gain at 130 nA 45.9 dB at slow_cold (62.2 dB at tt, 61.8 dB at fast_hot), margin 52.0 deg at fast_hot, wake 3.56 us and wake_current 4.37 us at worst, nonlinearity through 130 nA 0.018% FS, and supply_step 0.170 / 0.099 / 0.184% FS (tt, slow_cold, fast_hot) against 0.107 / 2.36 / 0.114% FS before. The full-scale loop gain and slow_cold's supply figure came at a cost in the other rows: the dark frame reads 4.58 / 4.41 / 4.95 fC (3.90 / 4.20 / 3.99 before), eta2 53.4 / 54.2 / 53.5% (57.9 / 59.3 / 59.8), the offset current at fast_hot -243 pA (-157), the leakage into INT in the model bench 194 pA at fast_hot, the neighbours in overload 0.22 and 0.25% FS at tt and fast_hot (0.003 and 0.12), and supply_step at tt and fast_hot. The same run took 1855 s in its rows against 1488 s in the clean-clone CI run of commit e0d257f: the efficiency bench's 63 runs took 11,084 s of CPU time against 8,928, supply 641 s against 436 and offset 502 s against 376 (each run's folder times).
+
+## Stability of the follower and the park buffer
+
+Unless an entry says otherwise, every figure in this section is from `signoff sim signoff/ambientreadout.toml` of commit a93495e with `--samples 0` (schematic bias and vcom, extracted core). The cells are those of commit 1197661.
+
+**Follower loop cut where a second path stayed closed.** The first `vcom_loop` cut the follower at XMf1's source and body, and read a return ratio of -12 at DC, which is positive feedback (tt). VCOM also reaches XMf1's gate. The standby stack's diode XMvds sets VTT one Vsg above VCOM, the weak keeper XMvkeep ties VTT to the replica node VT, and so VQ moves by about 0.08 times VCOM. With the source cut, that path closed a loop through XMf1's gate, XF and XMf2 whose gain was above one, and VCOM alone showed -5.4 kOhm at DC. The bench now cuts XMf1's drain, which every path of the loop passes. The keeper's path is positive feedback of about 0.08 in the closed follower, which costs a little loop gain and is harmless.
+
+**Follower margin of 30 to 33 deg.** `vcom_loop` reads 31.9 deg at tt, 30.3 deg at slow_cold and 33.3 deg at fast_hot (130 nA; 5 nA is 1 to 2 deg better), with the crossing at 0.66 to 0.72 MHz and 39 to 42 dB of loop gain at DC. This margin is the ring that VCOM shows after CLAMP falls (damping ratio near 0.28, one extreme every 0.57 us). The follower is a two-stage loop with XCm as its Miller capacitor, and the 8 pF decoupling puts its output pole beside the crossing. A resistor in series with XCm is proposed for the follower and not yet built, so the row stays pending (next entry). `wake` prints the ring as `vcom_ring_mv`, VCOM's largest distance from its value at 15 us from 1 us after CLAMP falls: 9.89 mV at tt, 8.04 mV at slow_cold and 5.75 mV at fast_hot.
+
+**Damping the follower.** Three ways were run on scratch copies of commit a93495e with cells/vcom.sp changed, each with `vcom_loop`, `overload` and `loop` at fast_hot, where the decoupling's resistors and capacitors are lowest. Against 33.3 deg, 0.250% FS and 52.0 deg for the cells as they stand:
+
+| Change | vcom_loop | overload | loop |
+|---|---|---|---|
+| 30 kOhm rppd in series with the 8 pF decoupling | 54.0 deg | 0.429% FS | 49.7 deg |
+| 50 kOhm rppd in series with the 8 pF decoupling | 60.7 deg | 0.647% FS | 48.7 deg |
+| 4 pF on VCOM and 4 pF behind 50 kOhm | 43.4 deg | 0.284% FS | 51.1 deg |
+| XCm 3 pF | 45.0 deg | 0.314% FS | 52.1 deg |
+| XCm 4.5 pF | 51.4 deg | 0.313% FS | 52.1 deg |
+| 80 kOhm rppd in series with XCm | 55.9 deg | 0.240% FS | 51.8 deg |
+| 120 kOhm rppd in series with XCm | 65.8 deg | 0.231% FS | 51.6 deg |
+
+A resistance in series with the decoupling damps the follower but takes the decoupling away from VCOM above about 0.4 MHz. An overloaded channel then moves VCOM further as its loop empties IN, and VCOM's higher impedance near 1.8 MHz costs the injection loop its margin. A resistor in series with the Miller capacitor instead moves the Miller zero from the right half plane to the left (near 1 MHz at 120 kOhm), leaves the decoupling on VCOM and costs no current. The 120 kOhm resistor is proposed. It is not in the cells yet, because a change of a loop's compensation is reviewed before it is built.
+
+**Park buffer.** `park_loop` cuts the buffer's unity feedback at XMbi2's gate and reads 92.9 deg at tt, 91.0 deg at slow_cold and 111.4 deg at fast_hot, with the crossing at 11 to 28 MHz. Its loop gain at DC is only 11 to 19 dB. With CLAMP high each channel's amplifier still drives its own G, and we expect the cause there: the clamp holds IN through the 40 kOhm of its clamp level, so each injection loop keeps some gain and pulls G toward its own balance against the buffer. This was not separated in a run.
+
+**Crosstalk through the frame.** The old bench, with its one step at 6.0 us after EN (0.875 us after CDS falls), read 0.0013% FS at tt (commit 1197661). A step 0.5 us before CDS falls reads 0.014% FS, ten times more, because VCOM's ring then lands in the window. The bench now steps channel 2 at four onsets (0.5 us before CDS falls, 0.375 and 1.625 us after it, 0.125 us before SH falls), rising and falling. A working version of the deck with eight single frames after wake and two shared reference frames took 222 s of CPU time at tt. The bench therefore runs one wake and eight windows 7 us apart with EN held high, and a reference run in which channel 2 holds each window's starting level and changes it 0.5 us after SH rises. Both runs carry every PWL corner of both patterns, so they share their breakpoints. Every quiet channel's change agreed with the single-frame runs within 0.8 uV. The bench took 154, 137 and 152 s of CPU time (tt, slow_cold, fast_hot) and read 0.0139, 0.0149 and 0.0147% FS, worst each time for the rising step before CDS falls. With reltol 5e-6 and a 25 ns maximum step at tt, the figure moved from 0.01387% to 0.01400% FS and no change moved by more than 0.3 uV.
+
+**INT ringing in overload.** While the antiblooming loop holds INT1 at ten times full scale, the `overload` bench prints INT1's highest point above the level held at SH falling and its peak-to-peak over the last microsecond of the window. INT1 overshoots the held level (0.270, 0.292 and 0.253 V) by 79.6, 82.1 and 62.7 mV and rings down over about 1.2 us (tt), and over the last microsecond it still moves by 0.50, 5.11 and 0.07 mV (tt, slow_cold, fast_hot). At slow_cold IN1 is itself 0.19 to 0.22 V above VCOM, so the overloaded channel's loop is out of range there.
