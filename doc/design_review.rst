@@ -210,8 +210,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - T8
      - No sizing script.
      - part missing
-     - Open; belongs to the read path's work.
-     - Not yet run.
+     - ``scripts/size.py`` derives eleven main sizes from the specification's figures and gate sweeps of the kit's devices, each from the constraint that sets it, and compares them with the cells. Eight match. Ccds, Cc and the VCOM decoupling stay off (design notes, "Sizing script"), so the row is pending with those three named.
+     - ``sizing`` bench, own row ``sizes_off`` at tt (pending); ``tests/test_size.py``.
    * - T9
      - Efficiency, linearity and crosstalk read H with no output stage on it.
      - minor
