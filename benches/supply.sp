@@ -10,6 +10,7 @@
 .include $ROOT/cells/sbdi_core.sp
 vdd avdd 0 pwl(0 {vdd} {tsupply} {vdd} {tsupply+10n} {vdd+dsupply})
 .include $ROOT/benches/common/blocks.inc
+.include $ROOT/benches/common/read.inc
 
 .options reltol=1e-5 abstol=1e-15 vntol=1e-8 chgtol=1e-18 method=gear
 .control

@@ -12,7 +12,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from measure import MeasureError, column, figure, first_signal, load_figures, read_wrdata  # noqa: E402
+from measure import (SETTLE_BAND, MeasureError, column, figure, load_figures, read_wrdata,  # noqa: E402
+                     settled_reads)
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLORS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
@@ -21,6 +22,7 @@ SWEEP_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)_iph1_(?P<value>[-+0-9.eE]+[
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 SIZE_INCHES = (6, 4)
+SETTLING_SPAN_S = 500e-9
 DPI = 100
 
 
@@ -125,27 +127,23 @@ def read_wake(run_folder):
 
 
 def read_settling(run_folder):
-    """The ADC sample over the timed read of each corner, from the select edge, and its 0.1% band."""
+    """The ADC input over the slowest 2 MHz read of each corner, from the strobe closing, and its 0.1% band."""
     curves = {}
     for corner, folder in corner_folders(run_folder, "settling").items():
-        figures = load_figures(folder)
-        start = figure(figures, "read_start_ns") * 1e-9
-        end = figure(figures, "read_end_ns") * 1e-9
-        band = figure(figures, "band_mv") * 1e-3
-        if not end > start:
-            raise MeasureError(f"{folder}: read_end_ns is not after read_start_ns")
-        data = read_wrdata(folder / "settle.txt")
-        time = data["time"]
-        if time[0] > start or time[-1] < end * (1 - 1e-9):
-            raise MeasureError(f"{folder / 'settle.txt'} does not cover the read from {start:g} to {end:g} s")
-        signal = first_signal(data)
+        reads, full_scale = settled_reads(folder)
+        slots = reads["2mhz"]
+        slowest = max(slots, key=lambda k: slots[k]["settle"])
+        time, adc = slots[slowest]["wave"]
+        start = slots[slowest]["closing"]
+        end = start + SETTLING_SPAN_S
         inside = (time > start) & (time < end)
         window = np.concatenate(([start], time[inside], [end]))
         curves[corner] = {
             "time_ns": (window - start) * 1e9,
-            "adc_v": np.interp(window, time, signal),
-            "final_v": float(np.interp(end, time, signal)),
-            "band_mv": band * 1e3,
+            "adc_v": np.interp(window, time, adc),
+            "final_v": slots[slowest]["held"],
+            "band_mv": SETTLE_BAND * abs(full_scale) * 1e3,
+            "slot": slowest,
         }
     return curves
 
@@ -217,24 +215,25 @@ def plot_wake(curves, target, source="the wake bench, extracted core, 50 nA"):
     finish(figure_, "Wake of the input node and the injection gate", source, target)
 
 
-def plot_settling(curves, target, source="the settling bench, schematic CDS and output stage"):
+def plot_settling(curves, target, source="the settling bench on the whole chain"):
     figure_, (top, bottom) = new_figure(2)
     band = max(curve["band_mv"] for curve in curves.values())
     for corner, curve in curves.items():
         error_mv = (curve["adc_v"] - curve["final_v"]) * 1e3
-        top.plot(curve["time_ns"], curve["adc_v"], color=COLORS[corner], linewidth=0.8, label=corner)
-        bottom.plot(curve["time_ns"], error_mv, color=COLORS[corner], linewidth=0.8, label=corner)
+        label = f"{corner}, slot {curve['slot']}"
+        top.plot(curve["time_ns"], curve["adc_v"], color=COLORS[corner], linewidth=0.8, label=label)
+        bottom.plot(curve["time_ns"], error_mv, color=COLORS[corner], linewidth=0.8, label=label)
         bottom.axhline(curve["band_mv"], color=COLORS[corner], linewidth=0.5, linestyle=":")
         bottom.axhline(-curve["band_mv"], color=COLORS[corner], linewidth=0.5, linestyle=":")
     bottom.set_ylim(-6 * band, 6 * band)
-    top.set_ylabel("ADC sample (V)", fontsize=8)
-    bottom.set_ylabel("from final (mV)", fontsize=8)
-    bottom.set_xlabel("time from SEL rising (ns)")
+    top.set_ylabel("ADC input (V)", fontsize=8)
+    bottom.set_ylabel("from held read (mV)", fontsize=8)
+    bottom.set_xlabel("time from the ADC strobe closing (ns)")
     for axis in (top, bottom):
         axis.grid(True, linewidth=0.3)
     top.legend(fontsize=7)
-    bottom.annotate("dotted: 0.1 % of the full-scale swing", (0.55, 0.05), xycoords="axes fraction", fontsize=6)
-    finish(figure_, "Output settling into the 1 pF ADC load, zero read after full scale", source, target)
+    bottom.annotate("dotted: 0.1 % of full scale", (0.55, 0.05), xycoords="axes fraction", fontsize=6)
+    finish(figure_, "Output settling into the 1 pF ADC load, slowest slot at 2 MHz", source, target)
 
 
 def main(argv=None):

@@ -22,6 +22,12 @@ SLOPE_WINDOW_S = 100e-9
 SLOPE_STEP_S = 1e-9
 INT_RANGE_V = 0.19
 
+# read path: four slots at two rates, settled to 0.1% of full scale
+SLOTS = (1, 2, 3, 4)
+READ_RATES = ("1mhz", "2mhz")
+SETTLE_BAND = 1e-3
+STROBE_LEAVE = 1e-3
+
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 POINT_NAME = re.compile(r"iph(\d+)_na|vout(\d+)_v")
@@ -194,10 +200,6 @@ def read_noise_sources(path):
     if negative:
         raise MeasureError(f"{path}: negative noise density for {', '.join(negative)}")
     return totals
-
-
-def first_signal(data):
-    return data[list(data)[1]]
 
 
 # measurements
@@ -437,14 +439,125 @@ def measure_linearity(folder):
     return {"inl_pct": error_over(NONLINEARITY_NA), "inl_fs_pct": error_over(wanted)}
 
 
-def measure_settling(folder):
+def strobe_times(t, strobe, hold):
+    """Closing, normal sample and held sample times of one ADC strobe held for hold more.
+
+    The strobe closes the switch where it rises through the middle of its swing.
+    Both samples are taken before the strobe's fall couples into the sampling
+    capacitor: the held one where the strobe leaves its high level (0.1% of its
+    swing below it), the normal one hold earlier.
+    """
+    t, strobe = check_waveform(t, strobe)
+    high, low = strobe.max(), strobe.min()
+    if not high - low > 0.1 * max(abs(high), abs(low)):
+        raise MeasureError(f"the ADC strobe swings only from {low:g} to {high:g}")
+    middle = (high + low) / 2
+    rises = np.flatnonzero((strobe[:-1] < middle) & (strobe[1:] >= middle))
+    if rises.size == 0:
+        raise MeasureError("the ADC strobe never rises")
+    k = rises[0]
+    closing = t[k] + (middle - strobe[k]) / (strobe[k + 1] - strobe[k]) * (t[k + 1] - t[k])
+
+    falls = np.flatnonzero((t[:-1] > closing) & (strobe[:-1] >= middle) & (strobe[1:] < middle))
+    if falls.size == 0:
+        raise MeasureError(f"the ADC strobe never falls after it closes at {closing:g}")
+    # the switch's gate charge kicks the strobe at the edges, so its high level is the median
+    high = float(np.median(strobe[strobe >= middle]))
+    level = high - STROBE_LEAVE * (high - low)
+    above = np.flatnonzero(strobe[:falls[0] + 1] >= level)
+    if above.size == 0 or t[above[-1]] <= closing:
+        raise MeasureError(f"the ADC strobe never reaches its high level between {closing:g} and its fall")
+    k = above[-1]
+    held = t[k] + (level - strobe[k]) / (strobe[k + 1] - strobe[k]) * (t[k + 1] - t[k])
+    sample = held - hold
+    if not sample > closing:
+        raise MeasureError(f"the strobe is high from {closing:g} to {held:g}, not longer than the {hold:g} s hold")
+    return closing, sample, held
+
+
+def read_slots(folder, rate, hold):
+    """Each slot's currents, closing time, samples and waveform at one read rate."""
     figures = load_figures(folder)
-    start = figure(figures, "read_start_ns") * 1e-9
-    end = figure(figures, "read_end_ns") * 1e-9
-    band = figure(figures, "band_mv") * 1e-3
-    data = read_wrdata(Path(folder) / "settle.txt")
-    time = settle_time(data["time"], first_signal(data), start, end, band)
-    return {"t_ns": time * 1e9}
+    slots = {}
+    for k in SLOTS:
+        data = read_wrdata(Path(folder) / f"read_{rate}_{k}.txt")
+        time, adc = check_waveform(data["time"], column(data, f"adc{k}"))
+        closing, sample_time, held_time = strobe_times(time, column(data, f"adcg{k}"), hold)
+        slots[k] = {
+            "current": figure(figures, f"iph{k}_{rate}_na") * 1e-9,
+            "closing": closing,
+            "held_time": held_time,
+            "sample": float(np.interp(sample_time, time, adc)),
+            "held": float(np.interp(held_time, time, adc)),
+            "wave": (time, adc),
+        }
+    return slots
+
+
+def settled_reads(folder):
+    """Both rates' slots, each with its settling time, and full scale.
+
+    Full scale is the least-squares slope of the held 2 MHz samples against the
+    channel currents, times 130 nA. A slot settles where its ADC input last
+    enters 0.1% of full scale around its held sample, counted from the strobe
+    closing.
+    """
+    hold = figure(load_figures(folder), "hold_ns") * 1e-9
+    if not hold > 0:
+        raise MeasureError(f"hold_ns = {hold * 1e9:g} is not positive")
+    reads = {rate: read_slots(folder, rate, hold) for rate in READ_RATES}
+
+    full_scale_reads = reads["2mhz"]
+    _, slope = line_fit_error_pct([full_scale_reads[k]["current"] for k in SLOTS],
+                                  [full_scale_reads[k]["held"] for k in SLOTS], FULL_SCALE_A)
+    full_scale = slope * FULL_SCALE_A
+    band = SETTLE_BAND * abs(full_scale)
+    for slots in reads.values():
+        for slot in slots.values():
+            slot["settle"] = settle_time(*slot["wave"], slot["closing"], slot["held_time"], band, final=slot["held"])
+    return reads, full_scale
+
+
+def measure_settling(folder):
+    """Every slot's sample against the same read held, at 1 and 2 MHz, in % of full scale.
+
+    slot_match is the spread of the four 1 MHz samples, which must all be at one current.
+    """
+    reads, full_scale = settled_reads(folder)
+
+    results = {}
+    worst = {}
+    for rate, slots in reads.items():
+        errors = {k: 100 * (slots[k]["sample"] - slots[k]["held"]) / abs(full_scale) for k in SLOTS}
+        slowest = max(SLOTS, key=lambda k: slots[k]["settle"])
+        largest = max(SLOTS, key=lambda k: abs(errors[k]))
+        worst[rate] = (slowest, slots[slowest]["settle"] * 1e9, largest, abs(errors[largest]))
+        for k in SLOTS:
+            results[f"error{k}_{rate}_pct"] = errors[k]
+            results[f"t{k}_{rate}_ns"] = slots[k]["settle"] * 1e9
+
+    matched = reads["1mhz"]
+    currents = {matched[k]["current"] for k in SLOTS}
+    if max(currents) - min(currents) >= CURRENT_MATCH_NA * 1e-9:
+        raise MeasureError(f"slot_match needs the four 1 MHz channels at one current, not "
+                           f"{', '.join(f'{c * 1e9:g}' for c in sorted(currents))} nA")
+    samples = [matched[k]["sample"] for k in SLOTS]
+
+    summary = {
+        "t_ns": worst["2mhz"][1],
+        "t_slot": worst["2mhz"][0],
+        "t_1mhz_ns": worst["1mhz"][1],
+        "t_1mhz_slot": worst["1mhz"][0],
+        "read_error_pct": worst["1mhz"][3],
+        "read_error_slot": worst["1mhz"][2],
+        "read_error_2mhz_pct": worst["2mhz"][3],
+        "read_error_2mhz_slot": worst["2mhz"][2],
+        "slot_match_pct": 100 * (max(samples) - min(samples)) / abs(full_scale),
+        "fs_mv": full_scale * 1e3,
+        "listing": ["full scale: least-squares slope of the held 2 MHz samples against the channel currents, "
+                    "times 130 nA"],
+    }
+    return {**summary, **results}
 
 
 def measure_wake(folder):
@@ -579,7 +692,11 @@ SUBCOMMANDS = {
                   "reads iph<k>_na, vout<k>_v for k = 1..5 at 50, 75, 100, 120 and 130 nA in any order; "
                   "prints inl_pct (the first four) and inl_fs_pct (all five)"),
     "settling": (measure_settling,
-                 "reads read_start_ns, read_end_ns, band_mv and the first signal column of settle.txt; prints t_ns"),
+                 "reads hold_ns, iph<k>_<rate>_na and columns adc<k>, adcg<k> of read_<rate>_<k>.txt for slots "
+                 "k = 1..4 at rates 1mhz and 2mhz, each slot's run holding its read for hold_ns; prints t_ns "
+                 "(slowest 2 MHz slot to 0.1% FS of its held sample) and t_1mhz_ns, read_error_pct (worst 1 MHz "
+                 "sample against its held sample, % FS) and read_error_2mhz_pct, slot_match_pct (spread of the "
+                 "1 MHz samples), fs_mv, the worst slots and every slot's figures"),
     "crosstalk": (measure_crosstalk,
                   "reads step1_v..step4_v (frame with channel 2's step) and quiet1_v..quiet4_v (without it); "
                   "prints xtalk_pct, worst_channel, step_mv"),

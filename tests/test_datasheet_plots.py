@@ -1,9 +1,12 @@
+import math
+
 import numpy as np
 import pytest
 
 import datasheet_plots
 from datasheet_plots import excess_charge, read_efficiency, read_settling, read_wake, referred_to_current, spice_value
 from measure import MeasureError
+from test_measure import FS, settling_case
 from wrdata import write_wrdata
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -42,13 +45,11 @@ def wake_run(root, corners=CORNERS, names=("in1", "g1", "v(vcom)")):
 
 
 def settling_run(root, corners=CORNERS):
-    time = np.linspace(0, 40e-6, 401)
     for offset, corner in enumerate(corners):
         folder = root / "spec" / "settling" / corner
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text("read_start_ns = 20000\nread_end_ns = 20600\nband_mv = 0.15\n")
-        adc = 0.5 + 0.1 * offset - time * 1e3
-        write_wrdata(folder / "settle.txt", ("time", "v(adc)"), (time, adc))
+        slow = {("2mhz", 3 - offset): 30e-9 + 10e-9 * offset}
+        settling_case(folder, taus=slow)
     return root
 
 
@@ -156,28 +157,30 @@ def test_wake_missing_corner_fails(tmp_path):
 
 # settling
 
-def test_settling_window_and_final(tmp_path):
+def test_settling_slowest_slot_from_its_strobe(tmp_path):
     curves = read_settling(settling_run(tmp_path))
-    tt = curves["tt"]
-    assert tt["time_ns"][0] == pytest.approx(0.0)
-    assert tt["time_ns"][-1] == pytest.approx(600.0)
-    assert tt["final_v"] == pytest.approx(0.5 - 20.6e-3)
-    assert curves["fast_hot"]["final_v"] == pytest.approx(0.7 - 20.6e-3)
-    assert tt["band_mv"] == pytest.approx(0.15)
+    for offset, corner in enumerate(CORNERS):
+        curve = curves[corner]
+        assert curve["slot"] == 3 - offset
+        assert curve["time_ns"][0] == pytest.approx(0.0)
+        assert curve["time_ns"][-1] == pytest.approx(500.0)
+        assert curve["band_mv"] == pytest.approx(FS * 1e3 * 1e-3, rel=1e-6)
+        # slots 1 and 3 read full scale at 2 MHz, slot 2 reads 0 nA
+        assert curve["final_v"] == pytest.approx(0.4 + (FS if curve["slot"] in (1, 3) else 0), abs=1e-9)
+        error_100ns = np.interp(100.0, curve["time_ns"], curve["adc_v"]) - curve["final_v"]
+        assert error_100ns == pytest.approx(-0.4 * math.exp(-100e-9 / (30e-9 + 10e-9 * offset)), rel=2e-2)
 
 
 def test_settling_missing_wrdata_fails(tmp_path):
     settling_run(tmp_path)
-    (tmp_path / "spec" / "settling" / "fast_hot" / "settle.txt").unlink()
-    with pytest.raises(MeasureError, match="settle.txt does not exist"):
+    (tmp_path / "spec" / "settling" / "fast_hot" / "read_2mhz_2.txt").unlink()
+    with pytest.raises(MeasureError, match="read_2mhz_2.txt does not exist"):
         read_settling(tmp_path)
 
 
-def test_settling_short_wrdata_fails(tmp_path):
-    settling_run(tmp_path)
-    folder = tmp_path / "spec" / "settling" / "tt"
-    write_wrdata(folder / "settle.txt", ("time", "v(adc)"), (np.linspace(0, 10e-6, 11), np.zeros(11)))
-    with pytest.raises(MeasureError, match="does not cover the read"):
+def test_settling_missing_corner_fails(tmp_path):
+    settling_run(tmp_path, corners=("tt", "fast_hot"))
+    with pytest.raises(MeasureError, match="no run at slow_cold"):
         read_settling(tmp_path)
 
 

@@ -10,7 +10,8 @@ import pytest
 
 import measure
 from wrdata import write_wrdata
-from measure import MeasureError, column, figure, line_fit_error_pct, read_figures, read_wrdata, settle_time
+from measure import (MeasureError, READ_RATES, SLOTS, column, figure, line_fit_error_pct, read_figures, read_wrdata,
+                     settle_time)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -409,38 +410,177 @@ def test_linearity_bad_log_fails(tmp_path, capsys, text, message):
 
 # settling
 
-def settling_case(folder, start_ns=100, end_ns=600):
-    tau = 20e-9
-    t, v = exponential_step(start_ns * 1e-9, tau, 0.1, 0.9, 700e-9)
-    write_wrdata(folder / "settle.txt", ["time", "v(xadc.cap)", "v(sel1)"], [t, v, np.cos(t * 1e9)])
-    (folder / "run.log").write_text(f"read_start_ns = {start_ns}\nread_end_ns = {end_ns}\nband_mv = 0.8\n")
-    return tau * math.log(1e3) * 1e9
+# Each slot's run: the strobe rises through mid-rail at CLOSE, the ADC input then
+# approaches its final value as final - step exp(-(t - CLOSE) / tau), and the
+# strobe starts to fall at CLOSE + window + HOLD.
+CLOSE = 1e-6
+HOLD = 4e-6
+WINDOWS = {"1mhz": 500e-9, "2mhz": 250e-9}
+SETTLING_CURRENTS = {"1mhz": (50, 50, 50, 50), "2mhz": (130, 0, 130, 0)}
+GAIN_V_PER_NA = 1.2e-3
+FS = GAIN_V_PER_NA * 130
 
 
-def test_settling_known_answer(tmp_path, capsys):
-    expected = settling_case(tmp_path)
+def slot_wave(rate, tau, step, final, hold=HOLD, strobe_high=1.2):
+    window = WINDOWS[rate]
+    fall = CLOSE + window + hold
+    t = np.unique(np.concatenate((np.arange(0, fall + 100e-9, 1e-9), [CLOSE - 1e-9, CLOSE + 1e-9, fall, fall + 2e-9])))
+    adc = np.where(t < CLOSE, 0.0, final - step * np.exp(-np.clip(t - CLOSE, 0, None) / tau))
+    strobe = strobe_high * np.clip(np.minimum((t - CLOSE + 1e-9) / 2e-9, 1 - (t - fall) / 2e-9), 0, 1)
+    return t, adc, strobe
+
+
+def settling_case(folder, taus=None, steps=None, offsets=None, currents=None, gain=GAIN_V_PER_NA, skip=None,
+                  names=("v(xdut.adc{k})", "v(adcg{k})"), **replace):
+    """Eight runs with known settling. taus, steps and offsets map (rate, slot) to a value."""
+    currents = currents or SETTLING_CURRENTS
+    lines = [f"hold_ns = {HOLD * 1e9:g}"]
+    for rate in READ_RATES:
+        for k in SLOTS:
+            lines.append(f"iph{k}_{rate}_na = {currents[rate][k - 1]}")
+            tau = (taus or {}).get((rate, k), 20e-9)
+            step = (steps or {}).get((rate, k), 0.4)
+            final = 0.4 + gain * currents[rate][k - 1] + (offsets or {}).get((rate, k), 0.0)
+            t, adc, strobe = slot_wave(rate, tau, step, final)
+            write_wrdata(folder / f"read_{rate}_{k}.txt", ["time", names[0].format(k=k), names[1].format(k=k)],
+                         [t, adc, strobe])
+    lines = [line for line in lines if skip is None or not line.startswith(skip)]
+    lines += [f"{name} = {value}" for name, value in replace.items()]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def expected_error_pct(rate, tau, step):
+    window = WINDOWS[rate]
+    return -100 * step * (math.exp(-window / tau) - math.exp(-(window + HOLD) / tau)) / FS
+
+
+def expected_time_ns(tau, step):
+    return tau * math.log(abs(step) / (1e-3 * FS)) * 1e9
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_known_answer(tmp_path, capsys, sign):
+    taus = {("1mhz", k): (40 + 10 * k) * 1e-9 for k in SLOTS}
+    taus.update({("2mhz", k): (20 + 5 * k) * 1e-9 for k in SLOTS})
+    steps = {(rate, k): sign * 0.4 for rate in READ_RATES for k in SLOTS}
+    settling_case(tmp_path, taus=taus, steps=steps)
     assert run(tmp_path, "settling") == 0
-    assert figures_printed(capsys)["t_ns"] == pytest.approx(expected, rel=2e-3)
+    printed = figures_printed(capsys)
+    assert printed["fs_mv"] == pytest.approx(FS * 1e3, rel=1e-6)
+    for rate in READ_RATES:
+        for k in SLOTS:
+            tau = taus[(rate, k)]
+            assert printed[f"error{k}_{rate}_pct"] == pytest.approx(expected_error_pct(rate, tau, sign * 0.4), rel=2e-3)
+            assert printed[f"t{k}_{rate}_ns"] == pytest.approx(expected_time_ns(tau, 0.4), rel=2e-3)
+    assert printed["t_ns"] == pytest.approx(expected_time_ns(40e-9, 0.4), rel=2e-3)
+    assert printed["t_slot"] == 4
+    assert printed["t_1mhz_ns"] == pytest.approx(expected_time_ns(80e-9, 0.4), rel=2e-3)
+    assert printed["read_error_pct"] == pytest.approx(abs(expected_error_pct("1mhz", 80e-9, 0.4)), rel=2e-3)
+    assert printed["read_error_2mhz_pct"] == pytest.approx(abs(expected_error_pct("2mhz", 40e-9, 0.4)), rel=2e-3)
+    assert printed["slot_match_pct"] == pytest.approx(
+        abs(expected_error_pct("1mhz", 80e-9, 0.4) - expected_error_pct("1mhz", 50e-9, 0.4)), rel=2e-3)
 
 
-def test_settling_window_past_data_fails(tmp_path, capsys):
-    settling_case(tmp_path, end_ns=800)
-    assert run(tmp_path, "settling") == 1
-    assert "not covered" in capsys.readouterr().err
+def test_settling_error_has_the_sign_of_the_sample(tmp_path, capsys):
+    # a slot that settles from above reads high, one from below reads low
+    steps = {("1mhz", 1): -0.4, ("1mhz", 2): 0.4}
+    settling_case(tmp_path, taus={("1mhz", 1): 70e-9, ("1mhz", 2): 70e-9}, steps=steps)
+    assert run(tmp_path, "settling") == 0
+    printed = figures_printed(capsys)
+    assert printed["error1_1mhz_pct"] > 0.1
+    assert printed["error2_1mhz_pct"] == pytest.approx(-printed["error1_1mhz_pct"], rel=1e-6)
 
 
-def test_settling_missing_wrdata_fails(tmp_path, capsys):
+@pytest.mark.parametrize("slow, fast", [(2, 3), (3, 2)])
+def test_settling_picks_worst_slot_in_either_order(tmp_path, capsys, slow, fast):
+    taus = {("1mhz", slow): 90e-9, ("1mhz", fast): 60e-9, ("2mhz", slow): 45e-9, ("2mhz", fast): 30e-9}
+    settling_case(tmp_path, taus=taus)
+    assert run(tmp_path, "settling") == 0
+    printed = figures_printed(capsys)
+    assert printed["t_slot"] == slow and printed["t_1mhz_slot"] == slow
+    assert printed["read_error_slot"] == slow and printed["read_error_2mhz_slot"] == slow
+    assert printed["t_ns"] == pytest.approx(expected_time_ns(45e-9, 0.4), rel=2e-3)
+    assert printed["read_error_pct"] == pytest.approx(abs(expected_error_pct("1mhz", 90e-9, 0.4)), rel=2e-3)
+
+
+@pytest.mark.parametrize("high, low", [(1, 4), (4, 1)])
+def test_slot_match_is_the_spread_of_the_samples(tmp_path, capsys, high, low):
+    offsets = {("1mhz", high): 0.3e-3, ("1mhz", low): -0.15e-3, ("1mhz", 2): 0.1e-3}
+    settling_case(tmp_path, offsets=offsets)
+    assert run(tmp_path, "settling") == 0
+    assert figures_printed(capsys)["slot_match_pct"] == pytest.approx(100 * 0.45e-3 / FS, rel=1e-3)
+
+
+def test_settling_full_scale_of_a_falling_chain(tmp_path, capsys):
+    settling_case(tmp_path, gain=-GAIN_V_PER_NA)
+    assert run(tmp_path, "settling") == 0
+    printed = figures_printed(capsys)
+    assert printed["fs_mv"] == pytest.approx(-FS * 1e3, rel=1e-6)
+    assert printed["t_ns"] == pytest.approx(expected_time_ns(20e-9, 0.4), rel=2e-3)
+
+
+def settling_fails(folder, capsys, message):
+    assert run(folder, "settling") == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err
+
+
+@pytest.mark.parametrize("missing", ["read_1mhz_3.txt", "read_2mhz_1.txt"])
+def test_settling_missing_wrdata_fails(tmp_path, capsys, missing):
     settling_case(tmp_path)
-    (tmp_path / "settle.txt").unlink()
-    assert run(tmp_path, "settling") == 1
-    assert "settle.txt does not exist" in capsys.readouterr().err
+    (tmp_path / missing).unlink()
+    settling_fails(tmp_path, capsys, f"{missing} does not exist")
 
 
-def test_settling_missing_band_fails(tmp_path, capsys):
+@pytest.mark.parametrize("skip, message", [("hold_ns", "hold_ns is missing"),
+                                           ("iph2_2mhz_na", "iph2_2mhz_na is missing")])
+def test_settling_missing_figure_fails(tmp_path, capsys, skip, message):
+    settling_case(tmp_path, skip=skip)
+    settling_fails(tmp_path, capsys, message)
+
+
+def test_settling_garbled_wrdata_fails(tmp_path, capsys):
     settling_case(tmp_path)
-    (tmp_path / "run.log").write_text("read_start_ns = 100\nread_end_ns = 600\n")
-    assert run(tmp_path, "settling") == 1
-    assert "band_mv is missing" in capsys.readouterr().err
+    path = tmp_path / "read_2mhz_4.txt"
+    text = path.read_text().splitlines()
+    text[300] = text[300].replace("e", "x", 1)
+    path.write_text("\n".join(text) + "\n")
+    settling_fails(tmp_path, capsys, "not a number")
+
+
+def test_settling_wrong_column_fails(tmp_path, capsys):
+    settling_case(tmp_path, names=("v(adc{k})", "v(sel{k})"))
+    settling_fails(tmp_path, capsys, "no column named adcg1")
+
+
+@pytest.mark.parametrize("hold, message", [(4.6e-6, "not longer than"), (-1, "not positive")])
+def test_settling_hold_that_does_not_fit_fails(tmp_path, capsys, hold, message):
+    settling_case(tmp_path, hold_ns=hold * 1e9)
+    settling_fails(tmp_path, capsys, message)
+
+
+def test_settling_strobe_that_never_falls_fails(tmp_path, capsys):
+    settling_case(tmp_path)
+    t, adc, strobe = slot_wave("1mhz", 20e-9, 0.4, 0.46)
+    keep = t < CLOSE + 2e-6
+    write_wrdata(tmp_path / "read_1mhz_2.txt", ["time", "v(adc2)", "v(adcg2)"], [t[keep], adc[keep], strobe[keep]])
+    settling_fails(tmp_path, capsys, "never falls")
+
+
+def test_settling_unequal_currents_fail_slot_match(tmp_path, capsys):
+    settling_case(tmp_path, currents={"1mhz": (50, 50, 60, 50), "2mhz": SETTLING_CURRENTS["2mhz"]})
+    settling_fails(tmp_path, capsys, "one current")
+
+
+def test_settling_full_scale_needs_two_currents(tmp_path, capsys):
+    settling_case(tmp_path, currents={"1mhz": SETTLING_CURRENTS["1mhz"], "2mhz": (130, 130, 130, 130)})
+    settling_fails(tmp_path, capsys, "same current")
+
+
+def test_settling_not_settled_in_the_hold_fails(tmp_path, capsys):
+    settling_case(tmp_path, taus={("2mhz", 3): 1e-6})
+    settling_fails(tmp_path, capsys, "last 2%")
 
 
 def test_settling_on_ngspice_output(tmp_path, capsys):
@@ -449,10 +589,13 @@ def test_settling_on_ngspice_output(tmp_path, capsys):
     with open(tmp_path / "run.log", "w") as log:
         subprocess.run([ngspice, "-b", str(CASES / "rc_settle.sp")], cwd=tmp_path, stdout=log,
                        stderr=subprocess.STDOUT, check=True, timeout=120)
-    assert list(read_wrdata(tmp_path / "settle.txt"))[1] == "v(xdut.x1.cap)"
+    assert list(read_wrdata(tmp_path / "read_2mhz_3.txt"))[1:] == ["v(xtwo.adc3)", "v(xtwo.adcg3)"]
     assert run(tmp_path, "settling") == 0
-    # 1 mV of a 1 V step with tau = 1 ns
-    assert figures_printed(capsys)["t_ns"] == pytest.approx(math.log(1e3), rel=5e-3)
+    printed = figures_printed(capsys)
+    # 0.55 V steps through 1 kOhm into 1 pF, full scale 0.15 V: tau ln(0.55 / 0.15 mV)
+    assert printed["fs_mv"] == pytest.approx(150, rel=1e-3)
+    assert printed["t_ns"] == pytest.approx(math.log(0.55 / 0.15e-3), rel=5e-3)
+    assert printed["read_error_pct"] == pytest.approx(0, abs=1e-3)
 
 
 # wake

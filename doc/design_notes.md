@@ -59,6 +59,10 @@ The efficiency bench now prints these parts apart (integrator-level efficiency, 
 
 **Read settling at fast_hot.** With the 1 uA sink under the follower the read into 1 pF settled to 0.1% in 257 ns at fast_hot (`settling`), past the 250 ns stretch target, because the follower's exponential tail is C over gm at the sink current. The sink is now 2 uA while SEL is high: 238 ns at fast_hot, 220 ns at tt and 205 ns at slow_cold, for about 0.04 uW more over the frame.
 
+**First slots read while PBO recovers.** In the `frame` run the ADC input of slot 1 still rose 0.75 mV in the last 150 ns before its strobe opened, and channel 1 read 1.20% FS below the line through channels 2 to 4 (tt, extracted core, cells of commit 1197661, a scratch copy of the frame deck with PBO, H1 to H4, each B, OUT and the ADC inputs saved). When EN falls, the drains of the EN-switched PBO copies (VCN, VATB, the VCOM follower's source and the four VCL sources) rise to AVDD, and PBO jumps by 20 mV. Its 0.66 uA diode then recovers it with a time constant near 0.5 us, against about 410 um2 of PMOS gate, of which the park buffer's tail (off since CLAMP fell) is 192 um2. When slot 1's strobe opened, PBO still sat 5 mV high, so the level shifter's source, a PBO copy, ran a few percent low and B and OUT read low. The second path, H moving through the level shifter's gate, is not the cause. H dips by 57 mV at every DYRST and stands 18.25, 17.83, 17.72 and 17.69 mV above its held value at the strobe of slots 1 to 4, so it follows B back to the same place in every slot, and the small excess in slot 1 comes from B. A scratch copy of the cells that fed the four output stages from an own always-on PMOS diode put channel 1 within 0.069% FS of the line, and every slot then ended with the same 0.07 mV of drift. The `settling` bench on the whole chain reads this as `read_error` 1.74 / 1.49 / 2.12% FS and `slot_match` 1.81 / 1.58 / 2.12% FS (tt, slow_cold, fast_hot; extracted core, cells of commit 1197661). A read bias that EN does not disturb is a change of the architecture and waits for its review; the rows stand pending.
+
+**Held read drifts through the level shifter's gate.** While a channel is read, B sits one read Vsg above H, and the level shifter's gate then leaks about 1.9 pA more into H than between reads (fast_hot, operating point of the output stage with H held by a source). On the 48 fF of H that is 0.041 mV/us, so a read held for 4 us gains 0.16 mV (0.10% FS) from leakage alone. With 100 fF of hold capacitance the drift fell to 0.020 mV/us, while a level shifter of half the width left it at 0.040 mV/us, because the larger Vsg makes up for the smaller gate (scratch copies of the cells, one held 1 MHz read at fast_hot, extracted core). Each fF on H also costs gain, because it loads INT through Ccds and divides X: 60 fF more took 4.2% off full scale.
+
 ## Drawn core
 
 **Bent degeneration resistor.** The kit's rhigh PCell bent seven times (eight 18.75 um stripes) came out of Magic as one rhigh of 158.26 um, 5.5% longer than the schematic's 150 um, and LVS refused it (`signoff extract signoff/core.toml sbdi_core`). The degeneration is now the PCell's eight straight 18.75 um segments in series, which LVS merges into 150 um. The extracted netlist simulates eight resistors, whose seven extra pairs of contact heads add about 0.5% in the kit's model.
@@ -124,6 +128,12 @@ The loop devices (Mcp, Mlc, Minj, Mza) now keep their source stripes only over t
 **Vectors of a loop over transients.** The supply deck's loop vectors, made after the steady frame's transient, belonged to that transient's plot and were gone after the next `tran`, so the first step frame's measures failed (`supply` at tt). The loop now keeps its vectors in the const plot.
 
 **Dark charge scaled by the wrong current.** The efficiency bench turned the dark frame's output into charge with the spec frame's own photocurrent, where the reference is the settled frames' 5 nA step. At the default 5 nA the two agree; in the datasheet's sweep (`--at iph1=2n` to `50n`) creep_fc and cnode_pf came out scaled by iph1 / 5 nA. Both now use the 5 nA step (`efficiency` at tt, nominal figures unchanged).
+
+**Settling on the whole chain.** The `settling` bench fed one CDS and output stage from an ideal current, an ideal reset switch and ideal-fed bias diodes, and read slot 4 only, so it could not see the first slots' error. It now runs the front end through `frontend.inc` (biases, VCOM, core, CDS and output stages), with the frame's phases through 1 kOhm and EN falling at the end of the window. Each slot is read in its own run, which holds that read for 4 us and so also holds the sample at its normal time. Eight transients (four slots at 1 and 2 MHz) took 163 s of CPU time at tt, 132 s at slow_cold and 129 s at fast_hot (extracted core, cells of commit 1197661). With reltol and the maximum step halved, a scratch copy of the bench on the proposed read bias moved `read_error` from 0.0149 to 0.0147% FS at tt and from 0.0518 to 0.0516% FS at fast_hot, `slot_match` by at most 0.0009% FS and `t_ns` by at most 4 ns, far inside the 0.1% FS and 250 ns limits.
+
+**Strobe feedthrough in the held sample.** The frame samples where the strobe has fallen to 95%. At that point the falling gate had already coupled 0.07 mV (1 MHz) to 0.19 mV (2 MHz) into the sampling capacitor (settling bench at tt, cells of commit 1197661), which would have counted as read error in the held sample only. Both samples are now taken before the strobe leaves its high level.
+
+**Output stages on H in the block benches.** `frontend.inc` now carries the four output stages, with SEL and DYRST low, so H is loaded by the level shifter as in the readout. At tt on the extracted core (cells of commit 1197661, `--samples 0`): `efficiency` 104.77% before and 104.84% after (eta2 53.43 and 53.39%, dark charge 4.583 and 4.595 fC), `linearity` 0.00170 and 0.00190% FS (0.00311 and 0.00316% FS through 130 nA), `crosstalk` 0.00130% FS in both. The runs took 147 and 155 s, 118 and 127 s, and 36 and 38 s of CPU time.
 
 ## Compensation off the detector node
 
