@@ -1,13 +1,13 @@
-* vcom_loop: VCOM flipped follower loop gain, broken at the follower input's drain
+* vcom_loop: VCOM flipped follower loop gain, broken at the shunt sink's gate
 .param iph=5n
 
 * Three paths close through VCOM and the follower's shunt XMf2: VCOM into the
 * source of XMf1, VCOM through the standby stack and its keeper into VQ at
-* XMf1's gate, and XF through the Miller capacitor XCm into VCOM. Cut at
+* XMf1's gate, and VCOM through the nulling resistor XRm and XCm into XF. Cut at
 * XMf1's source, the loop read -12 at DC, because the path through VQ stayed
-* closed. Every path leaves through XMf1's drain, so scripts/loop_bench.py
-* moves that terminal onto the extra port XF1X of the vcom cell and brings XF1
-* out beside it. XMf2 with XCm stays closed as the follower's second stage.
+* closed, and a cut at XMf1's drain leaves the loop through XRm and XCm closed.
+* Every path passes XMf2's gate, so scripts/loop_bench.py moves that terminal
+* onto the extra port XF2X of the vcom cell and brings XF out beside it.
 
 * supplies and bias
 vdd avdd 0 {vdd}
@@ -38,11 +38,11 @@ gsh4 vcom in4 vcom in4 0.2u
 
 * bias, detector common with its loop cut, and the core with every injection loop closed
 xbias avdd 0 ibias ena enn pbo vbpt vcn vatb bias
-xvcom avdd 0 ibias pbo ena enn clampn vcom vclp1 vclp2 vclp3 vclp4 gpark vcp xf1x xf1 vcom
+xvcom avdd 0 ibias pbo ena enn clampn vcom vclp1 vclp2 vclp3 vclp4 gpark vcp xf2x xf vcom
 xcore avdd 0 in1 in2 in3 in4 vcom vclp1 vclp2 vclp3 vclp4 gpark vcn vcp vbpt vatb
 + g1 g2 g3 g4 g1 g2 g3 g4 int1 int2 int3 int4 clampa clampn rsta enn sbdi_core
-vprobe xf1 xf1x dc 0 ac 1
-iprobe 0 xf1 dc 0 ac 0
+vprobe xf2x xf dc 0 ac 1
+iprobe 0 xf2x dc 0 ac 0
 
 .control
 set num_threads=1
@@ -64,14 +64,14 @@ while n < 2
   alter iprobe acmag=0
   ac dec 40 0.01 1g
   set vrun = $curplot
-  let vv = v(xf1)
+  let vv = v(xf2x)
   let iv = i(vprobe)
   alter vprobe acmag=0
   alter iprobe acmag=1
   ac dec 40 0.01 1g
 
   * return ratio by Tian, Visvanathan, Hantgan and Kundert, "Striving for small-signal stability"
-  let d = 2*({$vrun}.iv*v(xf1) - {$vrun}.vv*i(vprobe)) + {$vrun}.vv + i(vprobe)
+  let d = 2*({$vrun}.iv*v(xf2x) - {$vrun}.vv*i(vprobe)) + {$vrun}.vv + i(vprobe)
   let t = d/(1 - d)
   let tdb = db(t)
   let tph = 180/pi*cph(t)

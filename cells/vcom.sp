@@ -23,7 +23,8 @@ XMf1en XF ENA XF1 AVSS sg13_lv_nmos w=2u l=0.13u $ EN switch: no current out of 
 XMfb XF IBIAS AVSS AVSS sg13_lv_nmos w=2u l=8u $ 0.5 uA, fixes the follower input current
 XMfoff XF ENN AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u $ sink off in standby
 XMf2 VCOM XF AVSS AVSS sg13_lv_nmos w=1u l=1u $ shunt sink, narrow so XF stays high enough to keep XMfb saturated at fast_hot
-XCm XF VCOM cap_cmim w=32u l=32u $ 1.5 pF Miller capacitor: without it VCOM rang by 3.5 mV at fast_hot
+XCm XF XM cap_cmim w=32u l=32u $ 1.5 pF Miller capacitor: without it VCOM rang by 3.5 mV at fast_hot
+XRm XM VCOM AVSS rppd w=0.5u l=228u $ 120 kOhm, above XMf2's 1/gm of 37 to 46 kOhm: the Miller zero moves into the left half plane at 1.35 to 1.9 MHz; rppd for its tight corners
 
 * input cascode gate 0.14 V below VCOM
 XRcp VCOM VCP AVSS rhigh w=0.5u l=47u $ 140 kOhm at 1 uA

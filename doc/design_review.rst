@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each row below is a fault they showed with a failing case, the fix the design carries, and the test or run that covers it. Rows R21 to R23 come from a second review of the plan, rows S1 to S9 from the review of the first cut and the plan for the drawn core, rows T1 to T9 from the review of the signed-off readout, rows U1 to U5 from an independent reading of a proposed compensation off the detector node, which was not kept, and rows V1 to V11 from an independent reading of the proposed room for G at full scale, before it was drawn. "Not yet run" means no bench or recorded run covers the row today; it stays open until one does.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each row below is a fault they showed with a failing case, the fix the design carries, and the test or run that covers it. Rows R21 to R23 come from a second review of the plan, rows S1 to S9 from the review of the first cut and the plan for the drawn core, rows T1 to T9 from the review of the signed-off readout, rows U1 to U5 from an independent reading of a proposed compensation off the detector node, which was not kept, rows V1 to V11 from an independent reading of the proposed room for G at full scale, before it was drawn, row W1 from the fourth review of the signed-off readout, and rows X1 to X3 from an independent reading of the follower's nulling resistor before it was built. "Not yet run" means no bench or recorded run covers the row today; it stays open until one does.
 
 .. list-table::
    :header-rows: 1
@@ -185,8 +185,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - T3
      - VCOM rings after CLAMP falls, and the VCOM follower and the G park buffer have no stability row.
      - costs margin
-     - Partly open. Both loops have return-ratio benches (commit a93495e). The park buffer keeps 91.0 deg or more. The follower keeps only 30.3 to 33.3 deg, which is the ring, and a 120 kOhm resistor in series with its Miller capacitor is proposed and not yet built. Crosstalk now sweeps the step through the frame, rising and falling (worst 0.0149% FS, a step 0.5 us before CDS falls).
-     - ``vcom_loop`` (row pending) and ``park_loop``, every corner; ``crosstalk``; ``wake`` prints ``vcom_ring_mv``.
+     - Both loops have return-ratio benches. The follower's Miller capacitor returns to VCOM through a 120 kOhm rppd, which moves the Miller zero into the left half plane, and the follower keeps 57.9 deg or more (30.3 to 33.3 deg before, which was the ring). The park buffer keeps 91.0 deg or more. Crosstalk sweeps the step through the frame, rising and falling.
+     - ``vcom_loop`` and ``park_loop``, every corner; ``crosstalk``; ``wake`` prints ``vcom_ring_mv``; ``overload`` prints INT's ringing.
    * - T4
      - ``g_wiring`` counted Gk alone, while the top joins GAk to it (22.4 fF on the joined node).
      - row measures less than it claims
@@ -297,3 +297,23 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - minor
      - Rewritten with the new operating points.
      - Read.
+   * - W1
+     - The follower's damping, a resistor in series with the 8 pF decoupling, was taken out again because the planted Miller-capacitor fault then went uncaught.
+     - wrong in use
+     - The damping stays, as a 120 kOhm rppd in series with the Miller capacitor instead: in series with the decoupling it read 54.0 deg but raised the overload row to 0.429% FS at fast_hot, and 0.647% FS (a miss) at 50 kOhm. The planted fault now leaves the resistor out, and the follower's own margin row catches it. ``supply_step`` is still missed at tt and fast_hot with either damping (0.160 and 0.166% FS with the kept one).
+     - ``vcom_follower_phase_margin`` and its planted fault; ``wake``; ``supply`` (pending).
+   * - X1
+     - The ``vcom_loop`` cut at XMf1's drain leaves the loop through the nulling resistor and the Miller capacitor closed, and read 65.8 deg at fast_hot where a cut through every path reads 57.9 deg.
+     - minor
+     - The bench cuts XMf2's gate, which every path passes.
+     - ``vcom_loop``, every corner (57.9 deg at fast_hot).
+   * - X2
+     - The Miller zero is not near 1 MHz but at 1.35 to 1.9 MHz, because XMf2's 1/gm adds to the resistor. With one channel at 1.3 uA at fast_hot it returns to the right half plane near 14 MHz.
+     - minor
+     - None needed: that is twenty times the crossing, and the follower keeps 52 to 53 deg there. The device comment gives the range.
+     - Scratch return ratios with channel 1 at 1.3 uA, fast_hot.
+   * - X3
+     - The old planted fault no longer applies to the cell with the resistor, and the documents still named it.
+     - minor
+     - Replaced by the resistor left out, caught by ``vcom_follower_phase_margin``; documents updated.
+     - The fault's run in CI.

@@ -29,7 +29,7 @@ class Cut:
 
 
 CUTS = {
-    "vcom": Cut("benches/vcom_loop.sp", "vcom", "XMf1", ("drain",), "XF1X"),
+    "vcom": Cut("benches/vcom_loop.sp", "vcom", "XMf2", ("gate",), "XF2X"),
     "park": Cut("benches/park_loop.sp", "vcom", "XMbi2", ("gate",), "GPARKX"),
 }
 

@@ -64,7 +64,7 @@ That run ended `SIGNOFF FAIL` for one reason only: the pending row for `loop_gai
 | Fault | Slip | Caught by |
 |---|---|---|
 | `tests/faults/rsta_beside_in1.patch` | RSTA drawn in the input band beside IN1 | `rsta_coupling` (core) |
-| `tests/faults/vcom_miller_small.patch` | the VCOM follower's Miller capacitor 7 um square instead of 32 um | `wake` (the input settles late) |
+| `tests/faults/vcom_nulling_left_out.patch` | the VCOM follower's 120 kOhm nulling resistor left out, so the Miller capacitor returns straight to VCOM | `vcom_follower_phase_margin` |
 | `tests/faults/ccds_decimal_slip.patch` | the CDS series capacitor 5.164 um square instead of 51.64 um, which also moves the model's gain | `transfer` |
 | `tests/faults/dyrst_not_reset.patch` | DYRST left out of the sequencer's reset branch | `sequencer_reset` |
 

@@ -240,7 +240,11 @@ Unless an entry says otherwise, every figure in this section is from `signoff si
 | 80 kOhm rppd in series with XCm | 55.9 deg | 0.240% FS | 51.8 deg |
 | 120 kOhm rppd in series with XCm | 65.8 deg | 0.231% FS | 51.6 deg |
 
-A resistance in series with the decoupling damps the follower but takes the decoupling away from VCOM above about 0.4 MHz. An overloaded channel then moves VCOM further as its loop empties IN, and VCOM's higher impedance near 1.8 MHz costs the injection loop its margin. A resistor in series with the Miller capacitor instead moves the Miller zero from the right half plane to the left (near 1 MHz at 120 kOhm), leaves the decoupling on VCOM and costs no current. The 120 kOhm resistor is proposed. It is not in the cells yet, because a change of a loop's compensation is reviewed before it is built.
+A resistance in series with the decoupling damps the follower but takes the decoupling away from VCOM above about 0.4 MHz. An overloaded channel then moves VCOM further as its loop empties IN, and VCOM's higher impedance near 1.8 MHz costs the injection loop its margin. A resistor in series with the Miller capacitor instead moves the Miller zero from the right half plane to the left (near 1 MHz at 120 kOhm), leaves the decoupling on VCOM and costs no current. The 120 kOhm resistor was read independently before it was built (rows X1 to X3 of the review table) and is now in the cells.
+
+**Follower cut inside the nulling loop.** With the nulling resistor in, the cut at XMf1's drain left one loop closed: XF through XMf2 to VCOM and back through XRm and XCm to XF. The cut then read 65.8 deg at fast_hot where a cut at XMf2's gate, which every path of the follower passes, reads 57.9 deg (an independent scratch run on signoff's netlist, matched by the bench after the change). Before the resistor the two cuts agreed within 1 deg. The bench now cuts XMf2's gate and reads 61.8, 64.2 and 57.9 deg at 130 nA (tt, slow_cold, fast_hot; 5 nA is 2 deg better), with the crossing at 1.1 to 1.4 MHz. With the resistor left out, as in the planted fault, it reads 31.3 deg at tt. The zero sits at 1.35 MHz at tt and 1.9 MHz at fast_hot, because XMf2's 1/gm (37 to 46 kOhm) adds to the resistor's 120 kOhm. With one channel at 1.3 uA at fast_hot that 1/gm reaches 115 kOhm and the zero returns to the right half plane near 14 MHz, twenty times the crossing, where the follower still keeps 52 to 53 deg.
+
+**Planted follower fault.** The first planted fault on the follower drew its Miller capacitor 7 um square, and the `wake` row caught it. With the nulling resistor the same slip no longer applies, and the row that guards the compensation is the follower's own margin. The fault now leaves the nulling resistor out (`tests/faults/vcom_nulling_left_out.patch`), which is the follower as it stood before, and `vcom_follower_phase_margin` catches it (31.3 deg at tt with the gate cut; the earlier drain cut read 30.3 and 33.3 deg at slow_cold and fast_hot, and the two cuts agree within 1 deg without the resistor).
 
 **Park buffer.** `park_loop` cuts the buffer's unity feedback at XMbi2's gate and reads 92.9 deg at tt, 91.0 deg at slow_cold and 111.4 deg at fast_hot, with the crossing at 11 to 28 MHz. Its loop gain at DC is only 11 to 19 dB. With CLAMP high each channel's amplifier still drives its own G, and we expect the cause there: the clamp holds IN through the 40 kOhm of its clamp level, so each injection loop keeps some gain and pulls G toward its own balance against the buffer. This was not separated in a run.
 
