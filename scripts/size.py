@@ -75,19 +75,25 @@ G_WIRE_F = 9.79e-15
 # extracted core: IN1 to the substrate
 IN_SUBSTRATE_F = 16.4e-15
 
+# project row read_error: a sample against the same read held 4 us longer
+READ_ERROR_LIMIT = 1e-3
+HELD_READ_S = 4e-6
+LEAK_CORNER = "fast_hot"
+
 # targets that the plan leaves to the design
 HOLD_NOISE_V = 0.3e-3
+DROOP_SHARE = 0.5
 WEAK_INVERSION_IC = 0.1
 
 # device sweep
 LENGTHS_UM = (0.13, 0.5, 1.0, 2.0, 4.0, 8.0)
-DRAIN_V = (0.05, 0.1, 0.2, 0.4, 0.6)
+DRAIN_V = (0.05, 0.1, 0.2, 0.4, 0.6, 0.8)
 BULK_V = (0.0, 0.1, 0.2)
 GATE_STEP_V = 0.005
 GATE_MAX_V = 1.2
 SWEEP_WIDTH_UM = 5.0
 QUANTITIES = {"ids": "ID", "gm": "GM", "gds": "GDS", "cgg": "CGG", "cgd": "CGD", "cgsol": "CGSOL", "cgdol": "CGDOL",
-              "cjd": "CJD", "sfl": "SFL", "sid": "STH"}
+              "cjd": "CJD", "sfl": "SFL", "sid": "STH", "ige": "IG"}
 CAP_SIDES_UM = (10.0, 40.0)
 CAP_FREQUENCY_HZ = 1e6
 RESISTOR_PROBE_V = 0.05
@@ -378,6 +384,27 @@ def integration_capacitor(full_scale, window, swing):
 def sampled_noise_capacitor(temperature_k, noise_rms):
     """Total capacitance for a sampled kT/C noise, C = kT / v^2."""
     return BOLTZMANN * temperature_k / noise_rms ** 2
+
+
+def droop_allowed(share, limit, full_scale, gain):
+    """Drift of H during a held read that moves the ADC sample by a share of the read error's limit.
+
+    The output stage passes H to the ADC with its gain, so H may move by
+    share x limit x full scale / gain.
+    """
+    if not (0 < share <= 1 and limit > 0 and full_scale > 0 and 0 < gain <= 1):
+        raise SizingError(f"droop budget needs a share in (0, 1], a positive limit and full scale and a gain in "
+                          f"(0, 1], not {share:g}, {limit:g}, {full_scale:g}, {gain:g}")
+    return share * limit * full_scale / gain
+
+
+def droop_capacitor(leakage, hold_time, allowed):
+    """Total capacitance on H that a leakage current drifts by no more than allowed over a held read, C = I t / dV."""
+    if not (math.isfinite(leakage) and leakage >= 0):
+        raise SizingError(f"leakage into H of {leakage:g} A is not a current")
+    if not (hold_time > 0 and allowed > 0):
+        raise SizingError(f"hold time {hold_time:g} s and allowed drift {allowed:g} V must be positive")
+    return leakage * hold_time / allowed
 
 
 def series_capacitor(load, loss):
@@ -768,22 +795,52 @@ def sizes(cells, corners, mismatch, supplies):
         follow = shifter["gm"] / (shifter["gm"] + shifter["gds"])
         return shifter["cgd"] + (1 - follow) * (shifter["cgg"] - shifter["cgd"])
 
-    hold_total = sampled_noise_capacitor(temperature_k, HOLD_NOISE_V)
-    hold = hold_total - parameter(cells, "cds", "xch", "c") - shifter_load(typical)
-    rows.append(("hold", hold, cap_of("cds", "xchold"), ("rel", 0.1), (1e15, "ff")))
-
-    # series capacitor from the chain gain at the wcs capacitors, and from kT/C at X
-    chain = corners[CHAIN_CORNER]
     follower_w, follower_l = mos_size(cells, "outstage", "xmnf")
     sink_w, sink_l = mos_size(cells, "outstage", "xmnsink")
     source_w, source_l = mos_size(cells, "outstage", "xmpsrc")
     sink = parameter_current(cells, "sink")
-    shifter = chain.pmos.operating_point(shifter_current, shifter_w, shifter_l, 0.4)
-    shifter_source = chain.pmos.operating_point(shifter_current, source_w, source_l, 0.4)
-    follower = chain.nmos.operating_point(sink, follower_w, follower_l, 0.6)
-    follower_sink = chain.nmos.operating_point(sink, sink_w, sink_l, 0.3)
-    followers = (follower_gain(shifter["gm"], shifter["gds"] + shifter_source["gds"])
-                 * follower_gain(follower["gm"], follower["gds"] + follower_sink["gds"]))
+
+    def output_gain(corner):
+        shifter = corner.pmos.operating_point(shifter_current, shifter_w, shifter_l, 0.4)
+        shifter_source = corner.pmos.operating_point(shifter_current, source_w, source_l, 0.4)
+        follower = corner.nmos.operating_point(sink, follower_w, follower_l, 0.6)
+        follower_sink = corner.nmos.operating_point(sink, sink_w, sink_l, 0.3)
+        return (follower_gain(shifter["gm"], shifter["gds"] + shifter_source["gds"])
+                * follower_gain(follower["gm"], follower["gds"] + follower_sink["gds"]))
+
+    def shifter_gate_leakage(corner, level):
+        """Gate current of the level shifter while read, with H at level and B one read Vsg above it."""
+        density = shifter_current / shifter_w
+        vsg = corner.pmos.gate_voltage(density, shifter_l, 0.4)
+        for _ in range(20):
+            vsg = corner.pmos.gate_voltage(density, shifter_l, level + vsg)
+        if abs(corner.pmos.gate_voltage(density, shifter_l, level + vsg) - vsg) > 1e-6:
+            raise SizingError(f"the level shifter's Vsg with H at {level:g} V does not settle")
+        return corner.pmos.value("IG_W", density, shifter_l, level + vsg) * shifter_w
+
+    hold_total = sampled_noise_capacitor(temperature_k, HOLD_NOISE_V)
+    hold_noise = hold_total - parameter(cells, "cds", "xch", "c") - shifter_load(typical)
+
+    # hold capacitor from the drift of a held read at fast_hot
+    # The leakage is the shifter's gate current alone. Its junctions lie on B and
+    # AVSS, and the sample switches as drawn drifted H by under 0.01 mV/us.
+    leak = corners[LEAK_CORNER]
+    leak_gain = output_gain(leak)
+    diode_w, diode_l = mos_size(cells, "cds", "xmnvcl")
+    leak_clamp = leak.nmos.gate_voltage(parameter_current(cells, "clamp_diode") / diode_w, diode_l, 0.2)
+    leakages = {"dark": shifter_gate_leakage(leak, leak_clamp),
+                "full": shifter_gate_leakage(leak, leak_clamp + OUTPUT_FULL_SCALE_V / leak_gain)}
+    allowed_droop = droop_allowed(DROOP_SHARE, READ_ERROR_LIMIT, OUTPUT_FULL_SCALE_V, leak_gain)
+    droop_total = droop_capacitor(max(leakages.values()), HELD_READ_S, allowed_droop)
+    hold_droop = as_typical(droop_total - parameter(cells, "cds", "xch", "c") - shifter_load(leak), leak)
+    rows.append(("hold", max(hold_noise, hold_droop), cap_of("cds", "xchold"), ("rel", 0.1), (1e15, "ff")))
+    cell_droop = (max(leakages.values()) * HELD_READ_S * leak_gain / OUTPUT_FULL_SCALE_V
+                  / (leak.cap(parameter(cells, "cds", "xchold", "w") * 1e6) + parameter(cells, "cds", "xch", "c")
+                     + shifter_load(leak)))
+
+    # series capacitor from the chain gain at the wcs capacitors, and from kT/C at X
+    chain = corners[CHAIN_CORNER]
+    followers = output_gain(chain)
     x_and_h = (chain.cap(parameter(cells, "cds", "xchold", "w") * 1e6) + parameter(cells, "cds", "xch", "c")
                + parameter(cells, "cds", "xcx", "c") + shifter_load(chain))
     chain_cint = chain.cap(parameter(cells, "frontend", "XCint", "w") * 1e6)
@@ -883,16 +940,21 @@ def sizes(cells, corners, mismatch, supplies):
 
     # output sink from a full-scale read settled at fast_hot, where n Ut is largest
     read = corners[SETTLE_CORNER]
-    diode_w, diode_l = mos_size(cells, "cds", "xmnvcl")
-    select_w, select_l = mos_size(cells, "outstage", "xmpsel")
-    discharge_w, discharge_l = mos_size(cells, "outstage", "xmndb")
     clamp_level = read.nmos.gate_voltage(parameter_current(cells, "clamp_diode") / diode_w, diode_l, 0.2)
     read_shifter = read.pmos.operating_point(shifter_current, shifter_w, shifter_l, 0.4)
     shifter_out = clamp_level + OUTPUT_FULL_SCALE_V + read_shifter["vgs"]
 
     # the shifter's drain junction lies between its well (on B) and AVSS
-    junctions = (read_shifter["cjd"] + read.pmos.junction(select_w, select_l, 0.6)
-                 + read.nmos.junction(discharge_w, discharge_l, 0.4))
+    junctions = read_shifter["cjd"]
+    for name, instance in cells["outstage"].items():
+        if name == "xmpls" or instance["model"] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            continue
+        if "b" in (instance["nodes"][0].lower(), instance["nodes"][2].lower()):
+            width, length = mos_size(cells, "outstage", name)
+            if instance["model"] == "sg13_lv_pmos":
+                junctions += read.pmos.junction(width, length, 0.6)
+            else:
+                junctions += read.nmos.junction(width, length, 0.4)
     output_f = ADC_F + parameter(cells, "outstage", "xcwell", "c")
     band = SETTLE_BAND * OUTPUT_FULL_SCALE_V
     current = sink
@@ -922,6 +984,13 @@ def sizes(cells, corners, mismatch, supplies):
         "room_width_um": room_width,
         "loop_current_ua": 1e6 * loop_current,
         "noise_current_ua": 1e6 * noise_limited,
+        "hold_noise_ff": 1e15 * hold_noise,
+        "hold_droop_ff": 1e15 * hold_droop,
+        "hold_leak_dark_pa": 1e12 * leakages["dark"],
+        "hold_leak_full_pa": 1e12 * leakages["full"],
+        "droop_allowed_uv": 1e6 * allowed_droop,
+        "droop_cell_pct": 100 * cell_droop,
+        "output_gain_hot": leak_gain,
         "ccds_chain_pf": 1e12 * ccds_chain,
         "x_and_h_ff": 1e15 * typical_x_and_h,
         "chain_gain_cell": followers * sharing_of(chain.cap(parameter(cells, "cds", "xccds", "w") * 1e6), x_and_h),
@@ -948,7 +1017,7 @@ def sizes(cells, corners, mismatch, supplies):
 MIRRORS = {
     # name: (reference current, [(cell, device on the reference side, cell, device on the copy side), ...])
     "tail": (1e-6, [("bias", "XMnb", "bias", "XMntl"), ("bias", "XMptl", "frontend", "XMtl")]),
-    "shifter": (1e-6, [("bias", "XMnb", "bias", "XMnbo"), ("bias", "XMpbo", "outstage", "xmpsrc")]),
+    "shifter": (1e-6, [("bias", "XMnb", "outstage", "xmnb"), ("outstage", "xmpd", "outstage", "xmpsrc")]),
     "sink": (1e-6, [("bias", "XMnb", "outstage", "xmnsink")]),
     "cascode_bias": (1e-6, [("bias", "XMnb", "bias", "XMnbo"), ("bias", "XMpbo", "bias", "XMpcn")]),
     "clamp_level": (1e-6, [("bias", "XMnb", "bias", "XMnbo"), ("bias", "XMpbo", "vcom", "XMpc1")]),

@@ -18,6 +18,38 @@ def test_sampled_noise_capacitor():
     assert size.sampled_noise_capacitor(300.0, 0.3e-3) == pytest.approx(46.02e-15, rel=1e-3)
 
 
+def test_droop_allowed():
+    # half of 0.1% of 0.16 V, referred back through a gain of 0.8
+    assert size.droop_allowed(0.5, 1e-3, 0.16, 0.8) == pytest.approx(100e-6)
+    assert size.droop_allowed(1.0, 1e-3, 0.16, 0.8) == pytest.approx(200e-6)
+    assert size.droop_allowed(0.5, 1e-3, 0.16, 0.5) == pytest.approx(160e-6)
+
+
+@pytest.mark.parametrize("share, limit, full_scale, gain", [
+    (0.0, 1e-3, 0.16, 0.9), (1.5, 1e-3, 0.16, 0.9), (0.5, -1e-3, 0.16, 0.9), (0.5, 1e-3, 0.0, 0.9),
+    (0.5, 1e-3, 0.16, 0.0), (0.5, 1e-3, 0.16, 1.2), (0.5, 1e-3, 0.16, float("nan"))])
+def test_droop_allowed_refuses_a_garbled_budget(share, limit, full_scale, gain):
+    with pytest.raises(SizingError, match="droop budget"):
+        size.droop_allowed(share, limit, full_scale, gain)
+
+
+def test_droop_capacitor():
+    # 2 pA for 4 us on 100 fF drifts by 80 uV
+    assert size.droop_capacitor(2e-12, 4e-6, 80e-6) == pytest.approx(100e-15)
+    assert size.droop_capacitor(1e-12, 4e-6, 80e-6) == pytest.approx(50e-15)
+    assert size.droop_capacitor(2e-12, 4e-6, 160e-6) == pytest.approx(50e-15)
+    assert size.droop_capacitor(0.0, 4e-6, 80e-6) == 0.0
+
+
+@pytest.mark.parametrize("leakage, hold_time, allowed, message", [
+    (-2e-12, 4e-6, 80e-6, "not a current"), (float("nan"), 4e-6, 80e-6, "not a current"),
+    (2e-12, 0.0, 80e-6, "must be positive"), (2e-12, 4e-6, -80e-6, "must be positive"),
+    (2e-12, 4e-6, 0.0, "must be positive")])
+def test_droop_capacitor_refuses_garbled_inputs(leakage, hold_time, allowed, message):
+    with pytest.raises(SizingError, match=message):
+        size.droop_capacitor(leakage, hold_time, allowed)
+
+
 def test_series_capacitor():
     assert size.series_capacitor(50e-15, 0.01) == pytest.approx(4.95e-12, rel=1e-9)
     assert size.series_capacitor(50e-15, 0.02) == pytest.approx(2.45e-12, rel=1e-9)
@@ -324,7 +356,8 @@ def write_sweep(folder, change=None):
                     values = {"ids": current, "gm": current / (SLOPE_N * UT), "gds": current / 10,
                               "cgg": 1e-15 * length * size.SWEEP_WIDTH_UM + 0 * gate, "cgd": 1e-17 + 0 * gate,
                               "cgsol": 1e-16 + 0 * gate, "cgdol": 1e-16 + 0 * gate, "cjd": 1e-15 + 0 * gate,
-                              "sfl": 1e-3 * current ** 2, "sid": 4e-21 * current / (SLOPE_N * UT)}
+                              "sfl": 1e-3 * current ** 2, "sid": 4e-21 * current / (SLOPE_N * UT),
+                              "ige": 1e-13 * length * size.SWEEP_WIDTH_UM * gate}
                     for quantity in size.QUANTITIES:
                         names.append(size.column_name(kind, i, j, k, quantity))
                         columns.append(values[quantity] * (1 if kind == "n" else -1))
@@ -350,6 +383,9 @@ def test_read_sweep_and_look_up(tmp_path):
     assert point["gm"] == pytest.approx(130e-9 / (SLOPE_N * UT), rel=1e-3)
     assert point["gm"] / point["gds"] == pytest.approx(10.0 / (SLOPE_N * UT), rel=1e-3)
     assert point["cgg"] == pytest.approx(1e-15 * 0.5 * 32 + 2e-16 * 32 / size.SWEEP_WIDTH_UM, rel=1e-3)
+
+    # gate current of a 4/0.5 device at 0.25 V: 1e-13 A per um2 and volt, whatever its sign in the file
+    assert pmos.value("IG_W", density, 0.5, 0.1) * 4.0 == pytest.approx(1e-13 * 0.5 * 4.0 * 0.25, rel=1e-3)
 
 
 def test_missing_sweep_file_fails(tmp_path):
