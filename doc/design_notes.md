@@ -195,12 +195,18 @@ On the drawn core IN1 has 16.4 fF to AVSS (substrate; `signoff extract signoff/c
 
 **VCOM's move through the detector.** The first budget let VCOM follow the overloaded input by Cd / (Cd + Cdec), as the vcom cell's comment has it, and asked for no decoupling at all. The overloaded loop regulates IN against VCOM, so the charge it takes from the detector (Cd times the start above VCOM) must come out of Cdec, and VCOM moves by Cd Vstart / Cdec. The extracted run with 2 pF fits this form: VCOM fell 0.2 V from a 44 mV start, where Cd / Cdec gives 220 mV and the comment's form 37 mV. The script uses Cd / Cdec. The comment in `cells/vcom.sp` still gives the old form, and this change does not touch that cell.
 
+**Hold capacitor from the drift of a held read.** kT/C alone asks for 41.1 fF on H, which left the larger hold capacitor of the read path change (70 fF, the output stage fed from its own diode) counted off. While a channel is read, the level shifter's gate leaks into H, and the `read_error` row compares each sample with the same read held 4 us longer. The script now also sizes the hold capacitor from that drift, C = I t / dV at fast_hot, where the gate current is largest, and takes the larger of the two sizes. I is the shifter's net gate current (PSP's ige) from the fast_hot sweep, for the 4/0.5 lv PMOS at its 0.5 uA read current with its well and source on B. With H at the clamp level it is 1.53 pA and at full scale 0.54 pA, because the drain side then pulls the other way, so the larger is used. dV is half of the row's 0.1% of the ADC's 0.16 V, referred to H through the output stage's gain of 0.947 at fast_hot, which gives 84.5 uV. The other half is left for the read's own settling.
+
+The gate current is taken rather than a junction leakage because every junction of the shifter lies on B or AVSS, and none is on H. The sample switches on H are left out, since as drawn they drifted H by under 0.01 mV/us (entry "Sample switch dummy"). A scratch operating point at fast_hot with X held at H gave them 1.2 to 1.6 pA into H, mostly the PMOS switch's gate overlap to AVDD, so they would matter if X sat at H during a read. X's bias in a read was not separated in a run. The sweep's drain grid now reaches 0.8 V, because B passes 0.6 V at a full-scale read at fast_hot. The look-ups interpolate linearly between grid points, so the other sizes did not move.
+
+The run on the cells with the read path change applied (commit 0eeec80, cells not committed) gives 74.7 fF for the hold capacitor as a typical square against the cell's 71.1 fF, within its 10%. The same equation puts the cell's drift at 0.052% FS in a 4 us held read at fast_hot. On those cells Ccds asks 0.84 pF (0.52 pF with the 40 fF hold), the sink 2.22 uA, and `sizes_off` reads 3 (Ccds, Cc and the VCOM decoupling). The script now reads the level shifter's source as a copy of the output stage's own diode (xmnb and xmpd), so it runs only on cells that carry that change.
+
 ### Sizes and their constraints
 
 | Size | Constraint | Corner | Script | Cell | Off |
 |---|---|---|---|---|---|
 | Cint | C = I T / V with the plan's 0.1625 V on INT at full scale | tt | 2.00 pF | 2.004 pF | no |
-| Hold | kT/C of 0.3 mV at H, less H's other loads | tt | 41.1 fF | 40.8 fF | no |
+| Hold | the larger of kT/C of 0.3 mV at H less H's other loads (41.1 fF, tt) and a 4 us held read drifting by half the `read_error` limit (74.7 fF, fast_hot); read path change, commit 0eeec80 | fast_hot | 74.7 fF | 71.1 fF | no |
 | Ccds | share gain Ccds / (Ccds + C_XH) that keeps 128 mV at the ADC (the `full_scale` row's floor) after the followers' 0.951, with INT's swing on the wcs Cint | slow_cold | 0.52 pF | 4.0 pF | yes |
 | Input PMOS area | the larger of the offset budget (72.7 um2) and the width at which VCOM's ceiling, AVDD less 0.14 V of tail room less the input Vsg at 6 uA, reaches its floor, G's 0.20 V plus I Rdeg plus the injection Vsg at 130 nA | slow_cold | 148.8 um2 | 160 um2 | no |
 | Mirror load area | offset budget, least total area | tt | 78.6 um2 | 80 um2 | no |
