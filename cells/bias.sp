@@ -3,8 +3,21 @@
 
 * IBIAS reference, always on
 XMnb IBIAS IBIAS AVSS AVSS sg13_lv_nmos w=2u l=4u $ 1 uA diode, long L for matching
-XMnbo PBO IBIAS AVSS AVSS sg13_lv_nmos w=2u l=8u $ 0.5 uA into the output bias diode, same finger width as the diode
-XMpbo PBO PBO AVDD AVDD sg13_lv_pmos w=2u l=4u $ 0.5 uA always-on PMOS reference
+
+* PMOS reference, a quarter of it always on
+* In standby PBO feeds only the clamp levels, so three quarters of its diode
+* and current are switched off with EN. The current density stays, so PBO
+* moves by only about 7 mV between standby and EN.
+XMnboa1 PBO IBIAS NBOA1 AVSS sg13_lv_nmos w=2u l=8u $ three in series: a third of XMnbo, 0.2 uA
+XMnboa2 NBOA1 IBIAS NBOA2 AVSS sg13_lv_nmos w=2u l=8u $ series
+XMnboa3 NBOA2 IBIAS AVSS AVSS sg13_lv_nmos w=2u l=8u $ series
+XMpboa1 PBOA1 PBO AVDD AVDD sg13_lv_pmos w=2u l=4u $ three in series: a third of XMpbo
+XMpboa2 PBOA2 PBO PBOA1 AVDD sg13_lv_pmos w=2u l=4u $ series
+XMpboa3 PBO PBO PBOA2 AVDD sg13_lv_pmos w=2u l=4u $ series
+XMnbo NBOE IBIAS AVSS AVSS sg13_lv_nmos w=2u l=8u $ 0.66 uA more with EN, same finger width as the IBIAS diode
+XMnboen PBO ENA NBOE AVSS sg13_lv_nmos w=2u l=0.13u $ EN switch
+XMpbo PBOE PBO AVDD AVDD sg13_lv_pmos w=2u l=4u $ diode part with EN
+XMpboen PBO ENN PBOE AVDD sg13_lv_pmos w=2u l=0.13u $ EN switch
 
 * tail bias, active only with EN
 XMntl VBPTN IBIAS AVSS AVSS sg13_lv_nmos w=8u l=4u ng=4 $ 4 uA in 2 um fingers like the diode: tail gates down within 0.2 us

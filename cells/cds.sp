@@ -2,7 +2,7 @@
 .subckt cds AVDD AVSS INT CDSA CDSN SHA SHN PBO ENN H
 
 * series capacitor and plate loads
-xccds X INT cap_cmim w=51.64u l=51.64u $ 4 pF, large against the 48 fF on X and H; top plate on X
+xccds X INT cap_cmim w=51.64u l=51.64u $ 4 pF, large against the 80 fF on X and H; top plate on X
 xcplate INT AVSS cparasitic c=15f
 xcx X AVSS cparasitic c=5f
 xch H AVSS cparasitic c=3f
@@ -23,5 +23,5 @@ xmclampp X CDSN VCL AVDD sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
 * No dummy switches: their gate leakage moved H by up to 0.35 mV/us at fast_hot.
 xmshn H SHA X AVSS sg13_lv_nmos w=0.15u l=0.13u $ minimum: about 0.5 mV of injection into H
 xmshp H SHN X AVDD sg13_lv_pmos w=0.3u l=0.13u $ twice the NMOS width, so both edges feed through about equally
-xchold H AVSS cap_cmim w=5.16u l=5.16u $ 40 fF: 48 fF on H in all, 0.3 mV kT/C at a chain gain of 0.92
+xchold H AVSS cap_cmim w=6.83u l=6.83u $ 70 fF: the shifter's gate leaks 2 pA into H while read at fast_hot, 0.025 mV/us
 .ends cds

@@ -1,15 +1,26 @@
 * outstage: dynamic-discharge output stage of one channel
 .subckt outstage AVDD AVSS H SEL SELN DYRSTA PBO NBO OUT
 
-* level shifter and its source
-xmpsrc S PBO AVDD AVDD sg13_lv_pmos w=2u l=4u $ copy of the PBO diode, 0.5 uA
-xmpsel B SELN S AVDD sg13_lv_pmos w=1u l=0.5u $ long enough to stay off at 70 C
-xmpls AVSS H B B sg13_lv_pmos w=4u l=0.5u $ well on B; weak inversion at 0.5 uA, Vsg 0.27 to 0.41 V
+* read current, mirrored from NBO
+* PBO carries the EN-switched sources and recovers for about 1 us after EN
+* falls, so the level shifter takes its current from NBO, as the sink does.
+* A move of NBO then shifts the shifter's Vsg and the follower's Vgs alike.
+xmnt1 P NBO T1 AVSS sg13_lv_nmos w=0.15u l=10u $ 13 nA always, four in series
+xmnt2 T1 NBO T2 AVSS sg13_lv_nmos w=0.15u l=10u $ series
+xmnt3 T2 NBO T3 AVSS sg13_lv_nmos w=0.15u l=10u $ series
+xmnt4 T3 NBO AVSS AVSS sg13_lv_nmos w=0.15u l=10u $ series
+xmnb PB NBO AVSS AVSS sg13_lv_nmos w=2u l=8u $ 0.66 uA for the read, as the copy into the PBO diode
+xmnbd P DYRSTA PB AVSS sg13_lv_nmos w=0.5u l=0.13u $ on from DYRST, so P has settled when SEL rises
+xmnbs P SEL PB AVSS sg13_lv_nmos w=0.5u l=0.13u $ and through SEL
+xmpd P P AVDD AVDD sg13_lv_pmos w=2u l=4u $ diode, as the PBO diode
 
-* The shifter's gate charge against B moves onto H whenever B changes. A 25 nA
-* trickle keeps B one Vsg above H between reads, so the charge at the read
-* equals the charge at the sample, whichever slot or frame left B where.
-xmptr B PBO AVDD AVDD sg13_lv_pmos w=0.2u l=10u $ 1/25 of the PBO diode
+* level shifter and its source
+* The source has no switch of its own. Its gate P moves by about 0.2 V when
+* DYRST turns the read current on, but between reads it carries the always-on
+* part and keeps B one Vsg above H, so the charge on H at the read follows
+* from the charge at the sample.
+xmpsrc B P AVDD AVDD sg13_lv_pmos w=2u l=4u $ copy of the diode
+xmpls AVSS H B B sg13_lv_pmos w=4u l=0.5u $ well on B; weak inversion at 0.5 uA, Vsg 0.27 to 0.41 V
 
 * follower
 * It sits in an isolation box (nBuLay under its p-well, NWell ring on AVDD).
@@ -21,7 +32,10 @@ xcwell OUT AVDD cparasitic c=35f
 * sink under OUT
 xmnsel OUT SEL K AVSS sg13_lv_nmos w=1u l=0.13u $ SEL switch
 xmnsink K NBO AVSS AVSS sg13_lv_nmos w=4u l=4u ng=2 $ two NBO diodes, 2 uA: 1 uA left a 257 ns read at fast_hot
-xmnkeep OUT NBO AVSS AVSS sg13_lv_nmos w=0.15u l=10u $ 15 nA keeper: OUT defined between reads
+xmnkeep1 OUT NBO KP1 AVSS sg13_lv_nmos w=0.15u l=10u $ 12 nA keeper: OUT defined between reads, four in series
+xmnkeep2 KP1 NBO KP2 AVSS sg13_lv_nmos w=0.15u l=10u $ series
+xmnkeep3 KP2 NBO KP3 AVSS sg13_lv_nmos w=0.15u l=10u $ series
+xmnkeep4 KP3 NBO AVSS AVSS sg13_lv_nmos w=0.15u l=10u $ series
 
 * discharge
 xmndo OUT DYRSTA AVSS AVSS sg13_lv_nmos w=1u l=0.13u $ empties OUT and the 1 pF ADC capacitor in 10 ns
