@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each row below is a fault they showed with a failing case, the fix the design carries, and the test or run that covers it. Rows R21 to R23 come from a second review of the plan, rows S1 to S9 from the review of the first cut and the plan for the drawn core, rows T1 to T9 from the review of the signed-off readout, rows U1 to U5 from an independent reading of a proposed compensation off the detector node, which was not kept, rows V1 to V11 from an independent reading of the proposed room for G at full scale, before it was drawn, row W1 from the fourth review of the signed-off readout, and rows X1 to X3 from an independent reading of the follower's nulling resistor before it was built. "Not yet run" means no bench or recorded run covers the row today; it stays open until one does.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each row below is a fault they showed with a failing case, the fix the design carries, and the test or run that covers it. Rows R21 to R23 come from a second review of the plan, rows S1 to S9 from the review of the first cut and the plan for the drawn core, rows T1 to T9 from the review of the signed-off readout, rows U1 to U5 from an independent reading of a proposed compensation off the detector node, which was not kept, rows V1 to V11 from an independent reading of the proposed room for G at full scale, before it was drawn, row W1 from the fourth review of the signed-off readout, rows X1 to X3 from an independent reading of the follower's nulling resistor before it was built, and rows Y1 to Y4 from an independent reading of the read path's own bias before it was built. "Not yet run" means no bench or recorded run covers the row today; it stays open until one does.
 
 .. list-table::
    :header-rows: 1
@@ -180,8 +180,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - T2
      - The first read slots are not settled in the whole readout (PBO recovers while slot 1 is read).
      - wrong in use
-     - Open; belongs to the read path's work.
-     - Not yet run.
+     - Shown in a frame run: PBO jumps 20 mV when EN falls and is still 5 mV high at slot 1's strobe. The level shifter's current now comes from a local mirror on IBIAS in each output stage, switched with DYRST and SEL, and PBO leaves the read path. The settling bench runs the whole chain and reads every slot at 1 and 2 MHz against the same read held 4 us.
+     - ``settling`` (own rows ``read_error`` and ``slot_match``, stretch ``output_settling_stretch``), every corner; ``frame``.
    * - T3
      - VCOM rings after CLAMP falls, and the VCOM follower and the G park buffer have no stability row.
      - costs margin
@@ -215,8 +215,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - T9
      - Efficiency, linearity and crosstalk read H with no output stage on it.
      - minor
-     - Open; belongs to the read path's work.
-     - Not yet run.
+     - ``benches/common/frontend.inc`` holds the four output stages, SEL and DYRST low.
+     - ``efficiency``, ``linearity``, ``crosstalk``.
    * - U1
      - Proposed tracking branch (replica into a diode to AVSS, 1 pF from G): at wake the diode node is dragged to 13 mV and recovers on the replica's current, so the 50 nA current is still 1% off at 7.5 us after EN at tt (5.4 us at ff, 1.08 V, 70 C).
      - blocks row
@@ -317,3 +317,23 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - minor
      - Replaced by the resistor left out, caught by ``vcom_follower_phase_margin``; documents updated.
      - The fault's run in CI.
+   * - Y1
+     - The settling bench closed the ADC switch at 0.25 us of the slot as the plan's frame table says, while the sequencer closes it at the slot's start, during DYRST. Counted from the switch closing, the 2 MHz figure then read 315 ns at fast_hot.
+     - minor
+     - The bench follows the sequencer's timing and counts settling from SEL rising.
+     - ``settling``, every corner.
+   * - Y2
+     - The settling bench drove the phase nodes from sources through 1 kOhm, so the ``phases`` buffers' real edges and the skew between DYRSTA and SELAk never reached the rows.
+     - minor
+     - The bench drives the top cell's logic pins, so the ``phases`` cell is simulated as transistors.
+     - ``settling``, every corner.
+   * - Y3
+     - Two new device comments were wrong (P does move at DYRST; PBO moves 7 mV between standby and EN).
+     - minor
+     - Reworded.
+     - Read.
+   * - Y4
+     - ``slot_match`` runs without mismatch. From the kit's mismatch figures two channels' read paths differ by about 0.93 mV (0.7% FS) with the local mirrors, against 0.6 mV before.
+     - minor
+     - No circuit change: the row holds the systematic spread, and an ambient-subtracted reading removes a channel's offset. The datasheet states the random part as an estimate.
+     - Arithmetic from the kit's mismatch coefficients; not run.

@@ -59,7 +59,9 @@ The efficiency bench now prints these parts apart (integrator-level efficiency, 
 
 **Read settling at fast_hot.** With the 1 uA sink under the follower the read into 1 pF settled to 0.1% in 257 ns at fast_hot (`settling`), past the 250 ns stretch target, because the follower's exponential tail is C over gm at the sink current. The sink is now 2 uA while SEL is high: 238 ns at fast_hot, 220 ns at tt and 205 ns at slow_cold, for about 0.04 uW more over the frame.
 
-**First slots read while PBO recovers.** In the `frame` run the ADC input of slot 1 still rose 0.75 mV in the last 150 ns before its strobe opened, and channel 1 read 1.20% FS below the line through channels 2 to 4 (tt, extracted core, cells of commit 1197661, a scratch copy of the frame deck with PBO, H1 to H4, each B, OUT and the ADC inputs saved). When EN falls, the drains of the EN-switched PBO copies (VCN, VATB, the VCOM follower's source and the four VCL sources) rise to AVDD, and PBO jumps by 20 mV. Its 0.66 uA diode then recovers it with a time constant near 0.5 us, against about 410 um2 of PMOS gate, of which the park buffer's tail (off since CLAMP fell) is 192 um2. When slot 1's strobe opened, PBO still sat 5 mV high, so the level shifter's source, a PBO copy, ran a few percent low and B and OUT read low. The second path, H moving through the level shifter's gate, is not the cause. H dips by 57 mV at every DYRST and stands 18.25, 17.83, 17.72 and 17.69 mV above its held value at the strobe of slots 1 to 4, so it follows B back to the same place in every slot, and the small excess in slot 1 comes from B. A scratch copy of the cells that fed the four output stages from an own always-on PMOS diode put channel 1 within 0.069% FS of the line, and every slot then ended with the same 0.07 mV of drift. The `settling` bench on the whole chain reads this as `read_error` 1.74 / 1.49 / 2.12% FS and `slot_match` 1.81 / 1.58 / 2.12% FS (tt, slow_cold, fast_hot; extracted core, cells of commit 1197661). A read bias that EN does not disturb is a change of the architecture and waits for its review; the rows stand pending.
+**First slots read while PBO recovers.** In the `frame` run the ADC input of slot 1 still rose 0.75 mV in the last 150 ns before its strobe opened, and channel 1 read 1.20% FS below the line through channels 2 to 4 (tt, extracted core, cells of commit 1197661, a scratch copy of the frame deck with PBO, H1 to H4, each B, OUT and the ADC inputs saved). When EN falls, the drains of the EN-switched PBO copies (VCN, VATB, the VCOM follower's source and the four VCL sources) rise to AVDD, and PBO jumps by 20 mV. Its 0.66 uA diode then recovers it with a time constant near 0.5 us, against about 410 um2 of PMOS gate, of which the park buffer's tail (off since CLAMP fell) is 192 um2. When slot 1's strobe opened, PBO still sat 5 mV high, so the level shifter's source, a PBO copy, ran a few percent low and B and OUT read low. The second path, H moving through the level shifter's gate, is not the cause. H dips by 57 mV at every DYRST and stands 18.25, 17.83, 17.72 and 17.69 mV above its held value at the strobe of slots 1 to 4, so it follows B back to the same place in every slot, and the small excess in slot 1 comes from B. A scratch copy of the cells that fed the four output stages from an own always-on PMOS diode put channel 1 within 0.069% FS of the line, and every slot then ended with the same 0.07 mV of drift. The `settling` bench on the whole chain reads this as `read_error` 1.74 / 1.49 / 2.12% FS and `slot_match` 1.81 / 1.58 / 2.12% FS (tt, slow_cold, fast_hot; extracted core, cells of commit 1197661). The next entry gives the read bias that EN does not disturb.
+
+**Read path on its own bias.** The level shifter's current now comes from a local mirror in each output stage: a 2/8 copy of IBIAS (from NBO, as the follower's sink) into a 2/4 PMOS diode on node P, switched on by DYRST or SEL, so P has settled before SEL rises. The shifter's 2/4 source sits on P with no switch of its own, and four 0.15/10 devices in series keep 13 nA flowing between reads, so B stays one Vsg above H (the job of the old 25 nA trickle). PBO no longer reaches the read path. Three quarters of the PBO diode and its current are switched off with EN, since in standby PBO feeds only the clamp levels, and the OUT keeper is four 0.15/10 in series (12 nA instead of 49 nA). The hold capacitor is 70 fF (next entry). On the extracted core with `signoff sim --samples 0` (cells of commit f51b9fb with the change): `read_error` 0.0149 / 0.0035 / 0.0518% FS (tt, slow_cold, fast_hot; 1.742 / 1.493 / 2.120 before), `slot_match` 0.0027 / 0.0056 / 0.0025% FS (1.810 / 1.580 / 2.120), the 2 MHz settling 152 / 168 / 191 ns, the frame's error 0.044 / 0.047 / 0.032% FS (0.459 / 0.421 / 0.550), and power 9.110 uW at tt (9.794) with a standby current of 0.927 uA (1.562). The larger hold capacitor costs gain: full scale at the ADC fell to 146.4 / 133.6 / 162.1 mV (152.2 / 138.4 / 169.2) against the `full_scale` row's 128 mV. The injection current's wake at tt rose from 4.33 to 4.49 us, probably because the EN-switched part of the PBO diode joins PBO when EN rises; this was not separated in a run. An independent reading before the change was built (review rows Y1 to Y4) found no row missed. It found that the bench closed the ADC switch later than the sequencer does and drove the phase nodes without the `phases` cell, and that `slot_match` runs without mismatch. The reading computed from the kit's mismatch figures a spread between two channels' read paths of about 0.93 mV (0.7% FS), which an ambient-subtracted reading removes but which the row does not see.
 
 **Held read drifts through the level shifter's gate.** While a channel is read, B sits one read Vsg above H, and the level shifter's gate then leaks about 1.9 pA more into H than between reads (fast_hot, operating point of the output stage with H held by a source). On the 48 fF of H that is 0.041 mV/us, so a read held for 4 us gains 0.16 mV (0.10% FS) from leakage alone. With 100 fF of hold capacitance the drift fell to 0.020 mV/us, while a level shifter of half the width left it at 0.040 mV/us, because the larger Vsg makes up for the smaller gate (scratch copies of the cells, one held 1 MHz read at fast_hot, extracted core). Each fF on H also costs gain, because it loads INT through Ccds and divides X: 60 fF more took 4.2% off full scale.
 
