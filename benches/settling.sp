@@ -1,15 +1,25 @@
-Settling of the read path: every slot at 1 and 2 MHz on the whole chain
+Settling of the read path: every slot at 1 and 2 MHz on the whole readout
 
 * Settled frames, so that the 0 nA reads that give full scale carry no creep
 * from the wake.
 .param iph1=50n iph2=50n iph3=50n iph4=50n gsh1=0.2u settled=1 rsthold=0
 .param step2=0 tstep=6u t0=0.5u
 
-.include $ROOT/benches/common/phases.inc
+.include $ROOT/cells/sbdi_core.sp
+.include $ROOT/cells/ambientreadout.sp
+.include $ROOT/benches/common/logic.inc
 .include $ROOT/benches/common/detectors.inc
-.include $ROOT/benches/common/frontend.inc
 
-* ADC strobes from the read phases, true and complement
+* supplies and bias
+vdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+ibias avdd ibias 1u
+
+* readout, its phase buffers included
+xdut avdd 0 ibias in1 in2 in3 in4 vcom en clamp rst cds sh sel1 sel2 sel3 sel4 dyrst
++ out1 out2 out3 out4 ambientreadout
+
+* ADC strobes, true and complement
 vadc1 adcs1 0 pwl(0 0 {ts1+tadc} 0 {ts1+tadc+2n} {vdd} {ts1+tsample+hold1} {vdd} {ts1+tsample+hold1+2n} 0)
 vadc2 adcs2 0 pwl(0 0 {ts2+tadc} 0 {ts2+tadc+2n} {vdd} {ts2+tsample+hold2} {vdd} {ts2+tsample+hold2+2n} 0)
 vadc3 adcs3 0 pwl(0 0 {ts3+tadc} 0 {ts3+tadc+2n} {vdd} {ts3+tsample+hold3} {vdd} {ts3+tsample+hold3+2n} 0)
@@ -48,7 +58,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set txt = ".txt"
-save v(adc1) v(adc2) v(adc3) v(adc4) v(adcg1) v(adcg2) v(adcg3) v(adcg4)
+save v(adc1) v(adc2) v(adc3) v(adc4) v(adcg1) v(adcg2) v(adcg3) v(adcg4) v(sel1) v(sel2) v(sel3) v(sel4)
 
 * EN falls at t0 + 7.75 us and slot 1 starts one step later, as in the frame
 alterparam tdown=8.25u
@@ -57,8 +67,12 @@ alterparam thold=4u
 echo "hold_ns = 4000"
 
 * 1 MHz: slots of eight 125 ns steps, every channel at 50 nA
-* Run k holds slot k for 4 us, so it also holds the slot's sample at the
-* normal time; scripts/measure.py compares the two.
+* As in the sequencer, the ADC switch closes with DYRST at the start of the
+* slot and opens at 750 ns, and SEL is high from 125 to 875 ns. The settling
+* times count from SEL rising, where the read current turns on, because the
+* switch is closed while DYRST discharges OUT. Run k holds slot k for 4 us, so
+* it also holds the slot's sample at the normal time; scripts/measure.py
+* compares the two.
 echo "iph1_1mhz_na = 50"
 echo "iph2_1mhz_na = 50"
 echo "iph3_1mhz_na = 50"
@@ -70,14 +84,15 @@ foreach k 1 2 3 4
   set tstop = "$&tstop"
   tran 2n $tstop 0 10n
   set file = "read_1mhz_$k$txt"
-  wrdata $file v(adc$k) v(adcg$k)
+  wrdata $file v(adc$k) v(adcg$k) v(sel$k)
 end
 
-* 2 MHz: slots of four steps, DYRST in the first, the strobe over the middle two
+* 2 MHz: slots of four 125 ns steps on the same pattern
+* DYRST and the strobe start with the slot and SEL rises after the first step.
+* The strobe opens after the third step and SEL falls half a step later.
 * Channels 1 and 3 read full scale and 2 and 4 read zero, which gives full scale.
 alterparam tslot=0.5u
 alterparam tdesel=437.5n
-alterparam tadc=125n
 alterparam tsample=375n
 alterparam iph1=130n
 alterparam iph2=0
@@ -94,7 +109,7 @@ foreach k 1 2 3 4
   set tstop = "$&tstop"
   tran 2n $tstop 0 10n
   set file = "read_2mhz_$k$txt"
-  wrdata $file v(adc$k) v(adcg$k)
+  wrdata $file v(adc$k) v(adcg$k) v(sel$k)
 end
 .endc
 .end

@@ -127,14 +127,14 @@ def read_wake(run_folder):
 
 
 def read_settling(run_folder):
-    """The ADC input over the slowest 2 MHz read of each corner, from the strobe closing, and its 0.1% band."""
+    """The ADC input over the slowest 2 MHz read of each corner, from SEL rising, and its 0.1% band."""
     curves = {}
     for corner, folder in corner_folders(run_folder, "settling").items():
         reads, full_scale = settled_reads(folder)
         slots = reads["2mhz"]
         slowest = max(slots, key=lambda k: slots[k]["settle"])
         time, adc = slots[slowest]["wave"]
-        start = slots[slowest]["closing"]
+        start = slots[slowest]["select"]
         end = start + SETTLING_SPAN_S
         inside = (time > start) & (time < end)
         window = np.concatenate(([start], time[inside], [end]))
@@ -228,7 +228,7 @@ def plot_settling(curves, target, source="the settling bench on the whole chain"
     bottom.set_ylim(-6 * band, 6 * band)
     top.set_ylabel("ADC input (V)", fontsize=8)
     bottom.set_ylabel("from held read (mV)", fontsize=8)
-    bottom.set_xlabel("time from the ADC strobe closing (ns)")
+    bottom.set_xlabel("time from SEL rising (ns)")
     for axis in (top, bottom):
         axis.grid(True, linewidth=0.3)
     top.legend(fontsize=7)

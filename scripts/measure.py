@@ -488,17 +488,34 @@ def strobe_times(t, strobe, hold):
     return closing, sample, held
 
 
+def select_rise(t, select, before):
+    """Time at which SEL first rises through the middle of its swing, which must come before `before`."""
+    t, select = check_waveform(t, select)
+    high, low = select.max(), select.min()
+    if not high - low > 0.1 * max(abs(high), abs(low)):
+        raise MeasureError(f"SEL swings only from {low:g} to {high:g}")
+    middle = (high + low) / 2
+    rises = np.flatnonzero((select[:-1] < middle) & (select[1:] >= middle))
+    if rises.size == 0:
+        raise MeasureError("SEL never rises")
+    k = rises[0]
+    rise = t[k] + (middle - select[k]) / (select[k + 1] - select[k]) * (t[k + 1] - t[k])
+    if not rise < before:
+        raise MeasureError(f"SEL rises at {rise:g}, not before the sample at {before:g}")
+    return float(rise)
+
+
 def read_slots(folder, rate, hold):
-    """Each slot's currents, closing time, samples and waveform at one read rate."""
+    """Each slot's currents, SEL and strobe times, samples and waveform at one read rate."""
     figures = load_figures(folder)
     slots = {}
     for k in SLOTS:
         data = read_wrdata(Path(folder) / f"read_{rate}_{k}.txt")
         time, adc = check_waveform(data["time"], column(data, f"adc{k}"))
-        closing, sample_time, held_time = strobe_times(time, column(data, f"adcg{k}"), hold)
+        _, sample_time, held_time = strobe_times(time, column(data, f"adcg{k}"), hold)
         slots[k] = {
             "current": figure(figures, f"iph{k}_{rate}_na") * 1e-9,
-            "closing": closing,
+            "select": select_rise(time, column(data, f"sel{k}"), sample_time),
             "held_time": held_time,
             "sample": float(np.interp(sample_time, time, adc)),
             "held": float(np.interp(held_time, time, adc)),
@@ -512,8 +529,9 @@ def settled_reads(folder):
 
     Full scale is the least-squares slope of the held 2 MHz samples against the
     channel currents, times 130 nA. A slot settles where its ADC input last
-    enters 0.1% of full scale around its held sample, counted from the strobe
-    closing.
+    enters 0.1% of full scale around its held sample, counted from SEL rising,
+    where the read current turns on. The sequencer closes the ADC switch a
+    step earlier, with DYRST, so the strobe is no origin for the read.
     """
     hold = figure(load_figures(folder), "hold_ns") * 1e-9
     if not hold > 0:
@@ -527,7 +545,7 @@ def settled_reads(folder):
     band = SETTLE_BAND * abs(full_scale)
     for slots in reads.values():
         for slot in slots.values():
-            slot["settle"] = settle_time(*slot["wave"], slot["closing"], slot["held_time"], band, final=slot["held"])
+            slot["settle"] = settle_time(*slot["wave"], slot["select"], slot["held_time"], band, final=slot["held"])
     return reads, full_scale
 
 
@@ -568,7 +586,8 @@ def measure_settling(folder):
         "slot_match_pct": 100 * (max(samples) - min(samples)) / abs(full_scale),
         "fs_mv": full_scale * 1e3,
         "listing": ["full scale: least-squares slope of the held 2 MHz samples against the channel currents, "
-                    "times 130 nA"],
+                    "times 130 nA",
+                    "t_ns, t_1mhz_ns and t<k>_<rate>_ns: from SEL rising to 0.1% FS of the held sample"],
     }
     return {**summary, **results}
 
@@ -762,9 +781,9 @@ SUBCOMMANDS = {
                   "reads iph<k>_na, vout<k>_v for k = 1..5 at 50, 75, 100, 120 and 130 nA in any order; "
                   "prints inl_pct (the first four) and inl_fs_pct (all five)"),
     "settling": (measure_settling,
-                 "reads hold_ns, iph<k>_<rate>_na and columns adc<k>, adcg<k> of read_<rate>_<k>.txt for slots "
-                 "k = 1..4 at rates 1mhz and 2mhz, each slot's run holding its read for hold_ns; prints t_ns "
-                 "(slowest 2 MHz slot to 0.1% FS of its held sample) and t_1mhz_ns, read_error_pct (worst 1 MHz "
+                 "reads hold_ns, iph<k>_<rate>_na and columns adc<k>, adcg<k>, sel<k> of read_<rate>_<k>.txt for "
+                 "slots k = 1..4 at rates 1mhz and 2mhz, each slot's run holding its read for hold_ns; prints t_ns "
+                 "(slowest 2 MHz slot from SEL rising to 0.1% FS of its held sample) and t_1mhz_ns, read_error_pct (worst 1 MHz "
                  "sample against its held sample, % FS) and read_error_2mhz_pct, slot_match_pct (spread of the "
                  "1 MHz samples), fs_mv, the worst slots and every slot's figures"),
     "crosstalk": (measure_crosstalk,

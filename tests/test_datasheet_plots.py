@@ -157,7 +157,7 @@ def test_wake_missing_corner_fails(tmp_path):
 
 # settling
 
-def test_settling_slowest_slot_from_its_strobe(tmp_path):
+def test_settling_slowest_slot_from_sel_rising(tmp_path):
     curves = read_settling(settling_run(tmp_path))
     for offset, corner in enumerate(CORNERS):
         curve = curves[corner]

@@ -410,28 +410,35 @@ def test_linearity_bad_log_fails(tmp_path, capsys, text, message):
 
 # settling
 
-# Each slot's run: the strobe rises through mid-rail at CLOSE, the ADC input then
-# approaches its final value as final - step exp(-(t - CLOSE) / tau), and the
-# strobe starts to fall at CLOSE + window + HOLD.
+# Each slot's run, as the sequencer reads: the strobe rises through mid-rail at
+# CLOSE, the ADC input stays discharged until SEL rises at CLOSE + SELECT and
+# then approaches its final value as final - step exp(-(t - CLOSE - SELECT) / tau),
+# and the strobe starts to fall at CLOSE + window + HOLD.
 CLOSE = 1e-6
+SELECT = 125e-9
 HOLD = 4e-6
-WINDOWS = {"1mhz": 500e-9, "2mhz": 250e-9}
+WINDOWS = {"1mhz": 750e-9, "2mhz": 375e-9}
 SETTLING_CURRENTS = {"1mhz": (50, 50, 50, 50), "2mhz": (130, 0, 130, 0)}
 GAIN_V_PER_NA = 1.2e-3
 FS = GAIN_V_PER_NA * 130
 
 
-def slot_wave(rate, tau, step, final, hold=HOLD, strobe_high=1.2):
+def slot_wave(rate, tau, step, final, hold=HOLD, strobe_high=1.2, select=SELECT):
     window = WINDOWS[rate]
     fall = CLOSE + window + hold
-    t = np.unique(np.concatenate((np.arange(0, fall + 100e-9, 1e-9), [CLOSE - 1e-9, CLOSE + 1e-9, fall, fall + 2e-9])))
-    adc = np.where(t < CLOSE, 0.0, final - step * np.exp(-np.clip(t - CLOSE, 0, None) / tau))
+    rise = CLOSE + select
+    t = np.unique(np.concatenate((np.arange(0, fall + 100e-9, 1e-9),
+                                  [CLOSE - 1e-9, CLOSE + 1e-9, rise - 1e-9, rise + 1e-9, fall, fall + 2e-9])))
+    # the input charges once SEL is high and the switch is closed
+    start = max(rise, CLOSE)
+    adc = np.where(t < start, 0.0, final - step * np.exp(-np.clip(t - start, 0, None) / tau))
     strobe = strobe_high * np.clip(np.minimum((t - CLOSE + 1e-9) / 2e-9, 1 - (t - fall) / 2e-9), 0, 1)
-    return t, adc, strobe
+    sel = 1.2 * np.clip((t - rise + 1e-9) / 2e-9, 0, 1)
+    return t, adc, strobe, sel
 
 
 def settling_case(folder, taus=None, steps=None, offsets=None, currents=None, gain=GAIN_V_PER_NA, skip=None,
-                  names=("v(xdut.adc{k})", "v(adcg{k})"), **replace):
+                  names=("v(xdut.adc{k})", "v(adcg{k})", "v(sel{k})"), select=SELECT, **replace):
     """Eight runs with known settling. taus, steps and offsets map (rate, slot) to a value."""
     currents = currents or SETTLING_CURRENTS
     lines = [f"hold_ns = {HOLD * 1e9:g}"]
@@ -441,16 +448,16 @@ def settling_case(folder, taus=None, steps=None, offsets=None, currents=None, ga
             tau = (taus or {}).get((rate, k), 20e-9)
             step = (steps or {}).get((rate, k), 0.4)
             final = 0.4 + gain * currents[rate][k - 1] + (offsets or {}).get((rate, k), 0.0)
-            t, adc, strobe = slot_wave(rate, tau, step, final)
-            write_wrdata(folder / f"read_{rate}_{k}.txt", ["time", names[0].format(k=k), names[1].format(k=k)],
-                         [t, adc, strobe])
+            t, adc, strobe, sel = slot_wave(rate, tau, step, final, select=select)
+            write_wrdata(folder / f"read_{rate}_{k}.txt", ["time", *(name.format(k=k) for name in names)],
+                         [t, adc, strobe, sel][:len(names) + 1])
     lines = [line for line in lines if skip is None or not line.startswith(skip)]
     lines += [f"{name} = {value}" for name, value in replace.items()]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
 def expected_error_pct(rate, tau, step):
-    window = WINDOWS[rate]
+    window = WINDOWS[rate] - SELECT
     return -100 * step * (math.exp(-window / tau) - math.exp(-(window + HOLD) / tau)) / FS
 
 
@@ -484,7 +491,7 @@ def test_settling_known_answer(tmp_path, capsys, sign):
 def test_settling_error_has_the_sign_of_the_sample(tmp_path, capsys):
     # a slot that settles from above reads high, one from below reads low
     steps = {("1mhz", 1): -0.4, ("1mhz", 2): 0.4}
-    settling_case(tmp_path, taus={("1mhz", 1): 70e-9, ("1mhz", 2): 70e-9}, steps=steps)
+    settling_case(tmp_path, taus={("1mhz", 1): 85e-9, ("1mhz", 2): 85e-9}, steps=steps)
     assert run(tmp_path, "settling") == 0
     printed = figures_printed(capsys)
     assert printed["error1_1mhz_pct"] > 0.1
@@ -550,8 +557,23 @@ def test_settling_garbled_wrdata_fails(tmp_path, capsys):
 
 
 def test_settling_wrong_column_fails(tmp_path, capsys):
-    settling_case(tmp_path, names=("v(adc{k})", "v(sel{k})"))
+    settling_case(tmp_path, names=("v(adc{k})", "v(adcs{k})", "v(sel{k})"))
     settling_fails(tmp_path, capsys, "no column named adcg1")
+
+
+def test_settling_without_sel_fails(tmp_path, capsys):
+    settling_case(tmp_path, names=("v(adc{k})", "v(adcg{k})"))
+    settling_fails(tmp_path, capsys, "no column named sel1")
+
+
+def test_settling_counts_from_sel_ahead_of_the_strobe(tmp_path, capsys):
+    # SEL 125 ns before the switch closes: the ADC input stays at zero until it
+    # closes, and the time still counts from SEL
+    settling_case(tmp_path, select=-SELECT)
+    assert run(tmp_path, "settling") == 0
+    printed = figures_printed(capsys)
+    for name in ("t_ns", "t_1mhz_ns"):
+        assert printed[name] == pytest.approx(SELECT * 1e9 + expected_time_ns(20e-9, 0.4), rel=2e-3)
 
 
 @pytest.mark.parametrize("hold, message", [(4.6e-6, "not longer than"), (-1, "not positive")])
@@ -562,10 +584,22 @@ def test_settling_hold_that_does_not_fit_fails(tmp_path, capsys, hold, message):
 
 def test_settling_strobe_that_never_falls_fails(tmp_path, capsys):
     settling_case(tmp_path)
-    t, adc, strobe = slot_wave("1mhz", 20e-9, 0.4, 0.46)
+    t, adc, strobe, sel = slot_wave("1mhz", 20e-9, 0.4, 0.46)
     keep = t < CLOSE + 2e-6
-    write_wrdata(tmp_path / "read_1mhz_2.txt", ["time", "v(adc2)", "v(adcg2)"], [t[keep], adc[keep], strobe[keep]])
+    write_wrdata(tmp_path / "read_1mhz_2.txt", ["time", "v(adc2)", "v(adcg2)", "v(sel2)"],
+                 [t[keep], adc[keep], strobe[keep], sel[keep]])
     settling_fails(tmp_path, capsys, "never falls")
+
+
+@pytest.mark.parametrize("falls, message", [(True, "SEL never rises"), (False, "not before the sample")])
+def test_settling_sel_that_misses_the_read_fails(tmp_path, capsys, falls, message):
+    # SEL either only falls, or rises 700 ns after the strobe closes, past the 2 MHz sample
+    settling_case(tmp_path)
+    t, adc, strobe, sel = slot_wave("2mhz", 20e-9, 0.4, 0.4, select=700e-9)
+    if falls:
+        sel = 1.2 - sel
+    write_wrdata(tmp_path / "read_2mhz_3.txt", ["time", "v(adc3)", "v(adcg3)", "v(sel3)"], [t, adc, strobe, sel])
+    settling_fails(tmp_path, capsys, message)
 
 
 def test_settling_unequal_currents_fail_slot_match(tmp_path, capsys):
@@ -589,7 +623,7 @@ def test_settling_on_ngspice_output(tmp_path, capsys):
     with open(tmp_path / "run.log", "w") as log:
         subprocess.run([ngspice, "-b", str(CASES / "rc_settle.sp")], cwd=tmp_path, stdout=log,
                        stderr=subprocess.STDOUT, check=True, timeout=120)
-    assert list(read_wrdata(tmp_path / "read_2mhz_3.txt"))[1:] == ["v(xtwo.adc3)", "v(xtwo.adcg3)"]
+    assert list(read_wrdata(tmp_path / "read_2mhz_3.txt"))[1:] == ["v(xtwo.adc3)", "v(xtwo.adcg3)", "v(xtwo.sel3)"]
     assert run(tmp_path, "settling") == 0
     printed = figures_printed(capsys)
     # 0.55 V steps through 1 kOhm into 1 pF, full scale 0.15 V: tau ln(0.55 / 0.15 mV)
