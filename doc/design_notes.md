@@ -131,7 +131,19 @@ The loop devices (Mcp, Mlc, Minj, Mza) now keep their source stripes only over t
 
 **Sampled efficiency runs.** The 60 mismatch samples of the efficiency row took about 90% of CI's CPU time, six transients each, although the sampled row reads only eta_pct, which needs four of them (the spec frame, the zero-charge frame and the two settled frames). The sampled row now reads its own bench, `efficiency_mismatch`, which includes the same netlist and frames (`benches/common/efficiency.inc`) but leaves out the dark and 2 nA frames, runs at reltol 1e-4 and takes a 20 ns maximum step in the settled frames. At tt the full deck at reltol 1e-4 read 104.782% against 104.766% at 1e-5, with every frame's output within 1 uV, and the sampled bench read 104.77% with either maximum step (extracted core, commit a151115, `signoff sim` at tt). All 60 samples at the three corners converged with the 20 ns step (`signoff sim ... efficiency_mismatch --corner tt,slow_cold,fast_hot`, scratch copy of a151115): the worst was 103.06% at slow_cold, sample 13, the same sample that read 102.8% worst in the CI of commit 7f631dd at reltol 1e-5 with a 10 ns step, and the 60 runs took 2874 s of CPU, about 48 s each against 152 s for a run of the full bench. The 0.26 point difference is far inside the 8 points of margin. Note that ngspice's `reset` restores the options of the netlist's `.options` card and drops any set by `option` in the control block, so each deck sets reltol in its own card.
 
-**Settling on the whole chain.** The `settling` bench fed one CDS and output stage from an ideal current, an ideal reset switch and ideal-fed bias diodes, and read slot 4 only, so it could not see the first slots' error. It now runs the front end through `frontend.inc` (biases, VCOM, core, CDS and output stages), with the frame's phases through 1 kOhm and EN falling at the end of the window. Each slot is read in its own run, which holds that read for 4 us and so also holds the sample at its normal time. Eight transients (four slots at 1 and 2 MHz) took 163 s of CPU time at tt, 132 s at slow_cold and 129 s at fast_hot (extracted core, cells of commit 1197661). With reltol and the maximum step halved, a scratch copy of the bench on the proposed read bias moved `read_error` from 0.0149 to 0.0147% FS at tt and from 0.0518 to 0.0516% FS at fast_hot, `slot_match` by at most 0.0009% FS and `t_ns` by at most 4 ns, far inside the 0.1% FS and 250 ns limits.
+**Settling on the whole chain.** The `settling` bench first fed one CDS and output stage from an ideal current, an ideal reset switch and ideal-fed bias diodes, and read slot 4 only, so it could not see the first slots' error. It then ran the front end through `frontend.inc` with the phase nodes driven through 1 kOhm, which left out the phase buffers and the skew between DYRSTA, which loads all four output stages, and SELAk. It also closed the ADC switch 0.25 us into the slot (0.125 us at 2 MHz), as the frame table of the architecture document (section Frame) gives, while `rtl/sequencer.sv` closes it together with DYRST at the start of the slot. The bench now instantiates the top `ambientreadout`, so that EN, CLAMP, RST, CDS, SH, SEL1 to SEL4 and DYRST reach the blocks through `phases`, and drives those pins at DVDD through 1 kOhm with 2 ns edges (`logic.inc`). The strobes follow the RTL. At 1 MHz the switch is closed from the start of the slot to 0.75 us and SEL is high from 0.125 to 0.875 us. The 2 MHz slots of four steps keep that pattern, with the switch closed up to 0.375 us and SEL high from 0.125 to 0.4375 us. Because the switch is closed while DYRST discharges OUT, the strobe no longer marks the start of the read, so `t_ns` and `t_1mhz_ns` now count from SEL rising at the pin, where the read current turns on. Each slot is read in its own run, which holds that read for 4 us and so also holds the sample at its normal time.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| t_ns, slowest 2 MHz slot from SEL rising (ns) | 153.0 (slot 4) | 169.0 (slot 3) | 192.0 (slot 2) |
+| t_1mhz_ns (ns) | 149.7 | 149.1 | 177.0 |
+| read_error_pct (% FS) | 0.0149 | 0.0032 | 0.0523 |
+| read_error_2mhz_pct (% FS) | 0.0122 | 0.0127 | 0.0608 |
+| slot_match_pct (% FS) | 0.0013 | 0.0056 | 0.0048 |
+| fs_mv (mV) | 145.7 | 132.3 | 161.3 |
+| CPU time of the eight transients (s) | 183 | 194 | 184 |
+
+These come from `signoff sim signoff/ambientreadout.toml settling --corner tt,slow_cold,fast_hot -j 2 --samples 0` on the bench of commit 60fc0f2 and the cells of commit 8809b77, with the core extracted and the other blocks on the schematic. The previous bench on the same cells (a scratch copy of commit 8809b77, tt and fast_hot) read `read_error` 0.0150 and 0.0520% FS, `slot_match` 0.0010 and 0.0033% FS and `t_ns` 151.9 and 191.0 ns. At 2 MHz its strobe closed with SEL, so both count from the same point. The phase buffers and the sequencer's strobe therefore move the read error and the slot match by less than 0.003% FS and the stretch figure by about 1 ns. `t_1mhz_ns` roughly doubles (77.4 to 149.7 ns at tt) because the 1 pF now charges with OUT from SEL rising, where it used to join an OUT that had been rising for 125 ns. The previous bench took 124 s of CPU time at tt and 120 s at fast_hot in the same session. The 88 transistors of the phase buffers and 11% more timepoints around their edges account for much of the rise to 183 to 194 s. With reltol and the maximum step halved, a scratch copy of the previous bench moved `read_error` from 0.0149 to 0.0147% FS at tt and from 0.0518 to 0.0516% FS at fast_hot, `slot_match` by at most 0.0009% FS and `t_ns` by at most 4 ns, far inside the 0.1% FS and 250 ns limits.
 
 **Strobe feedthrough in the held sample.** The frame samples where the strobe has fallen to 95%. At that point the falling gate had already coupled 0.07 mV (1 MHz) to 0.19 mV (2 MHz) into the sampling capacitor (settling bench at tt, cells of commit 1197661), which would have counted as read error in the held sample only. Both samples are now taken before the strobe leaves its high level.
 
