@@ -12,6 +12,7 @@ import pytest
 import loop_bench
 from loop_bench import cut_loop, worst_margin
 from measure import MeasureError, read_figures
+from test_loop_method import expected
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "loop_two_pole.sp"
@@ -88,11 +89,6 @@ def test_cut_of_a_cell_defined_twice_fails():
 
 # a known loop closed inside a cell and cut there
 
-# element values of the case deck
-GM1 = GM2 = 1e-3
-R1, C1 = 100e3, 1.6e-9
-R2, R3, C2 = 10e3, 10e3, 64e-12
-
 CLOSED_LOOP = """* two-pole loop closed inside a cell
 .subckt stage d g s b
 gx d s g s 1m
@@ -107,20 +103,6 @@ r3 OUT 0 10k
 c2 OUT 0 64p
 .ends loopcase
 """
-
-
-def return_ratio(f):
-    s = 2j * np.pi * f
-    z2 = 1 / (1 / R2 + 1 / R3 + s * C2)
-    return GM1 * R1 / (1 + s * R1 * C1) * GM2 * z2
-
-
-def expected():
-    low, high = 1.0, 1e9
-    for _ in range(200):
-        mid = np.sqrt(low * high)
-        low, high = (mid, high) if abs(return_ratio(mid)) > 1 else (low, mid)
-    return 180 + np.degrees(np.angle(return_ratio(low))), low / 1e3, 20 * np.log10(abs(return_ratio(0)))
 
 
 # a cut at the gate, which senses the loop, and at the drain, which drives it;
