@@ -62,7 +62,7 @@ rshn shns shn 1k
 
 .include $ROOT/benches/common/frontend.inc
 
-.options reltol=1e-5 abstol=1e-15 vntol=1e-8 chgtol=1e-18 method=gear
+.options reltol=1e-4 abstol=1e-15 vntol=1e-8 chgtol=1e-18 method=gear
 .control
 set num_threads=1
 save v(h1) v(h2) v(h3) v(h4)

@@ -6,7 +6,7 @@
 .include $ROOT/benches/common/detectors.inc
 .include $ROOT/benches/common/frontend.inc
 
-.options reltol=1e-5 abstol=1e-14 vntol=1e-8 method=gear
+.options reltol=1e-4 abstol=1e-14 vntol=1e-8 method=gear
 .control
 set num_threads=1
 save v(h1)

@@ -8,7 +8,7 @@
 
 * The settled operating point with CLAMP low does not always converge in a
 * mismatch sample, so the loop is woken from standby and read once at rest.
-.options reltol=1e-5 abstol=1e-14 vntol=1e-9 method=gear
+.options reltol=1e-4 abstol=1e-14 vntol=1e-9 method=gear
 .control
 set num_threads=1
 save v(in1) v(in2) v(vcom) v(g1)

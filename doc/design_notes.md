@@ -151,6 +151,8 @@ These come from `signoff sim signoff/ambientreadout.toml settling --corner tt,sl
 
 **Output stages on H in the block benches.** `frontend.inc` now carries the four output stages, with SEL and DYRST low, so H is loaded by the level shifter as in the readout. At tt on the extracted core (cells of commit 1197661, `--samples 0`): `efficiency` 104.77% before and 104.84% after (eta2 53.43 and 53.39%, dark charge 4.583 and 4.595 fC), `linearity` 0.00170 and 0.00190% FS (0.00311 and 0.00316% FS through 130 nA), `crosstalk` 0.00130% FS in both. The runs took 147 and 155 s, 118 and 127 s, and 36 and 38 s of CPU time.
 
+**Tolerances against CPU time.** With the read-path and stability benches added, one `signoff run signoff/ambientreadout.toml` took 145 CPU minutes (commit 8809b77, `-j 6`, work tree), near the 150 that CI may take. Three benches whose rows have wide margins now run at reltol 1e-4 instead of 1e-5. At tt on the extracted core (scratch copy of commit 1e7ec15 against the same benches at 1e-5): `crosstalk` read 0.011797% FS against 0.011732% FS (limit 0.5) in 117 s of CPU against 204 s; `linearity` read 0.00213 and 0.00374% FS against 0.00231 and 0.00405% FS (limit 1) in 87 s against about 100 s; `offset` gave the same three mismatch samples to 0.1 uV (-0.4044, -1.2471 and -0.9064 mV, limit on sigma 3 mV) in 43 s against 50 s of CPU. The efficiency, supply and wake benches keep reltol 1e-5, because their figures are microvolts against limits of a few times that.
+
 ## Compensation off the detector node
 
 The dark frame after wake delivers 3.9 to 4.2 fC because Cc runs from G to IN: every mV that G moves in the window draws Cc dG through IN into INT. Three ways of taking the compensation off IN were built on the schematic and simulated (`signoff sim` of scratch copies, tt, slow_cold and fast_hot), and none was kept. The cells stay on their signed-off compensation.
