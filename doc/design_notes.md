@@ -131,7 +131,7 @@ The loop devices (Mcp, Mlc, Minj, Mza) now keep their source stripes only over t
 
 **Dark charge scaled by the wrong current.** The efficiency bench turned the dark frame's output into charge with the spec frame's own photocurrent, where the reference is the settled frames' 5 nA step. At the default 5 nA the two agree; in the datasheet's sweep (`--at iph1=2n` to `50n`) creep_fc and cnode_pf came out scaled by iph1 / 5 nA. Both now use the 5 nA step (`efficiency` at tt, nominal figures unchanged).
 
-**Sampled efficiency runs.** The 60 mismatch samples of the efficiency row took about 90% of CI's CPU time, six transients each, although the sampled row reads only eta_pct, which needs four of them (the spec frame, the zero-charge frame and the two settled frames). The sampled row now reads its own bench, `efficiency_mismatch`, which includes the same netlist and frames (`benches/common/efficiency.inc`) but leaves out the dark and 2 nA frames, runs at reltol 1e-4 and takes a 20 ns maximum step in the settled frames. At tt the full deck at reltol 1e-4 read 104.782% against 104.766% at 1e-5, with every frame's output within 1 uV, and the sampled bench read 104.77% with either maximum step (extracted core, commit a151115, `signoff sim` at tt). All 60 samples at the three corners converged with the 20 ns step (`signoff sim ... efficiency_mismatch --corner tt,slow_cold,fast_hot`, scratch copy of a151115): the worst was 103.06% at slow_cold, sample 13, the same sample that read 102.8% worst in the CI of commit 7f631dd at reltol 1e-5 with a 10 ns step, and the 60 runs took 2874 s of CPU, about 48 s each against 152 s for a run of the full bench. The 0.26 point difference is far inside the 8 points of margin. Note that ngspice's `reset` restores the options of the netlist's `.options` card and drops any set by `option` in the control block, so each deck sets reltol in its own card.
+**Sampled efficiency runs.** The 60 mismatch samples of the efficiency row took about 90% of CI's CPU time, six transients each, although the sampled row reads only eta_pct, which needs four of them (the spec frame, the zero-charge frame and the two settled frames). The sampled row now reads its own bench, `efficiency_mismatch`, which includes the same netlist and frames (`benches/common/efficiency.inc`) but leaves out the dark and 2 nA frames, runs at reltol 1e-4 and takes a 20 ns maximum step in the settled frames. At tt the full deck at reltol 1e-4 read 104.782% against 104.766% at 1e-5, with every frame's output within 1 uV, and the sampled bench read 104.77% with either maximum step (extracted core, commit a151115, `signoff sim` at tt). All 60 samples at the three corners converged with the 20 ns step (`signoff sim ... efficiency_mismatch --corner tt,slow_cold,fast_hot`, scratch copy of a151115): the worst was 103.06% at slow_cold, sample 13, the same sample that read 102.8% worst in the CI of commit 7f631dd at reltol 1e-5 with a 10 ns step, and the 60 runs took 2874 s of CPU, about 48 s each against 152 s for a run of the full bench. The 0.26 point difference is far inside the 8 points of margin. Note that ngspice's `reset` restores the options of the netlist's `.options` card and drops any set by `option` in the control block, so each deck sets reltol in its own card. On the cells with the read path's own bias the two settings no longer agree as closely. At tt the sampled bench reads 104.09% against 103.74% for the full bench, because the settled 5 nA frame's output differs by 30 uV (0.24252 against 0.24249 V). The 20 ns step alone does not move it (103.74% at reltol 1e-5 with the 20 ns step), while reltol 3e-5 reads 104.11% (`signoff sim ... efficiency_mismatch --corner tt --samples 0` on scratch copies of commit 3cdebc9). Which setting is nearer the converged value was not run. The row's worst sample read 100.71% at tt in a work-tree run of commit 8809b77, 5.7 points above its 95% limit against a difference of 0.35 points between the settings, and reltol 1e-5 in all 60 samples would cost about 35 more CPU minutes, which CI's budget does not hold.
 
 **Settling on the whole chain.** The `settling` bench first fed one CDS and output stage from an ideal current, an ideal reset switch and ideal-fed bias diodes, and read slot 4 only, so it could not see the first slots' error. It then ran the front end through `frontend.inc` with the phase nodes driven through 1 kOhm, which left out the phase buffers and the skew between DYRSTA, which loads all four output stages, and SELAk. It also closed the ADC switch 0.25 us into the slot (0.125 us at 2 MHz), as the frame table of the architecture document (section Frame) gives, while `rtl/sequencer.sv` closes it together with DYRST at the start of the slot. The bench now instantiates the top `ambientreadout`, so that EN, CLAMP, RST, CDS, SH, SEL1 to SEL4 and DYRST reach the blocks through `phases`, and drives those pins at DVDD through 1 kOhm with 2 ns edges (`logic.inc`). The strobes follow the RTL. At 1 MHz the switch is closed from the start of the slot to 0.75 us and SEL is high from 0.125 to 0.875 us. The 2 MHz slots of four steps keep that pattern, with the switch closed up to 0.375 us and SEL high from 0.125 to 0.4375 us. Because the switch is closed while DYRST discharges OUT, the strobe no longer marks the start of the read, so `t_ns` and `t_1mhz_ns` now count from SEL rising at the pin, where the read current turns on. Each slot is read in its own run, which holds that read for 4 us and so also holds the sample at its normal time.
 
