@@ -5,7 +5,7 @@ ambientreadout is a four-channel photodiode current readout for the optical fron
 ```
   IBIAS ──► bias ──► VBPT, VCN, VATB, PBO
   EN CLAMP RST CDS SH SEL1-4 DYRST ──► phases ──► switch phases (true and complement)
-            vcom ──► VCOM (flipped follower, 8 pF), VCLP1-4 (one clamp level a channel), GPARK, VCP
+            vcom ──► VCOM (flipped follower, 8 pF, nulling resistor), VCLP1-4 (one clamp level a channel), GPARK, VCP
 
   ┌─ sbdi_core (drawn: layout/sbdi_core.py) ────────────────────────────────────────────────┐
   │ refhalf: 4 reference units at VCOM ══ CS, CG shared by the four channels                │
@@ -14,52 +14,53 @@ ambientreadout is a four-channel photodiode current readout for the optical fron
   │   G ─► PMOS injection 32/0.5 (250 kOhm rppd degeneration, bypass, Cc 0.18 pF to IN)     │
   │     ─► cascode ─► INT (2 pF Cint, reset; antiblooming comparator and sink)              │
   └─────────────────────────────────────────────────────────────────────────────────────────┘
-  INT ─► cds x4 (4 pF Ccds, sample switch) ─► H ─► outstage x4 (PMOS shifter, NMOS follower,
-         dynamic discharge) ─► OUT1-4
+  INT ─► cds x4 (4 pF Ccds, sample switch, 70 fF hold) ─► H ─► outstage x4 (PMOS shifter on its own
+         read mirror, NMOS follower, dynamic discharge) ─► OUT1-4
 ```
 
 One reference half at VCOM serves the four channels through the shared source (CS) and mirror gate (CG) lines, so each channel's output depends only on its own input (Wu and Hsieh, "New design techniques for a complementary metal-oxide semiconductor current readout integrated circuit for infrared detector arrays", section 2). The output stage follows section 3 of the same paper.
 
 ## Results
 
-Every figure in the first table is from `signoff run signoff/ambientreadout.toml` of commit 2241725 (the configuration that CI runs, in a work tree with the lock beside it), as signoff wrote it to `build/signoff/ambientreadout/spec/table.md`; "Worst" is the worst of tt, slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). Every bench that holds the front end instantiates `sbdi_core`, which signoff takes from its layout and extracts (capacitance only); the other blocks (bias, vcom, cds, outstage, phases) are not drawn and run from their schematics. signoff therefore labels every row "met on the schematic", and the Netlist column says what the core was. The settling bench holds only a CDS stage and an output stage. The model row compares the real-number model with the transistors at each corner; the sequencer rows come from Icarus and from the stock OpenROAD flow, which have no analog corner.
+Every figure in the first table is from the clean-clone CI run (`bash .ci/run`) of commit edb4143, as signoff wrote it to `build/signoff/ambientreadout/spec/table.md`; "Worst" is the worst of tt, slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). Every bench that holds the front end instantiates `sbdi_core`, which signoff takes from its layout and extracts (capacitance only); the other blocks (bias, vcom, cds, outstage, phases) are not drawn and run from their schematics with estimated wire loads. signoff therefore labels every row "met on the schematic", and the Netlist column says what the core was. The settling bench runs the whole chain (the top cell with its `phases` buffers, front end, bias, VCOM, CDS and output stages) and reads every slot after EN falls. The model row compares the real-number model with the transistors at each corner; the sequencer rows come from Icarus and from the stock OpenROAD flow, which have no analog corner. The sizing row compares the cells' sizes with `scripts/size.py`.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Injection efficiency at 5 nA, after wake | at least 95 | 104.4 | % | slow_cold | extracted core | met |
-| Injection efficiency at 5 nA (stretch) | at least 98 | 104.4 | % | slow_cold | extracted core | met (stretch) |
-| CDS output nonlinearity at 50, 75, 100 and 120 nA | at most 1 | 0.0101 | % FS | fast_hot | extracted core | met |
-| Crosstalk into a quiet neighbour from a 130 nA step | at most 0.5 | 0.008349 | % FS | fast_hot | extracted core | met |
-| Detector bias offset, sigma over mismatch | at most 3 | 0.4727 | mV | tt, sigma of 30 samples | extracted core | met |
-| Enable to input node within 1% of settled, 50 nA | at most 5 | 3.563 | us | slow_cold | extracted core | met |
-| Readout-added input noise current at 10 kHz (.noise estimate) | at most 40 | 24.73 | fA/rtHz | fast_hot | `.noise` on the extracted core's netlist | met |
-| Average power over a 100 us frame | at most 10 | 9.794 | uW | tt | extracted core | met |
-| Output settling to 0.1% into the 1 pF ADC load (2 MHz readout, stretch) | at most 250 | 237.1 | ns | fast_hot | schematic (CDS and output stage, no core) | met (stretch) |
-| Whole readout, one frame: worst channel error of the ADC samples, typical | at most 3 | 0.459 | % FS | tt | extracted core | met |
-| Whole readout, one frame: worst channel error of the ADC samples | at most 3 | 0.5496 | % FS | fast_hot | extracted core | met |
-| Injection loop phase margin, worst of 5 nA and 130 nA | at least 45 | 52.04 | deg | fast_hot | extracted core | met |
-| VCOM follower loop phase margin, loaded by the four detectors and its decoupling | at least 45 | 30.31 | deg | slow_cold | extracted core | missed (pending); not in that run, see below |
-| G park buffer loop phase margin, loaded by the four G nodes | at least 45 | 91.05 | deg | slow_cold | extracted core | met; not in that run, see below |
-| Real-number model against transistors, CDS output at 100 nA | at most 1 | 0.05727 | % FS | fast_hot | model, parameters from the extracted core | met |
+| Injection efficiency at 5 nA, after wake | at least 95 | 103.74 | % | tt | extracted core | met |
+| Injection efficiency at 5 nA (stretch) | at least 98 | 103.74 | % | tt | extracted core | met (stretch) |
+| CDS output nonlinearity at 50, 75, 100 and 120 nA | at most 1 | 0.011257 | % FS | slow_cold | extracted core | met |
+| Crosstalk into a quiet neighbour from a 130 nA step | at most 0.5 | 0.013194 | % FS | fast_hot | extracted core | met |
+| Detector bias offset, sigma over mismatch | at most 3 | 0.42769 | mV | tt, sigma of 30 samples | extracted core | met |
+| Enable to input node within 1% of settled, 50 nA | at most 5 | 2.5822 | us | slow_cold | extracted core | met |
+| Readout-added input noise current at 10 kHz (.noise estimate) | at most 40 | 24.732 | fA/rtHz | fast_hot | `.noise` on the extracted core's netlist | met |
+| Average power over a 100 us frame | at most 10 | 9.0877 | uW | tt | extracted core | met |
+| Output settling to 0.1% into the 1 pF ADC load (2 MHz readout, stretch) | at most 250 | 192 | ns | fast_hot | extracted core | met (stretch) |
+| Whole readout, one frame: worst channel error of the ADC samples, typical | at most 3 | 0.059637 | % FS | tt | extracted core | met |
+| Whole readout, one frame: worst channel error of the ADC samples | at most 3 | 0.059637 | % FS | tt | extracted core | met |
+| Injection loop phase margin, worst of 5 nA and 130 nA | at least 45 | 51.665 | deg | fast_hot | extracted core | met |
+| VCOM follower loop phase margin, loaded by the four detectors and its decoupling | at least 45 | 57.64 | deg | fast_hot | extracted core | met |
+| G park buffer loop phase margin, loaded by the four G nodes | at least 45 | 90.889 | deg | slow_cold | extracted core | met |
+| Real-number model against transistors, CDS output at 100 nA | at most 1 | 0.088386 | % FS | fast_hot | model, parameters from the extracted core | met |
 | Sequencer self-checking bench failures | at most 0 | 0 | count | no corner | RTL and model in Icarus | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 | count | no corner | RTL in Icarus | met |
 | Sequencer routed violations | at most 0 | 0 | count | routed once | stock OpenROAD flow | met |
 | Sequencer worst setup slack, slow and fast | at least 0 | 98.73 | ns | slow Liberty corner | stock OpenROAD flow, 5% derate | met |
 | Sequencer worst hold slack, slow and fast | at least 0 | 0.1062 | ns | fast Liberty corner | stock OpenROAD flow, 5% derate | met |
-| Chain gain from Cint to the ADC samples, with its sign (slope x Cint / Tint) (own row) | at least 0.7, at most 1.05 | 0.9393 | V/V | fast_hot | extracted core | met |
-| ADC sample change at 130 nA (own row) | at least 128, at most 192 | 138.4 | mV | slow_cold | extracted core | met |
-| Injection efficiency at 5 nA after wake, with mismatch (own row) | at least 95 | 102.8 | % | slow_cold sample 13 of 20 at each corner | extracted core | met |
-| Charge of a dark frame after wake against the zero-charge frame, referred to the input through the settled chain (own row) | at most 1 | 4.949 | fC | fast_hot | extracted core | missed (pending) |
-| Dark-subtracted transfer at 2 nA after wake (2 nA frame less the dark frame) against the settled chain's response to 2 nA (own row) | at least 95, at most 105 | 53.43 | % | tt | extracted core | missed (pending) |
-| Injection loop gain at low frequency at 130 nA (full scale) (own row) | at least 40 | 45.89 | dB | slow_cold | extracted core | met |
-| CDS output nonlinearity at 50, 75, 100, 120 and 130 nA, through full scale (own row) | at most 1 | 0.01771 | % FS | fast_hot | extracted core | met |
-| Worst CDS output change from a 10 mV AVDD step inside the integration window, channels at 5 and 130 nA (own row) | at most 0.1 | 0.1836 | % FS | fast_hot | extracted core | missed (pending) |
-| Enable to injection current (slope of INT) within 1% of settled, 50 nA (own row) | at most 5 | 4.365 | us | tt | extracted core | met |
-| Worst neighbour change with one channel at ten times full scale, against the same frame without the overload (own row) | at most 0.5 | 0.25 | % FS | fast_hot | extracted core | met |
+| Worst slot's ADC sample at 1 MHz against the same read held for 4 us, every slot after EN falls | at most 0.1 | 0.052315 | % FS | fast_hot | extracted core | met |
+| Spread of the four channels' ADC samples at 50 nA, read one after another at 1 MHz | at most 0.1 | 0.0055532 | % FS | slow_cold | extracted core | met |
+| Chain gain from Cint to the ADC samples, with its sign (slope x Cint / Tint) | at least 0.7, at most 1.05 | 0.90516 | V/V | slow_cold | extracted core | met |
+| ADC sample change at 130 nA against the specification's 0.16 V; +-20% holds the cap_cmim corner of +-10% and the chain gain | at least 128, at most 192 | 133.48 | mV | slow_cold | extracted core | met |
+| Injection efficiency at 5 nA after wake, with mismatch: an offset that places the balance point above the clamp level must not stall the loop | at least 95 | 100.71 | % | tt sample 20 | extracted core | met |
+| Charge of a dark frame after wake against the zero-charge frame, referred to the input through the settled chain | at most 1 | 4.9565 | fC | fast_hot | extracted core | missed (pending) |
+| Dark-subtracted transfer at 2 nA after wake (2 nA frame less the dark frame) against the settled chain's response to 2 nA | at least 95, at most 105 | 53.366 | % | tt | extracted core | missed (pending) |
+| Injection loop gain at low frequency at 130 nA (full scale) | at least 40 | 46.019 | dB | slow_cold | extracted core | met |
+| CDS output nonlinearity at 50, 75, 100, 120 and 130 nA, through full scale | at most 1 | 0.019424 | % FS | slow_cold | extracted core | met |
+| Worst CDS output change from a 10 mV AVDD step inside the integration window, channels at 5 and 130 nA | at most 0.1 | 0.16724 | % FS | fast_hot | extracted core | missed (pending) |
+| Enable to injection current (slope of INT) within 1% of settled, 50 nA | at most 5 | 4.0261 | us | fast_hot | extracted core | met |
+| Worst neighbour change with one channel at ten times full scale, against the same frame without the overload | at most 0.5 | 0.24255 | % FS | fast_hot | extracted core | met |
+| Main sizes in cells/ that differ from scripts/size.py by more than their rounding; typical, because the sizes are derived at typical and the slow_cold headroom comes from the plan's kit DC points | at most 0 | 3 | count | tt | sizes of the cells (schematic) against kit sweeps | missed (pending) |
 
-The two stability rows were not in that run. Their benches (`vcom_loop` and `park_loop`) came with commit a93495e, and the figures above are from `signoff sim` of each at the three corners on that commit, whose cells are those of commit 1197661. The same commit sweeps the crosstalk step through the frame (rising and falling, from 0.5 us before CDS falls to 0.125 us before SH falls), and the crosstalk row then reads 0.0149% FS at slow_cold (0.0139% at tt, 0.0147% at fast_hot), against 0.0083% for the single step of that run.
-
-That run ended `SIGNOFF FAIL` for one reason only: the pending row for `loop_gain_fs`, which the run met, was still listed (signoff fails a pending row that nothing fails under); the row was then taken off `signoff/pending`, and every other failure in the run is a pending row (`dark_charge`, `efficiency_2na`, `supply_step` and the two stability rows whose benches are not built). The clean-clone CI run (`bash .ci/run`) of commit 7f631dd, which changes only documents and pending reasons from 2241725, printed the same table figure for figure and ended `SIGNOFF OPEN ambientreadout` (23 of 28 rows; every failure pending) and `SIGNOFF PASS core`. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is pending. The run also caught the planted faults, each a patch applied to a copy:
+The run ended `SIGNOFF OPEN ambientreadout` (27 of 31 items of its spec check; every failure is a pending row: `dark_charge`, `efficiency_2na`, `supply_step` and `sizes_off`) and `SIGNOFF PASS core`. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is pending. The run also caught the planted faults, each a patch applied to a copy:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -70,7 +71,7 @@ That run ended `SIGNOFF FAIL` for one reason only: the pending row for `loop_gai
 
 The datasheet is `doc/datasheet.md`; the model, its parameters and its agreement are in the document "Model parameters and agreement".
 
-Efficiency above 100% is the sum of parts that the bench prints apart (document "Efficiency, dark charge and leakage"). In the same run at tt the integrator gathers 100.33% of 5 nA times the window (`eta_int_pct`, against the corner's measured Cint), the detector offset drives -56.0 pA through the 5 MOhm shunt, and a dark frame after wake still delivers 4.58 fC of loop creep (37% of the 5 nA signal); at slow_cold and fast_hot the integrator reads 100.27% and 103.33%, with -5.8 and -242.6 pA through the shunt. The model bench reads 39, 26 and 194 pA of leakage into INT (tt, slow_cold, fast_hot).
+Efficiency above 100% is the sum of parts that the bench prints apart (document "Efficiency, dark charge and leakage"). In the same run at tt the integrator gathers 98.33% of 5 nA times the window (`eta_int_pct`, against the corner's measured Cint), the detector offset drives -56.5 pA through the 5 MOhm shunt, and a dark frame after wake still delivers 4.42 fC of loop creep; at slow_cold and fast_hot the integrator reads 98.89% and 101.90%, with -5.9 and -241.4 pA through the shunt. The model bench reads 40, 53 and 192 pA of leakage into INT (tt, slow_cold, fast_hot).
 
 ### The drawn core
 
@@ -90,7 +91,7 @@ Its planted fault (`tests/faults/rsta_beside_in1.patch`, an RSTA track drawn bes
 
 `flow/run_flow.sh` takes `rtl/sequencer.sv` through the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` for the ihp-sg13g2 platform, from synthesis (Yosys with `read_slang`) to the routed and filled layout, in a work folder under the bench's run folder (or `build/flow` when run by hand). Its settings are in `flow/config.mk`. The die is 140 um square with a 100 um core, so that the power ring fits. The flow times and repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with 5% early and late derates and a hold margin of 0.1 ns. The port delays in `flow/constraint.sdc` count from the mean clock arrival at the registers, so the constraints are read again once the clock tree is built and timing is repaired after that (`flow/post_cts.tcl`). After the final report the flow writes each corner's worst setup and hold slack, and `scripts/flow_figures.py` prints the worst of the two corners together with the router's DRC and antenna violations.
 
-The flow bench runs in CI; the figures in the results table are from the run of commit 2241725 named above.
+The flow bench runs in CI; the figures in the results table are from the CI run of commit edb4143 named above.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
@@ -117,7 +118,7 @@ The sequencer maps to 134 standard cells (2,038 um2). The 125 ns clock leaves a 
 | Frame error | at most 3 % FS | ff, 1.08 V, 70 C / ff, 1.32 V, 70 C, wcs | 0.51 % FS |
 | Frame power (limit at typical only) | 10 uW | tt, 1.32 V / ff, 1.32 V, 70 C, wcs | 11.06 / 11.77 uW, above 10 |
 
-The dark charge (3.61 to 6.10 fC) and eta2 (50.8 to 55.7%) are missed at every crossing, as at the locked corners.
+The dark charge (3.61 to 6.10 fC) and eta2 (50.8 to 55.7%) are missed at every crossing, as at the locked corners. These crossings ran before the VCOM follower's nulling resistor and the read path's own bias were built, and `make crossings` was not rerun after them. For the two changes, the independent readings ran `vcom_loop`, `wake`, `loop`, `overload`, `settling` and `frame` at some of the crossings (design review rows X1 to X3 and Y1 to Y4): the follower keeps 56.4 deg at ff, 1.08 V, 70 C with the loop cut at XMf2's gate, and the settling bench, before it drove the `phases` cell, read a read error of 0.031% FS and 176 ns at ff, 1.08 V, 70 C.
 
 Rows and parts still open are listed in `signoff/pending`, which CI prints.
 
@@ -148,10 +149,8 @@ The project needs `signoff`, the sign-off command installed on this machine kind
 
 ## Run times
 
-On this 8-core machine `signoff run signoff/ambientreadout.toml` took 1974 s for commit 2241725 (its rows 1855 s, its planted faults 119 s), in a work tree. The whole of `bash .ci/run` took 1811 s (30.2 min; `make test` 1807 s) in a clean clone of commit 7f631dd, against 1597 s for `make test` at commit e0d257f. Most of it is the efficiency row with mismatch: 20 samples at each of three corners, 63 efficiency runs with 11,084 s of CPU time in all (8,928 s at commit e0d257f; with the wider injection device and the rppd degeneration every bench runs 15 to 45% longer). The model bench takes about 3 CPU minutes a corner, the supply bench 3.6 (seven 9.2 us frames), the crosstalk bench 2.3 to 2.6 (two runs of one wake and eight windows, commit a93495e), `vcom_loop` and `park_loop` about 0.25 each, the offset row 30 samples of about 17 s, the flow about 75 s on two threads, and the planted faults rerun the wake and frame rows at every corner.
+The clean-clone CI run of commit edb4143 on this 8-core machine took 1213 s of wall time for `make test` (20.2 min) and 8347 s of CPU time (139.1 CPU minutes), as `.ci/run` prints them: `signoff run signoff/ambientreadout.toml` 1170 s of wall and 8288 s of CPU time, `signoff/core.toml` 11 s and 23 s, the rest pytest and the layout. Against the run folders' times, the 60 samples of the efficiency row with mismatch took 4379 s, the nominal efficiency bench 659 s, the model bench 570 s, settling 554 s, supply 515 s, crosstalk 356 s, the 30 offset samples 318 s, linearity 270 s, and every other bench under 120 s at its three corners. The sampled efficiency bench computes only the frames its row reads, and crosstalk, linearity and offset run at reltol 1e-4 (design notes, "Sampled efficiency runs" and "Tolerances against CPU time"). The CI run of commit 1197661 took 27.4 minutes and about 200 CPU minutes.
 
 `make frame` leaves `build/plots/frame.png`; `doc/frame_tt.png` is a copy of it from a run at commit ab4d86b (outputs, ADC samples, INT1, H1, EN and SH), generated by `scripts/plots.py`.
-
-The sequencer's flow bench adds about 75 s on two threads to the configuration's run.
 
 Records outside CI: `make records` runs the design review's overload, VCOM output resistance, two-frame and supply-ramp cases (`doc/records.md`, about 8 minutes), and `make -j8 crossings` (18.6 minutes at commit 2241725) runs every block's shortest bench at the crossings of the specification's ranges, from the locked corners with `--at` (`doc/crossings.md`).

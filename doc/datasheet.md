@@ -45,38 +45,62 @@ One frame is 96 steps of the 125 ns clock after START, repeated every 100 us:
 
 ## Electrical characteristics
 
+Every figure below is from the clean-clone CI run of commit edb4143 (`signoff run signoff/ambientreadout.toml`, the core extracted, the other blocks from their schematics), unless its row names another run.
+
 | Parameter | tt | slow_cold | fast_hot | Limit | Netlist |
 |---|---|---|---|---|---|
-| Injection efficiency at 5 nA after wake (CDS output against an ideal readout) | 104.77 % | 104.38 % | 108.50 % | at least 95 % | extracted |
-| of which: integrator level (charge on INT against Iph x Tint, with the corner's Cint) | 100.33 % | 100.27 % | 103.33 % | | extracted |
-| of which: offset current through the 5 MOhm shunt | -56.0 pA | -5.8 pA | -242.6 pA | | extracted |
-| dark frame after wake (loop creep, offset and leakage), in fC and in % of the 5 nA signal | 4.58 fC, 36.7 % | 4.41 fC, 35.3 % | 4.95 fC, 39.6 % | at most 1 fC (project row, pending) | extracted |
-| Dark-subtracted transfer at 2 nA after wake | 53.4 % | 54.2 % | 53.5 % | 95 to 105 % (project row, pending) | extracted |
-| Injection efficiency with mismatch, least and greatest of 20 samples | 103.22 to 108.30 % | 102.76 to 108.70 % | 106.92 to 111.69 % | at least 95 % | extracted |
-| Leakage into INT (model bench) | 38.8 pA | 25.9 pA | 194.4 pA | | extracted |
-| CDS output nonlinearity at 50, 75, 100, 120 nA | 0.0017 % FS | 0.0092 % FS | 0.0101 % FS | at most 1 % FS | extracted |
-| CDS output nonlinearity through 130 nA | 0.0031 % FS | 0.0103 % FS | 0.0177 % FS | at most 1 % FS (project row) | extracted |
-| Crosstalk into a quiet neighbour from a 130 nA step | 0.0013 % FS | 0.0014 % FS | 0.0083 % FS | at most 0.5 % FS | extracted |
-| Neighbours with one channel at 1.3 uA | 0.222 % FS | 0.024 % FS | 0.250 % FS | at most 0.5 % FS (project row) | extracted |
-| Change of the output from a 10 mV AVDD step inside the window, 5 and 130 nA | 0.170 % FS | 0.099 % FS | 0.184 % FS | at most 0.1 % FS (project row, pending) | extracted |
-| Detector bias offset, sigma of 30 samples | 0.473 mV | | | at most 3 mV | extracted |
-| Wake, EN to IN within 1 % of settled at 50 nA | 3.30 us | 3.56 us | 2.89 us | at most 5 us | extracted |
-| Wake, EN to the injection current within 1 % of settled at 50 nA | 4.37 us | 4.11 us | 3.80 us | at most 5 us (project row) | extracted |
+| Injection efficiency at 5 nA after wake (CDS output against an ideal readout) | 103.74 % | 105.02 % | 108.54 % | at least 95 % | extracted |
+| of which: integrator level (charge on INT against Iph x Tint, with the corner's Cint) | 98.33 % | 98.89 % | 101.90 % | | extracted |
+| of which: offset current through the 5 MOhm shunt | -56.5 pA | -5.9 pA | -241.4 pA | | extracted |
+| dark frame after wake (loop creep, offset and leakage) | 4.42 fC | 4.44 fC | 4.96 fC | at most 1 fC (project row, pending) | extracted |
+| Dark-subtracted transfer at 2 nA after wake | 53.4 % | 54.6 % | 53.6 % | 95 to 105 % (project row, pending) | extracted |
+| Injection efficiency with mismatch, least of 20 samples (sampled bench, reltol 1e-4) | 100.71 % | | | at least 95 % at every corner | extracted |
+| Leakage into INT (model bench) | 40.1 pA | 52.7 pA | 192.0 pA | | extracted |
+| CDS output nonlinearity at 50, 75, 100, 120 nA | 0.0021 % FS | 0.0113 % FS | 0.0106 % FS | at most 1 % FS | extracted |
+| CDS output nonlinearity through 130 nA | 0.0037 % FS | 0.0194 % FS | 0.0180 % FS | at most 1 % FS (project row) | extracted |
+| Crosstalk into a quiet neighbour, 130 nA step swept through the frame, rising and falling | 0.0118 % FS | 0.0129 % FS | 0.0132 % FS | at most 0.5 % FS | extracted |
+| Neighbours with one channel at 1.3 uA | 0.185 % FS | 0.029 % FS | 0.243 % FS | at most 0.5 % FS (project row) | extracted |
+| INT of the overloaded channel: overshoot over its held level, and its peak-to-peak over the window's last us | 77.7, 0.24 mV | 81.2, 3.55 mV | 60.2, 0.04 mV | | extracted |
+| Change of the output from a 10 mV AVDD step inside the window, 5 and 130 nA | 0.160 % FS | 0.091 % FS | 0.167 % FS | at most 0.1 % FS (project row, pending) | extracted |
+| Detector bias offset, sigma of 30 samples | 0.428 mV | | | at most 3 mV | extracted |
+| Wake, EN to IN within 1 % of settled at 50 nA | 2.47 us | 2.58 us | 2.47 us | at most 5 us | extracted |
+| Wake, EN to the injection current within 1 % of settled at 50 nA | 3.01 us | 3.03 us | 4.03 us | at most 5 us (project row) | extracted |
+| VCOM ring, largest excursion from 1 us after CLAMP falls | 2.68 mV | 3.00 mV | 1.92 mV | | extracted |
 | Readout-added input noise at 10 kHz (.noise estimate) | 20.7 fA/rtHz | 19.8 fA/rtHz | 24.7 fA/rtHz | at most 40 fA/rtHz | extracted netlist, capacitance only |
-| Injection loop phase margin, worst of 5 and 130 nA | 55.8 deg | 64.0 deg | 52.0 deg | at least 45 deg | extracted |
-| Injection loop gain at 130 nA, low frequency | 62.2 dB | 45.9 dB | 61.8 dB | at least 40 dB (project row) | extracted |
-| Full scale at the ADC (130 nA) | 152.1 mV | 138.4 mV | 169.2 mV | 128 to 192 mV (project row) | extracted |
-| Chain gain, slope x Cint / Tint | 0.938 | 0.939 | 0.939 | 0.7 to 1.05 (project row) | extracted |
-| Whole readout, one frame: worst channel error of the ADC samples | 0.459 % FS | 0.421 % FS | 0.550 % FS | at most 3 % FS | extracted |
-| Output settling to 0.1 % into 1 pF | 219.3 ns | 204.5 ns | 237.1 ns | at most 250 ns (stretch) | schematic (CDS and output stage) |
-| Frame-average power, 130 nA on every channel | 9.79 uW | 8.31 uW | 11.68 uW | at most 10 uW at tt | extracted |
-| Standby current | 1.56 uA | 1.44 uA | 2.12 uA | | extracted |
+| Injection loop phase margin, worst of 5 and 130 nA | 55.5 deg | 63.6 deg | 51.7 deg | at least 45 deg | extracted |
+| Injection loop gain at 130 nA, low frequency | 62.1 dB | 46.0 dB | 61.8 dB | at least 40 dB (project row) | extracted |
+| VCOM follower phase margin, worst of 5 and 130 nA, and its crossing | 61.6 deg, 1.28 MHz | 64.1 deg, 1.39 MHz | 57.6 deg, 1.10 MHz | at least 45 deg | extracted |
+| G park buffer phase margin, and its crossing | 92.7 deg, 12.6 MHz | 90.9 deg, 11.1 MHz | 111.3 deg, 21.2 MHz | at least 45 deg | extracted |
+| Full scale at the ADC (130 nA) | 146.3 mV | 133.5 mV | 162.1 mV | 128 to 192 mV (project row) | extracted |
+| Chain gain, slope x Cint / Tint | 0.902 | 0.905 | 0.900 | 0.7 to 1.05 (project row) | extracted |
+| Whole readout, one frame: worst channel error of the ADC samples | 0.060 % FS | 0.053 % FS | 0.030 % FS | at most 3 % FS | extracted |
+| Read error, worst slot at 1 MHz against the same read held 4 us | 0.0149 % FS | 0.0032 % FS | 0.0523 % FS | at most 0.1 % FS (project row) | extracted |
+| Read error at 2 MHz | 0.0122 % FS | 0.0127 % FS | 0.0608 % FS | | extracted |
+| Spread of four channels at 50 nA (systematic; no mismatch) | 0.0013 % FS | 0.0056 % FS | 0.0048 % FS | at most 0.1 % FS (project row) | extracted |
+| Output settling to 0.1 % into 1 pF from SEL rising, slowest slot at 2 MHz | 153.0 ns | 169.0 ns | 192.0 ns | at most 250 ns (stretch) | extracted |
+| Output settling at 1 MHz, slowest slot | 149.7 ns | 149.1 ns | 177.0 ns | | extracted |
+| Frame-average power, 130 nA on every channel | 9.09 uW | | | at most 10 uW at tt | extracted |
+| Standby current, without the 1 uA IBIAS input | 0.93 uA | | | | extracted |
 
-The power figures at slow_cold and fast_hot are from `signoff sim signoff/ambientreadout.toml power --corner slow_cold,fast_hot --samples 0` on commit 2241725. **At 1.32 V the frame-average power is above 10 uW**: 11.68 uW at fast_hot, 11.06 uW at tt with 1.32 V and 11.77 uW at ff, 1.32 V, 70 C with worst-case passives (crossing record). The specification holds power at the typical corner only, where it is 9.79 uW; 10 uW at 1.32 V would allow a frame average of 7.58 uA.
+The power bench runs at tt only. At slow_cold and fast_hot power was last run on commit 2241725, before the read path's own bias took three quarters of the PBO current out of standby: 8.31 and 11.68 uW. **At 1.32 V the frame-average power was then above 10 uW**: 11.68 uW at fast_hot, 11.06 uW at tt with 1.32 V and 11.77 uW at ff, 1.32 V, 70 C with worst-case passives (crossing record). The specification holds power at the typical corner only; 10 uW at 1.32 V would allow a frame average of 7.58 uA.
 
-Efficiency above 100 % is not a gain: at tt the integrator gathers 100.3 % of the photocurrent's charge against the corner's Cint, INT's wiring and junctions add 4.5 points against Cint alone (the node reads 104.8 % of Cint's share), and the detector offset draws -56 pA through the shunt (document "Efficiency, dark charge and leakage"). The dark frame after wake (4.4 to 5.0 fC) is mostly loop creep through Cc; at fast_hot the offset current (-243 pA) and the leakage into INT (194 pA) add to it.
+The random part of the spread between channels is not in the table. From the kit's mismatch coefficients, two channels' read paths differ by about 0.93 mV (0.7 % FS) as an estimate, not a run; an ambient-subtracted reading removes it with the rest of a channel's offset.
 
-Across the crossings of the ranges (ss 1.08 V 70 C; ff 1.08 V 0 C and 70 C; tt 1.08 V and 1.32 V; passives swapped at the two extreme corners), on the extracted core, the least margins are a loop phase margin of 51.3 deg (ff, 1.08 V, 70 C), a loop gain at 130 nA of 54.3 dB (ss, bcs passives), an efficiency of 101.36 % (ss, bcs passives), a wake of 3.82 us (ss, 1.08 V, 70 C), a wake of the injection current of 4.62 us (tt, 1.32 V), overload neighbours at 0.378 % FS (ff, 1.08 V, 70 C) and an output settling of 246.2 ns (ff, 1.32 V, 70 C, wcs passives); every locked row is met there (document "Crossing corners", commit 2241725).
+## Read timing
+
+The channels are read one after another after EN falls, one slot each. A slot starts with DYRST for one clock step, which empties OUT and the level shifter's output and turns the channel's read mirror on; the sequencer closes the ADC switch at the same time, so the 1 pF starts from the discharged output. SEL rises one step later and the sample is taken when the ADC switch opens. Settling counts from SEL rising.
+
+| Event, from the slot's start | 1 MHz (8 steps) | 2 MHz (4 steps) |
+|---|---|---|
+| DYRST high | 0 to 125 ns | 0 to 125 ns |
+| ADC switch closed | 0 to 750 ns | 0 to 375 ns |
+| SEL high | 125 to 875 ns | 125 to 437.5 ns |
+| Time from SEL rising to the sample | 625 ns | 250 ns |
+
+
+Efficiency above 100 % is not a gain: at tt the integrator gathers 98.3 % of the photocurrent's charge against the corner's Cint, INT's wiring, junctions and the CDS stage's load add 5.7 points against Cint alone (the node, 2.12 pF against 2.00 pF, reads 103.9 %), and the detector offset draws -56.5 pA through the shunt (document "Efficiency, dark charge and leakage"). The dark frame after wake (4.4 to 5.0 fC) is mostly loop creep through Cc; at fast_hot the offset current (-241 pA) and the leakage into INT (192 pA) add to it.
+
+Across the crossings of the ranges (ss 1.08 V 70 C; ff 1.08 V 0 C and 70 C; tt 1.08 V and 1.32 V; passives swapped at the two extreme corners), on the extracted core, the least margins are a loop phase margin of 51.3 deg (ff, 1.08 V, 70 C), a loop gain at 130 nA of 54.3 dB (ss, bcs passives), an efficiency of 101.36 % (ss, bcs passives), a wake of 3.82 us (ss, 1.08 V, 70 C), a wake of the injection current of 4.62 us (tt, 1.32 V), overload neighbours at 0.378 % FS (ff, 1.08 V, 70 C) and an output settling of 246.2 ns (ff, 1.32 V, 70 C, wcs passives); every locked row is met there (document "Crossing corners", commit 2241725). Those crossings ran before the VCOM follower's nulling resistor and the read path's own bias were built and were not rerun after them.
 
 ## Model and sequencer
 
@@ -122,11 +146,11 @@ Wake of the input node (IN1 against VCOM) and the injection gate G1 at 50 nA, fr
 
 Run: commit 2241725, `signoff sim signoff/ambientreadout.toml wake --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/datasheet/wake`, extracted core.
 
-Output settling of a zero read into the 1 pF ADC load after a full-scale frame, from SEL rising, with the 0.1 % band.
+Output settling of the slowest slot at 2 MHz into the 1 pF ADC load at each corner, from SEL rising, against the same read held 4 us, with the 0.1 % band.
 
 ![output settling](settling.png)
 
-Run: commit 2241725, `signoff sim signoff/ambientreadout.toml settling --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/datasheet/settling`, schematic (the bench holds only a CDS stage and an output stage).
+Run: the settling bench's folders of the clean-clone CI run of commit edb4143, plotted by `read_settling` and `plot_settling` of `scripts/datasheet_plots.py`; extracted core, the whole chain with the `phases` cell. Only the slowest slot of each corner is drawn; a curve of every slot was not made.
 
 Transfer of the real-number model (channel 1, ADC sample against photocurrent) and its residual from the straight line over 50 to 120 nA, at the three corners. Each corner's parameters come from the model bench's transistor runs on the extracted core; the model agrees with the transistors within 0.021 to 0.037 % FS at 100 nA in the same run. Below 5 nA the residual rises to 1.0 to 1.3 % FS at 0 nA, which is the loop's creep after wake, a term of the model that holds only below 2 nA.
 
