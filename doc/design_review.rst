@@ -185,7 +185,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - T3
      - VCOM rings after CLAMP falls, and the VCOM follower and the G park buffer have no stability row.
      - costs margin
-     - Both loops have return-ratio benches. The follower's Miller capacitor returns to VCOM through a 120 kOhm rppd, which moves the Miller zero into the left half plane, and the follower keeps 57.9 deg or more (30.3 to 33.3 deg before, which was the ring). The park buffer keeps 91.0 deg or more. Crosstalk sweeps the step through the frame, rising and falling.
+     - Both loops have return-ratio benches. The follower's Miller capacitor returns to VCOM through a 120 kOhm rppd, which moves the Miller zero into the left half plane, and the follower keeps 57.6 deg or more in the CI of commit edb4143 (30.3 to 33.3 deg before, which was the ring). The park buffer keeps 91.0 deg or more. Crosstalk sweeps the step through the frame, rising and falling.
      - ``vcom_loop`` and ``park_loop``, every corner; ``crosstalk``; ``wake`` prints ``vcom_ring_mv``; ``overload`` prints INT's ringing.
    * - T4
      - ``g_wiring`` counted Gk alone, while the top joins GAk to it (22.4 fF on the joined node).
