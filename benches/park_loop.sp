@@ -93,7 +93,13 @@ while n < 2
     echo "error: positive feedback at low frequency at $&ic A"
     quit 1
   end
+  * a failed measure keeps an earlier value, so the phase starts out of range
+  let phu = 1e3
   meas ac phu find tph at=ugf
+  if phu > 360
+    echo "error: no phase at the unity crossing at $&ic A"
+    quit 1
+  end
   let margins[n] = 180 + phu
   let crossings[n] = ugf/1000
   let gains[n] = tdb[0]

@@ -12,7 +12,6 @@ Settling of the read path: every slot at 1 and 2 MHz on the whole readout
 
 * supplies and bias
 vdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
 ibias avdd ibias 1u
 
 * readout, its phase buffers included

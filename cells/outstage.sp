@@ -2,6 +2,8 @@
 .subckt outstage AVDD AVSS H SEL SELN DYRSTA PBO NBO OUT
 
 * read current, mirrored from NBO
+* The PBO and SELN pins are no longer used inside; they stay so that the top
+* and the bench includes keep one port list.
 * PBO carries the EN-switched sources and recovers for about 1 us after EN
 * falls, so the level shifter takes its current from NBO, as the sink does.
 * A move of NBO then shifts the shifter's Vsg and the follower's Vgs alike.

@@ -11,7 +11,7 @@ XMqsen VQS ENA AVSS AVSS sg13_lv_nmos w=2u l=0.13u $ EN switch
 XRtops AVDD VTT AVSS rhigh w=0.5u l=200u $ standby stack at 0.25 uA: VCOM within 0.13 V of its active level at every corner
 XMvds VTT VCOM VCOM VTT sg13_lv_pmos w=8u l=1u $ standby stack keeps VCOM at its active level
 XMvkeep VT AVSS VTT VTT sg13_lv_pmos w=0.15u l=10u $ weak keeper: VT sits at its active level in standby, no kick at wake
-XCdec VCOM AVSS cap_cmim w=73u l=73u $ 8 pF: an overloaded channel starts 52 mV above VCOM, and as its loop empties IN, VCOM follows through the 10 pF detector by 10/(10+Cdec)
+XCdec VCOM AVSS cap_cmim w=73u l=73u $ 8 pF: an overloaded channel starts 52 mV above VCOM, and as its loop empties IN the detector's charge comes out of Cdec, so VCOM moves by 10 pF x 52 mV / Cdec, 65 mV
 XMsb VCOM IBIAS VSB AVSS sg13_lv_nmos w=1.5u l=8u $ 0.5 uA standby sink, of which the clamp levels return 0.2 uA
 XMsben VSB ENN AVSS AVSS sg13_lv_nmos w=1u l=0.13u $ standby only: with EN the shunt sinks what the loads leave
 

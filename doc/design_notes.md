@@ -193,6 +193,7 @@ The margin at 130 nA is set by the zero gm/Cc against a crossing that cannot pas
 1. The loop gain at full scale above: slow_cold from 2.40% to 0.127% FS; tt and fast_hot 0.095% and 0.103% FS. Steps late in the window now set the figure.
 2. A 30 kOhm rppd in series with the 8 pF VCOM decoupling, which damps the follower: 0.085 to 0.095% FS, with wake at 2.5 us. Not kept in this change: with it the follower no longer needs its 1.5 pF Miller capacitor, so the planted fault that shrinks that capacitor (`tests/faults/vcom_miller_small.patch`) read 2.40 us on `wake` and would go uncaught, and the follower's damping belongs with its own return-ratio bench (`vcom_loop`).
 3. The injection device's well on VCOM instead of IN, to take its well capacitance off IN: 0.079 to 0.140% FS, and the margin fell to 45.8 deg at ff, 1.08 V, 70 C. Not kept.
+Later the follower kept its damping as a 120 kOhm nulling resistor in series with its Miller capacitor (section "Stability of the follower and the park buffer"), and the planted fault now aims at that resistor. In the CI of commit edb4143 the row then read 0.160 / 0.091 / 0.167% FS (tt, slow_cold, fast_hot), still missed at tt and fast_hot. The 30 kOhm in series with the decoupling read 0.178% FS at fast_hot on the present core (an independent run, design review row W1), so attempt 2's schematic figure does not carry over.
 On the drawn core IN1 has 16.4 fF to AVSS (substrate; `signoff extract signoff/core.toml sbdi_core` on commit 2241725), which turns the 10 mV on VCOM into about 0.16 fC in the integrator. On the first drawing (the degeneration in 22 segments, 16.5 fF in all) the parts were 5.9 fF from IN1's track across the input row, 3.0 fF from Cc's bottom plate, 2.5 fF from the column track and the rest from the clamp, bypass and injection devices' junctions and wells (a scratch Magic extraction of the core with IN1's vias cut).
 
 **Degeneration in segments lost the operating point.** The first drawing of the 250 kOhm rppd was 22 segments of 22.14 um in series. On the extracted core the operating point failed at slow_cold (gmin and source stepping failed with a singular matrix at the segments' junctions, and the transient operating point ran for over 30 minutes in the efficiency bench), and a schematic with the same 22 segments failed the same way (`efficiency` at slow_cold). One rppd bent into 22 legs (b = 21, 21.44 um a leg, 487 um in the model's effective length) converges on the schematic with the same figures as one straight 487 um device, and the drawn core uses it.
