@@ -337,3 +337,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - minor
      - No circuit change: the row holds the systematic spread, and an ambient-subtracted reading removes a channel's offset. The datasheet states the random part as an estimate.
      - Arithmetic from the kit's mismatch coefficients; not run.
+   * - Z1
+     - The datasheet gave no timing for the first frame or the photocurrent, no scope for power, and no node for nonlinearity and crosstalk, which are read at H.
+     - minor
+     - Stated in the datasheet and README.
+     - Read; no run.

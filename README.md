@@ -60,6 +60,8 @@ Every figure in the first table is from the clean-clone CI run (`bash .ci/run`) 
 | Worst neighbour change with one channel at ten times full scale, against the same frame without the overload | at most 0.5 | 0.24255 | % FS | fast_hot | extracted core | met |
 | Main sizes in cells/ that differ from scripts/size.py by more than their rounding; typical, because the sizes are derived at typical and the slow_cold headroom comes from the plan's kit DC points | at most 0 | 3 | count | tt | sizes of the cells (schematic) against kit sweeps | missed (pending) |
 
+The two nonlinearity rows and the crosstalk row are read at the CDS hold node H, 75 ns after SH falls, before the output stage, its read and the ADC switch. The whole-readout frame rows, whose line-fit error is taken on the ADC samples, are the figures at the outputs. The power row covers AVDD and IBIAS and leaves out the sequencer's power on its logic supply (DVDD). The efficiency rows hold only under the datasheet's "Operating conditions" for the first frame after power-up and for when the photocurrent starts.
+
 The run ended `SIGNOFF OPEN ambientreadout` (27 of 31 items of its spec check; every failure is a pending row: `dark_charge`, `efficiency_2na`, `supply_step` and `sizes_off`) and `SIGNOFF PASS core`. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is pending. The run also caught the planted faults, each a patch applied to a copy:
 
 | Fault | Slip | Caught by |
@@ -112,11 +114,11 @@ The sequencer maps to 134 standard cells (2,038 um2). The 125 ns clock leaves a 
 | Injection efficiency | at least 95 % | ss, 1.08 V, 0 C, bcs passives | 101.36 % |
 | Wake | at most 5 us | ss, 1.08 V, 70 C | 3.82 us |
 | Wake of the injection current (own row) | at most 5 us | tt, 1.32 V | 4.62 us |
-| Crosstalk | at most 0.5 % FS | ss, 1.08 V, 70 C | 0.014 % FS |
+| Crosstalk, at H | at most 0.5 % FS | ss, 1.08 V, 70 C | 0.014 % FS |
 | Overload, neighbours (own row) | at most 0.5 % FS | ff, 1.08 V, 70 C | 0.378 % FS |
 | Output settling (stretch) | at most 250 ns | ff, 1.32 V, 70 C, wcs passives | 246.2 ns |
 | Frame error | at most 3 % FS | ff, 1.08 V, 70 C / ff, 1.32 V, 70 C, wcs | 0.51 % FS |
-| Frame power (limit at typical only) | 10 uW | tt, 1.32 V / ff, 1.32 V, 70 C, wcs | 11.06 / 11.77 uW, above 10 |
+| Frame power, AVDD and IBIAS (limit at typical only) | 10 uW | tt, 1.32 V / ff, 1.32 V, 70 C, wcs | 11.06 / 11.77 uW, above 10 |
 
 The dark charge (3.61 to 6.10 fC) and eta2 (50.8 to 55.7%) are missed at every crossing, as at the locked corners. These crossings ran before the VCOM follower's nulling resistor and the read path's own bias were built, and `make crossings` was not rerun after them. For the two changes, the independent readings ran `vcom_loop`, `wake`, `loop`, `overload`, `settling` and `frame` at some of the crossings (design review rows X1 to X3 and Y1 to Y4): the follower keeps 56.4 deg at ff, 1.08 V, 70 C with the loop cut at XMf2's gate, and the settling bench, before it drove the `phases` cell, read a read error of 0.031% FS and 176 ns at ff, 1.08 V, 70 C.
 

@@ -28,6 +28,8 @@ The sequencer (`rtl/sequencer.sv`, 8 MHz clock, reset `rst_n`, `start`) drives E
 | Detector | 10 pF with a 5 MOhm shunt (the specification's bench model) |
 | Bias current | 1 uA |
 | ADC load | 1 pF through a transmission gate under 7 kOhm (the settling bench uses 6/12 um at 0.13 um) |
+| First frame after power-up | The first START comes at least 4 us after AVDD and IBIAS reach their range, as in the frame bench. A frame started as the supply comes up reads low and fails the efficiency row. |
+| Photocurrent timing | The efficiency figures hold for a photocurrent present from EN rising (the benches hold it from standby). A photocurrent (an LED) that starts with the integration window reads low and fails the efficiency row. |
 
 ## Frame
 
@@ -56,9 +58,9 @@ Every figure below is from the clean-clone CI run of commit edb4143 (`signoff ru
 | Dark-subtracted transfer at 2 nA after wake | 53.4 % | 54.6 % | 53.6 % | 95 to 105 % (project row, pending) | extracted |
 | Injection efficiency with mismatch, least of 20 samples (sampled bench, reltol 1e-4) | 100.71 % | | | at least 95 % at every corner | extracted |
 | Leakage into INT (model bench) | 40.1 pA | 52.7 pA | 192.0 pA | | extracted |
-| CDS output nonlinearity at 50, 75, 100, 120 nA | 0.0021 % FS | 0.0113 % FS | 0.0106 % FS | at most 1 % FS | extracted |
-| CDS output nonlinearity through 130 nA | 0.0037 % FS | 0.0194 % FS | 0.0180 % FS | at most 1 % FS (project row) | extracted |
-| Crosstalk into a quiet neighbour, 130 nA step swept through the frame, rising and falling | 0.0118 % FS | 0.0129 % FS | 0.0132 % FS | at most 0.5 % FS | extracted |
+| Nonlinearity at 50, 75, 100, 120 nA, read at the CDS hold node H (75 ns after SH falls, before the output stage) | 0.0021 % FS | 0.0113 % FS | 0.0106 % FS | at most 1 % FS | extracted |
+| Nonlinearity through 130 nA, read at H as above | 0.0037 % FS | 0.0194 % FS | 0.0180 % FS | at most 1 % FS (project row) | extracted |
+| Crosstalk into a quiet neighbour, 130 nA step swept through the frame, rising and falling, read at H as above | 0.0118 % FS | 0.0129 % FS | 0.0132 % FS | at most 0.5 % FS | extracted |
 | Neighbours with one channel at 1.3 uA | 0.185 % FS | 0.029 % FS | 0.243 % FS | at most 0.5 % FS (project row) | extracted |
 | INT of the overloaded channel: overshoot over its held level, and its peak-to-peak over the window's last us | 77.7, 0.24 mV | 81.2, 3.55 mV | 60.2, 0.04 mV | | extracted |
 | Change of the output from a 10 mV AVDD step inside the window, 5 and 130 nA | 0.160 % FS | 0.091 % FS | 0.167 % FS | at most 0.1 % FS (project row, pending) | extracted |
@@ -73,13 +75,13 @@ Every figure below is from the clean-clone CI run of commit edb4143 (`signoff ru
 | G park buffer phase margin, and its crossing | 92.7 deg, 12.6 MHz | 90.9 deg, 11.1 MHz | 111.3 deg, 21.2 MHz | at least 45 deg | extracted |
 | Full scale at the ADC (130 nA) | 146.3 mV | 133.5 mV | 162.1 mV | 128 to 192 mV (project row) | extracted |
 | Chain gain, slope x Cint / Tint | 0.902 | 0.905 | 0.900 | 0.7 to 1.05 (project row) | extracted |
-| Whole readout, one frame: worst channel error of the ADC samples | 0.060 % FS | 0.053 % FS | 0.030 % FS | at most 3 % FS | extracted |
+| Whole readout, one frame: worst channel error of the ADC samples against a line through 5, 50, 100 and 130 nA (the figure at the outputs) | 0.060 % FS | 0.053 % FS | 0.030 % FS | at most 3 % FS | extracted |
 | Read error, worst slot at 1 MHz against the same read held 4 us | 0.0149 % FS | 0.0032 % FS | 0.0523 % FS | at most 0.1 % FS (project row) | extracted |
 | Read error at 2 MHz | 0.0122 % FS | 0.0127 % FS | 0.0608 % FS | | extracted |
 | Spread of four channels at 50 nA (systematic; no mismatch) | 0.0013 % FS | 0.0056 % FS | 0.0048 % FS | at most 0.1 % FS (project row) | extracted |
 | Output settling to 0.1 % into 1 pF from SEL rising, slowest slot at 2 MHz | 153.0 ns | 169.0 ns | 192.0 ns | at most 250 ns (stretch) | extracted |
 | Output settling at 1 MHz, slowest slot | 149.7 ns | 149.1 ns | 177.0 ns | | extracted |
-| Frame-average power, 130 nA on every channel | 9.09 uW | | | at most 10 uW at tt | extracted |
+| Frame-average power of AVDD and IBIAS, 130 nA on every channel (the sequencer's power on its logic supply DVDD is not included) | 9.09 uW | | | at most 10 uW at tt | extracted |
 | Standby current, without the 1 uA IBIAS input | 0.93 uA | | | | extracted |
 
 The power bench runs at tt only. At slow_cold and fast_hot power was last run on commit 2241725, before the read path's own bias took three quarters of the PBO current out of standby: 8.31 and 11.68 uW. **At 1.32 V the frame-average power was then above 10 uW**: 11.68 uW at fast_hot, 11.06 uW at tt with 1.32 V and 11.77 uW at ff, 1.32 V, 70 C with worst-case passives (crossing record). The specification holds power at the typical corner only; 10 uW at 1.32 V would allow a frame average of 7.58 uA.
